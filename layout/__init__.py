@@ -1,0 +1,1 @@
+"""klayout.db scripts that draw the project's layouts."""
