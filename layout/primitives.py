@@ -129,7 +129,10 @@ def spread(start: int, stop: int, size: int, pitch: int):
 
 
 def contacts(draw: Draw, x0: int, y0: int, x1: int, y1: int):
-    """Contacts filling the box [x0, x1] x [y0, y1] (the box is where contacts may sit, enclosures excluded)."""
+    """Contacts filling the box [x0, x1] x [y0, y1], where contacts may sit (enclosures excluded).
+
+    Used for single rows and columns, so the wider space of large arrays (Cnt.b1) does not arise.
+    """
     for x in spread(x0, x1, CONT, CONT_PITCH):
         for y in spread(y0, y1, CONT, CONT_PITCH):
             draw.box("Cont", x, y, x + CONT, y + CONT)
@@ -159,12 +162,7 @@ def tap_ring(draw: Draw, inner: db.Box, kind: str) -> db.Box:
     contacts(draw, x0 + e, y0 + w - e + CONT_SPACE, x0 + w - e, y1 - w + e - CONT_SPACE)
     contacts(draw, x1 - w + e, y0 + w - e + CONT_SPACE, x1 - e, y1 - w + e - CONT_SPACE)
     inset = (w - STRAP) // 2
-    metal = db.Region()
-    for sx0, sy0, sx1, sy1 in sides:
-        metal.insert(db.Box(sx0 + inset, sy0 + inset if sy0 in (y0, y1 - w) else sy0 - inset,
-                            sx1 - inset, sy1 - inset if sy1 in (y0 + w, y1) else sy1 + inset))
-    metal.merge()
-    draw.region("Metal1", metal)
+    draw.region("Metal1", ring.sized(-inset))
     if kind == "p":
         draw.region("pSD", ring.sized(PSD_ENC_PTAP))
     return db.Box(x0 + inset, y0 + inset, x1 - inset, y0 + w - inset)
