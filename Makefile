@@ -37,7 +37,7 @@ crosscheck:
 test:
 	@$(call stage,unit,$(MAKE) --no-print-directory unit)
 	@$(call stage,primitives,$(MAKE) --no-print-directory primitives)
-	@$(foreach c,$(CONFIGS),$(call stage,signoff $(c),signoff run signoff/$(c).toml);)
+	@$(foreach c,$(CONFIGS),$(call stage,signoff $(c),signoff run signoff/$(c).toml -v);)
 	@$(call stage,crosscheck,$(MAKE) --no-print-directory crosscheck)
 	@echo "== signoff/pending"; cat signoff/pending
 

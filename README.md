@@ -16,7 +16,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 `make test` runs, in order (design review DR4), each stage printing its own time (DR3):
 1. unit tests that read no built file (`pytest -m "not built"`);
 2. the builds (`make primitives`: `build/gds/CELL.gds` for each primitive);
-3. `signoff run signoff/primitives.toml`, `signoff/tia.toml` and `signoff/vga.toml`, each whole;
+3. `signoff run -v` of `signoff/primitives.toml`, `signoff/tia.toml` and `signoff/vga.toml`, each whole;
 4. the cross-checks that read built files (`pytest -m built`; a missing input fails them);
 5. `cat signoff/pending`, the one list of what is unmet.
 
