@@ -346,14 +346,15 @@ def rppd(layout: db.Layout, name: str, w_um: float, l_um: float, bends: int = 0,
     body.merge()
     last_x = (count - 1) * pitch
     last_top = count % 2 == 1        # an odd count of segments ends at the top
-    head = POLY_ENC_CONT + CONT + nm(rule("Rppd.c"))
+    sal_to_cont = nm(rule("Rppd.c"))
+    head = POLY_ENC_CONT + CONT + sal_to_cont
     heads = [(0, -head, w, 0), (last_x, height, last_x + w, height + head) if last_top else (last_x, -head, last_x + w, 0)]
     draw.region("GatPoly", body)
     draw.region("PolyRes", body)
     ports = []
     for hx0, hy0, hx1, hy1 in heads:
         draw.box("GatPoly", hx0, hy0, hx1, hy1)
-        cy0 = hy1 - nm(rule("Rppd.c")) - CONT if hy1 == 0 else hy0 + nm(rule("Rppd.c"))
+        cy0 = hy1 - sal_to_cont - CONT if hy1 == 0 else hy0 + sal_to_cont
         xs = spread(hx0 + POLY_ENC_CONT, hx1 - POLY_ENC_CONT, CONT, CONT_PITCH)
         for x in xs:
             draw.box("Cont", x, cy0, x + CONT, cy0 + CONT)
