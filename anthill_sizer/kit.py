@@ -22,6 +22,7 @@ class Kit:
     models: str                      # folder of the ngspice model libraries, inside the kit
     spiceinit: str                   # the kit's .spiceinit, copied beside every deck
     corner_libs: dict = field(default_factory=dict)   # device class: (library file, {corner: section})
+    mos_model_files: tuple = ()      # what the MOS corners read, inside the kit; the tables' freshness key
 
 
 KITS = {
@@ -39,6 +40,13 @@ KITS = {
             "res": ("cornerRES.lib", {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}),
             "cap": ("cornerCAP.lib", {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}),
         },
+        mos_model_files=(
+            "libs.tech/ngspice/models/cornerMOSlv.lib",
+            "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+            "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
+            "libs.tech/ngspice/osdi/psp103.osdi",
+            "libs.tech/ngspice/.spiceinit",
+        ),
     ),
 }
 

@@ -1,49 +1,71 @@
 # anthill-sizer
 
-A Python gm/ID sizing tool for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim).
-It is proved on the read-out chain of a cell-monitoring biosensor: a transimpedance amplifier (two-stage
-Miller op-amp, rppd feedback resistor, cap_cmim feedback capacitor) fed by an electrode model, and a
-resistor-ladder VGA. A block counts as done when it meets its written specification over corners and
-mismatch, is clean in DRC and LVS, and still works after extraction.
+anthill-sizer is a Python gm/ID sizing tool for IHP SG13G2 1.2 V CMOS (sg13_lv_nmos, sg13_lv_pmos, rppd,
+cap_cmim). It is proved on the read-out chain of a cell-monitoring biosensor: a transimpedance amplifier
+(a two-stage Miller op-amp with an rppd feedback resistor and a cap_cmim feedback capacitor) fed by an
+electrode model, and a resistor-ladder VGA. A block counts as done when it meets its written specification
+over corners and mismatch, is clean in DRC and LVS, and still works after extraction.
 
 ## Set-up and use
 
-On a fresh machine with the tools below, two commands do all the set-up:
+On a machine with the tools below, two commands do all the work:
 
-    make          # builds what exists and signs it off: the primitives' GDS, then each `signoff run`
+    make          # builds what exists and signs it off
     make test     # the test command, and CI's whole run
 
-`make test` runs, in order (design review DR4), each stage printing its own time (DR3):
-1. unit tests that read no built file (`pytest -m "not built"`);
-2. the builds (`make primitives`: `build/gds/CELL.gds` for each primitive);
-3. `signoff run -v` of `signoff/primitives.toml`, `signoff/tia.toml` and `signoff/vga.toml`, each whole;
-4. the cross-checks that read built files (`pytest -m built`; a missing input fails them);
-5. `cat signoff/pending`, the one list of what is unmet.
+`make test` runs its stages in this order, and each prints its own time:
 
-`.ci/run` is CI: it installs the Debian packages it needs, makes a fresh virtual environment with the
-package and its test extras (`pip install -e '.[test]'`), gives an empty or unwritable HOME a fresh folder,
-and runs `make test`.
+| stage | what it does |
+|---|---|
+| unit | `pytest -m "not built"`, the tests that read no built file |
+| tables | `anthill-sizer tables`, the gm/ID tables in `build/tables/ihp-sg13g2/` |
+| predict | `anthill-sizer predict --check`, the look-up held to ngspice `.op` at the holdout points |
+| primitives | `build/gds/CELL.gds` for each primitive |
+| signoff | `signoff run -v` of `signoff/primitives.toml`, `signoff/tia.toml` and `signoff/vga.toml`, each whole |
+| crosscheck | `pytest -m built`, the tests that read built files; a missing input fails them |
+
+It ends by printing `signoff/pending`, the one list of what is unmet.
+
+`.ci/run` is CI. It installs the Debian packages it needs, makes a fresh virtual environment with the
+package and its test extras (`pip install -e '.[test]'`), gives an empty or unwritable HOME a fresh
+folder, and runs `make test`.
+
+## Commands
+
+    anthill-sizer tables                       # sweeps both devices at tt, ss and ff; the only command that builds tables
+    anthill-sizer predict --check              # every point of tests/cases/holdout_ops.yaml
+    anthill-sizer predict --draw N --seed S    # N random points, scored; gates nothing
+
+`python -m anthill_sizer` is the same command. The Makefile uses that form, so that a fault's copy of the
+project runs its own sources. `ANTHILL_WORKERS` sets the number of ngspice runs at once; the default is
+the number of cores the process may use. Bad input stops a command with exit code 2 and one line that
+names the file and the key.
 
 ## Tools the project needs
 
 - `signoff`, the machine's sign-off command (`signoff help`). It is the project's sign-off. Its last line is
   the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-  failed is listed in `signoff/pending`: not signed off.
+  failed is listed in `signoff/pending`, which is not signed off.
 - ngspice 45, KLayout (and its Python module `klayout.db`), Magic and Netgen, as signoff calls them.
 - The IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
-- Python 3.11.
+- Python 3.11 with NumPy and PyYAML.
 
 ## Repository
 
-    layout/tech.py            IHP SG13G2 layer numbers and rule values, each named by its rule and section
-    layout/primitives.py      klayout.db drawing of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, tap rings, vias
-    layout/primitive_set.py   the primitive set that signoff/primitives.toml signs off; `make primitives`
-    layout/rules/tap_ring.py  own check: a tap ring closed, contacted and labelled (stands in for lvs on rings)
-    netlist/primitives/       one-device SPICE schematic of each primitive, written apart from the layout
-    anthill_sizer/kit.py      one record per kit: devices, model libraries, corner sections, supply
-    signoff/                  configurations, the locked *.limits.toml copies, and pending
-    docs/review-table.md      each design-review finding with the test or run that keeps it fixed
-    tests/                    pytest; tests marked `built` read what the builds made
+    anthill_sizer/kit.py        one record per kit: devices, model libraries, corner sections, supply
+    anthill_sizer/ngspice.py    the runner: a fresh folder a run, one thread, binary raw output read back
+    anthill_sizer/tables.py     the sweeps, the table files and their freshness key
+    anthill_sizer/lookup.py     interpolation, gm/ID to VGS, width for a current, multi-finger scaling
+    anthill_sizer/predict.py    the prediction invariant and the random draw
+    layout/tech.py              IHP SG13G2 layer numbers and rule values, each named by its rule and section
+    layout/primitives.py        klayout.db drawing of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, tap rings, vias
+    layout/primitive_set.py     the primitive set that signoff/primitives.toml signs off
+    layout/rules/tap_ring.py    own check that a tap ring is closed, contacted and labelled
+    netlist/primitives/         one-device SPICE schematic of each primitive, written apart from the layout
+    signoff/                    configurations, the locked *.limits.toml copies, and pending
+    docs/tables.md              the gm/ID tables and how well they predict
+    docs/review-table.md        each design-review finding with the test or run that keeps it fixed
+    tests/                      pytest; tests marked `built` read what the builds made
 
 The locked specification is copied, unchanged, from the shared lock with
-`rsync -rl --exclude pending ../shared/lock/ .`; `signoff lock` compares the copies.
+`rsync -rl --exclude pending ../shared/lock/ .`, and `signoff lock` compares the copies.

@@ -8,15 +8,15 @@ built yet stays open, and its part's row in `signoff/pending` names it.
 
 | id | finding, in short | fix | test or run that keeps it fixed | status |
 |---|---|---|---|---|
-| DR1 | tables at one finger width, scaled by W, mis-predict multi-finger devices | finger width is a table axis; quantities per finger | holdout points between grid finger widths and at 1, 4 and 10 fingers | open: issue 3 (tables) |
-| DR2 | VSB, VGS and VDS axes end short of the ff corner and the VGA switches | VGS and VDS 0 to 1.35 V, VSB 0 to 0.8 V | look-ups just inside and just outside each axis end; the sizer at ff | open: issue 3 (tables) |
+| DR1 | tables at one finger width, scaled by W, mis-predict multi-finger devices | finger width is a table axis; quantities per finger | `anthill-sizer predict --check` on `tests/cases/holdout_ops.yaml`, whose points lie between grid finger widths at 1, 4 and 10 fingers (`tests/test_holdout_cases.py` holds the list to that) | closed |
+| DR2 | VSB, VGS and VDS axes end short of the ff corner and the VGA switches | VGS and VDS 0 to 1.35 V, VSB 0 to 0.8 V | `tests/test_tables.py::test_grid_ends`; look-ups just inside and just outside each axis end in `tests/test_lookup.py`; the sizer at ff comes with issue 4 | closed for the tables; the sizer's run at ff is open (issue 4) |
 | DR3 | sign-off budgets stated on 8 cores overrun CI's 60 min on 2 cores | every budget on 2 cores; each stage prints its own time | `make test` prints `== stage NAME: N s on C cores` for every stage; `.ci/run` prints the install stage and the whole | closed |
 | DR4 | `make test` ran pytest before the builds; cross-checks met missing inputs or skipped | order: unit tests, builds, each `signoff run`, cross-checks, `cat signoff/pending` | `make test` in that order; tests marked `built` fail on a missing input (`tests/conftest.py`, fixture `built`); `.ci/run` on a clean clone | closed |
 | DR5 | GBW sized for bandwidth alone leaves supply ripple at −20 to −22 dB | the ripple row is a sizing constraint, GBW about 31 MHz at ss | the sizer's ripple against the psr bench; the psr row at all corners | open: issues 4 and 5 |
 | DR6 | a lone MOS primitive breaks latch-up rules LU.a and LU.b | every MOS primitive carries its own tie ring, labelled as its bulk port B | `signoff run signoff/primitives.toml`: drc PASS on nmos_w0p15_l0p13, nmos_w10_l1_ng4, pmos_w0p15_l0p13, pmos_w10_l1_ng4 | closed |
 | DR7 | xschem's absolute `sch_path` line makes the netlist differ between clones | rewrite it relative to the repository | the netlist built in two folders, compared byte for byte | open: issue 4 |
-| DR8 | `vdsat` is no PSP parameter; every table run fails | save `vdss` | every table quantity saved from one `.op` of each device | open: issue 3 |
-| DR9 | the swap_gm_gds fault's old tables count as fresh | a freshness key over models, kit, grid and writer sources; only `tables` builds | the `[[fault]]` itself and a stale-table test | open: issue 3 |
+| DR8 | `vdsat` is no PSP parameter; every table run fails | save `vdss` | `tests/test_op_quantities.py`: every table quantity from one `.op` of each device, and `vdsat` refused | closed |
+| DR9 | the swap_gm_gds fault's old tables count as fresh | a freshness key over models, kit, grid and writer sources; only `tables` builds | the `[[fault]]` swap_gm_gds in `signoff/tia.toml` (its build removes the tables first); `tests/test_tables.py::test_stale_table_fails` and `test_key_follows_the_writer_sources`; `tests/test_cli.py::test_stale_table_stops_predict` | closed |
 | DR10 | `ph()` wraps −190° to +170°; a removed Cc passes the phase-margin row | `cph()` over 1 Hz to 10 GHz; arg T at 1 Hz held within 10° of its expected value | test loops of −10°, 54° and 56° read back within 1° | open: issue 5 |
 | DR11 | the aggressor transient from power-up costs about 9 min a corner | start from `.op`, 2 us, save V(OUT) and V(VDD) only | the bench's run time per corner, printed | open: issue 5 |
 
@@ -30,3 +30,11 @@ is built yet. Each held for the plan as written: no planned bench or row covers 
 | R2.1 | every TIA bench starts from `.op`, so a beta-multiplier bias that stays at zero current after power-up passes sign-off | the TIA reaches its design current after every power-up | a transient bench on the extracted netlist from all nodes at 0 V, with a fast and a slow VDD ramp at tt, ss and ff; it fails unless supply current and V(OUT) settle to their `.op` values | open: not built yet (`tia:spec` in `signoff/pending`) |
 | R2.2 | the VGA's ripple row needs about 80 MHz of GBW at code 3 (β = 1/8); code 0 (β = 1) then crosses higher with little phase margin, and no VGA row measures stability | the VGA is stable at all four codes | a loop-gain bench at codes 0 to 3 and every corner, at least 55° each; the sizer meets it, switching the compensation with the code if needed | open: not built yet (`vga:spec`) |
 | R2.3 | at code 0 both inputs of the non-inverting VGA follow the TIA's 0.8 Vpp swing (0.14 V to 0.94 V at ss); an NMOS pair turns off near the bottom, a PMOS pair's tail collapses near VREF | the VGA's input stage takes the TIA's full swing | a complementary input pair; a transient bench at code 0 with 0.8 Vpp at 10 kHz around VREF at every corner that checks gain and clipping | open: not built yet (`vga:spec`) |
+
+## Found while building the tables (issue 3)
+
+| id | finding, in short | fix | test or run that keeps it fixed | status |
+|---|---|---|---|---|
+| T3.1 | PSP's `cgg`, `cgs`, `cgd` and `cdd` are intrinsic: the overlap capacitances (`cgsol`, `cgdol`) and the drain junction are separate. With PSP's `cgg`, ft at L 0.5 um read 24% above an `.ac` of the same finger | the table's cgg adds both overlaps, cgs and cgd their own, cdd the drain overlap and junction | `tests/test_built_tables.py::test_ft_against_the_unity_current_gain`, within 20% | closed |
+| T3.2 | the overlap capacitances grow as a·ng + b: part of them is held once per device, so ng times one finger reads 5% high at 10 fingers and 15% high for a short switch at 4 fingers | a two-finger instance in every sweep gives the fixed part, stored as `cgs_fixed` and `cgd_fixed`; the look-up adds it once | the holdout points at 4 and 10 fingers in `predict --check`; `tests/test_tables.py::test_assemble_refuses_overlaps_that_change_with_length` | closed |
+| T3.3 | gm/W of a finger falls about 17% between 0.15 and 0.16 um wide near minimum length, so a finger between the 0.15 and 0.3 um grid widths is predicted up to 24% high | none within the planned width grid; the sizer picks grid widths | `misses:predict:pmos_tt_narrow_short` and `misses:predict:nmos_ff_narrow_short` in `signoff/pending` | open |
