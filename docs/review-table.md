@@ -1,8 +1,8 @@
 # Review table
 
-Each finding of the design review of the plan (*Design review of the plan*, DR1 to DR11) and of the second
-review (issue 7, R2.1 to R2.3), with the test or run that keeps it fixed. A finding whose part is not
-built yet stays open, and its part's row in `signoff/pending` names it.
+Each finding of the design review of the plan (*Design review of the plan*, DR1 to DR11), of the second
+review (issue 7, R2.1 to R2.3) and of later work (T3.1 onward) is listed with the test or run that keeps it
+fixed. A finding whose part is not built yet stays open, and its part's row in `signoff/pending` names it.
 
 ## Design review of the plan
 
