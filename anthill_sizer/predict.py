@@ -196,8 +196,8 @@ def check(kit_name: str, root: Path, cases: Path, pending: Path, executor=None) 
     if failures:
         for failure in failures:
             print(f"  {failure}")
-        print(f"prediction invariant: FAIL: {len(failures)} of {len(rows)} points break the {LIMIT:.0%} limit "
-              f"or the pending list")
+        print(f"prediction invariant: FAIL: {len(failures)} unlisted misses or stale pending rows over "
+              f"{len(rows)} points")
         return 1
     within = sum(1 for row in rows if not misses(row["errors"]))
     listed = len(rows) - within
@@ -211,7 +211,10 @@ def random_points(count: int, seed: int) -> list:
     if count < 1:
         raise CaseError(f"--draw: expected at least 1 point, got {count}")
     generator = np.random.default_rng(seed)
-    span = lambda low, high: float(np.exp(generator.uniform(math.log(low), math.log(high))))
+
+    def span(low, high):
+        return float(np.exp(generator.uniform(math.log(low), math.log(high))))
+
     points = []
     for index in range(count):
         ng = int(generator.choice([1, 2, 4, 10]))
