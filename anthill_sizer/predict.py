@@ -76,8 +76,11 @@ def listed_misses(path: Path) -> set:
     return {match.group(1) for line in path.read_text().splitlines() if (match := MISS_ROW.match(line + " "))}
 
 
-def deck(kit_name: str, corner: str, points: list) -> tuple:
-    """One .op of every point at one corner, each device on its own sources."""
+def deck(kit_name: str, corner: str, points: list, parts: tuple = None) -> tuple:
+    """One .op of every point at one corner, each device xpN on its own sources; saves the PSP values
+    that make up gm, gds and cgg, or the parts given."""
+    if parts is None:
+        parts = tuple(part for name in CHECKED for part in tables.SAVED[name])
     record = kits.kit(kit_name)
     library, sections = record.corner_libs["mos"]
     lines = [f"holdout operating points, {corner}", f".lib {library} {sections[corner]}",
@@ -93,7 +96,7 @@ def deck(kit_name: str, corner: str, points: list) -> tuple:
             f"xp{index} d{index} g{index} 0 b{index} {model} w={point['w_um']:.6g}u l={point['l_um']:.6g}u "
             f"ng={point['ng']} m={point['m']}",
         ]
-        vectors += [tables.op_vector(f"xp{index}", model, part) for name in CHECKED for part in tables.SAVED[name]]
+        vectors += [tables.op_vector(f"xp{index}", model, part) for part in parts]
     lines += [".control", "set filetype=binary", "save " + " ".join(vectors), "op",
               "write out.raw " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", tuple(vectors)
