@@ -1,7 +1,3 @@
-"""One record per process kit: device names, model libraries, corner sections and supply.
-
-A kit that is not installed under PDK_ROOT is an error that names the kit and the folder searched.
-"""
 import os
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -44,7 +44,7 @@ PSD_ENC_PGATE = nm(rule("pSD.i"))
 PSD_TO_NTAP = nm(rule("pSD.d1"))
 
 
-# ---------------------------------------------------------------- checks of the parameters
+# checks of the parameters
 
 def check_number(cell_kind: str, name: str, value, rule_name: str, factor: int = 1) -> int:
     """A real number of um, on the grid and at least factor x the named rule's minimum; else one line naming both."""
@@ -84,7 +84,7 @@ def snap_up(value_nm: int) -> int:
     return -((-value_nm) // GRID) * GRID
 
 
-# ---------------------------------------------------------------- drawing in nm
+# drawing in nm
 
 class Draw:
     """Rectangles and labels into one cell, by layer name, in nm."""
@@ -138,7 +138,7 @@ def contacts(draw: Draw, x0: int, y0: int, x1: int, y1: int):
             draw.box("Cont", x, y, x + CONT, y + CONT)
 
 
-# ---------------------------------------------------------------- tap rings
+# tap rings
 
 def tap_ring(draw: Draw, inner: db.Box, kind: str) -> db.Box:
     """A closed ring of tap Activ, 0.3 um wide, around `inner`, contacted all round and strapped in Metal1.
@@ -198,7 +198,7 @@ def _edges(box: db.Box):
     return box.left, box.bottom, box.right, box.top
 
 
-# ---------------------------------------------------------------- MOS
+# MOS
 
 def mos(layout: db.Layout, name: str, polarity: str, w_um: float, l_um: float, ng: int = 1,
         kit: str = tech.KIT) -> db.Cell:
@@ -303,7 +303,7 @@ def pmos(layout, name, w_um, l_um, ng=1, kit=tech.KIT):
     return mos(layout, name, "p", w_um, l_um, ng, kit)
 
 
-# ---------------------------------------------------------------- rppd
+# rppd
 
 def segment_spans(count: int, height: int, bend_low: int, bend_high: int):
     """(bottom, top) of each straight segment of a meander: bend i joins segments i and i + 1, at the top for even i."""
@@ -374,7 +374,7 @@ def rppd(layout: db.Layout, name: str, w_um: float, l_um: float, bends: int = 0,
     return draw.cell
 
 
-# ---------------------------------------------------------------- cap_cmim
+# cap_cmim
 
 MIM_VIA = nm(rule("TV1.a"))
 MIM_VIA_PITCH = MIM_VIA + nm(rule("TV1.b"))
@@ -413,7 +413,7 @@ def cap_cmim(layout: db.Layout, name: str, w_um: float, l_um: float, kit: str = 
     return draw.cell
 
 
-# ---------------------------------------------------------------- vias
+# vias
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
