@@ -29,7 +29,6 @@ class Job:
     deck: str
     outputs: tuple = ("out.raw",)
     vectors: tuple = ()
-    keep_outputs: bool = False
 
 
 def workers() -> int:
@@ -86,8 +85,8 @@ def run(job: Job, kit_name: str = "ihp-sg13g2", root: Path = RUNS) -> dict:
         except SpiceError as error:
             raise SpiceError(f"{deck}: {name}: {error}") from None
         results[name] = plots
-        if not job.keep_outputs:
-            path.unlink()
+        # the raw files of a table build run to hundreds of MB; the deck and log stay
+        path.unlink()
     return results
 
 

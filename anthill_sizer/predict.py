@@ -148,13 +148,12 @@ def worst(rows: list, quantity: str) -> dict:
 
 
 def score(kit_name: str, root: Path, points: list, executor=None) -> list:
-    opened = {}
+    """Tables are opened before any simulation, so a missing or stale one stops the run at once."""
+    opened = {key: lookup.open_table(kit_name, *key, root)
+              for key in dict.fromkeys((point["device"], point["corner"]) for point in points)}
     rows = []
     for point, simulation in zip(points, simulate(kit_name, points, executor)):
-        key = (point["device"], point["corner"])
-        if key not in opened:
-            opened[key] = lookup.open_table(kit_name, *key, root)
-        prediction = predicted(opened[key], point)
+        prediction = predicted(opened[point["device"], point["corner"]], point)
         errors = {name: error(prediction[name], simulation[name]) for name in CHECKED}
         rows.append({"point": point, "predicted": prediction, "simulated": simulation, "errors": errors})
     return rows
@@ -168,8 +167,6 @@ def check(kit_name: str, root: Path, cases: Path, pending: Path, executor=None) 
     points = read_points(cases)
     known = listed_misses(pending)
     unknown = sorted(known - {point["name"] for point in points})
-    for table in {(point["device"], point["corner"]) for point in points}:
-        tables.load(kit_name, *table, root)
     rows = score(kit_name, root, points, executor)
 
     print(f"{'point':<22} {'dev':<4} {'corner':<6} {'gm':>7} {'gds':>7} {'cgg':>7}  verdict")

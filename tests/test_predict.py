@@ -179,7 +179,6 @@ def test_check_verdict(monkeypatch, capsys, tmp_path, errors, listed, code, verd
         return [scored(point, dict(WITHIN, **errors.get(point["name"], {}))) for point in points]
 
     monkeypatch.setattr(predict, "score", score)
-    monkeypatch.setattr(predict.tables, "load", lambda *arguments, **options: None)
     assert predict.check("ihp-sg13g2", tmp_path / "tables", cases, pending) == code
     assert capsys.readouterr().out.splitlines()[-1].startswith(f"prediction invariant: {verdict}")
 
