@@ -5,17 +5,23 @@ BUILD := build
 CONFIGS := primitives tia vga
 PRIMITIVE_SOURCES := layout/primitive_set.py layout/primitives.py layout/tech.py anthill_sizer/kit.py
 KIT := ihp-sg13g2
-TABLE_SOURCES := anthill_sizer/tables.py anthill_sizer/ngspice.py anthill_sizer/kit.py
-TABLES := $(foreach device,nmos pmos,$(foreach corner,tt ss ff,$(BUILD)/tables/$(KIT)/$(device)_$(corner).npz))
+TABLE_SOURCES := anthill_sizer/tables.py anthill_sizer/passives.py anthill_sizer/ngspice.py anthill_sizer/kit.py
+TABLES := $(foreach device,nmos pmos,$(foreach corner,tt ss ff,$(BUILD)/tables/$(KIT)/$(device)_$(corner).npz)) \
+	$(BUILD)/tables/$(KIT)/passives.yaml
 SIZER := $(PYTHON) -m anthill_sizer
+SIZING_SOURCES := $(wildcard anthill_sizer/sizing/*.py) anthill_sizer/spec.py anthill_sizer/units.py \
+	anthill_sizer/electrode.py anthill_sizer/lookup.py tests/cases/electrodes.yaml
+VIEW_SOURCES := $(wildcard anthill_sizer/views/*.py)
+REBUILT := $(BUILD)/rebuilt
 
 # one stage with its own time (DR3)
 stage = start=$$SECONDS; echo "== stage $(1)"; rc=0; $(2) || rc=$$?; \
 	echo "== stage $(1): $$((SECONDS - start)) s on $$(nproc) cores, exit $$rc"; [ $$rc -eq 0 ]
 
-.PHONY: all tables predict-check primitives signoff $(addprefix signoff-,$(CONFIGS)) unit crosscheck test clean
+.PHONY: all tables predict-check size views designs primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
+	crosscheck test clean
 
-all: tables primitives signoff
+all: tables size views primitives signoff
 
 # the sizer runs as a module so that a fault's copy of the project runs its own sources
 tables: $(TABLES)
@@ -26,6 +32,22 @@ $(TABLES) &: $(TABLE_SOURCES)
 predict-check: tables
 	$(SIZER) predict --check
 
+# fresh copies of the committed generated files, which signoff's rebuilt check holds equal
+size: $(REBUILT)/designs/tia/sized.yaml
+
+$(REBUILT)/designs/tia/sized.yaml: specs/tia.yaml $(TABLES) $(SIZING_SOURCES)
+	$(SIZER) size specs/tia.yaml -o $@
+
+views: $(REBUILT)/netlist/tia.spice
+
+$(REBUILT)/netlist/tia.spice: designs/tia/sized.yaml $(VIEW_SOURCES)
+	$(SIZER) views designs/tia/sized.yaml --out $(REBUILT)
+
+# the committed sized file and views, remade in place
+designs: tables
+	$(SIZER) size specs/tia.yaml
+	$(SIZER) views designs/tia/sized.yaml
+
 primitives: $(BUILD)/gds/.primitives
 
 $(BUILD)/gds/.primitives: $(PRIMITIVE_SOURCES)
@@ -35,7 +57,7 @@ $(BUILD)/gds/.primitives: $(PRIMITIVE_SOURCES)
 signoff: $(addprefix signoff-,$(CONFIGS))
 
 signoff-primitives: primitives
-signoff-tia: tables
+signoff-tia: tables size views
 signoff-%:
 	signoff run signoff/$*.toml
 
@@ -51,6 +73,8 @@ test:
 	@$(call stage,unit,$(MAKE) --no-print-directory unit)
 	@$(call stage,tables,$(MAKE) --no-print-directory tables)
 	@$(call stage,predict,$(MAKE) --no-print-directory predict-check)
+	@$(call stage,size,$(MAKE) --no-print-directory size)
+	@$(call stage,views,$(MAKE) --no-print-directory views)
 	@$(call stage,primitives,$(MAKE) --no-print-directory primitives)
 	@$(foreach c,$(CONFIGS),$(call stage,signoff $(c),signoff run signoff/$(c).toml -v);)
 	@$(call stage,crosscheck,$(MAKE) --no-print-directory crosscheck)

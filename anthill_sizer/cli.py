@@ -4,7 +4,9 @@ import time
 from pathlib import Path
 
 from anthill_sizer import kit as kits
-from anthill_sizer import lookup, ngspice, predict, tables
+from anthill_sizer import electrode, lookup, ngspice, passives, predict, spec, tables, units
+from anthill_sizer.sizing import devices, network, tia
+from anthill_sizer.views import netlist, xschem
 
 
 class UsageError(ValueError):
@@ -14,6 +16,7 @@ class UsageError(ValueError):
 def command_tables(args) -> int:
     start = time.monotonic()
     written = tables.build(args.kit, Path(args.tables))
+    written.append(passives.build(args.kit, Path(args.tables)))
     size = sum(path.stat().st_size for path in written)
     print(f"tables: {len(written)} files, {size / 1e6:.1f} MB in {Path(args.tables) / args.kit}, "
           f"{time.monotonic() - start:.0f} s on {ngspice.workers()} workers")
@@ -30,6 +33,41 @@ def command_predict(args) -> int:
     return predict.draw(args.kit, Path(args.tables), args.draw, args.seed)
 
 
+def command_size(args) -> int:
+    start = time.monotonic()
+    specification = spec.load(Path(args.spec))
+    if specification.kit != args.kit:
+        raise UsageError(f"{args.spec}: kit: expected {args.kit}, as --kit gives, got {specification.kit}")
+    result = tia.size(specification, Path(args.tables))
+    content = tia.document(specification, result)
+    written = tia.write(Path(args.output), specification, content)
+    corners = specification.size_at
+    print(f"{'row':<18} {'limit':>16} " + " ".join(f"{name:>9}" for name in corners))
+    for row, entry in content["predicted"].items():
+        bounds = " ".join(f"{side} {entry[side]:g}" for side in ("min", "max") if side in entry) or "-"
+        print(f"{row:<18} {bounds + ' ' + entry['unit']:>16} " + " ".join(f"{entry[name]:>9.4g}" for name in corners))
+    print(f"size: {written}, {result['evaluated']} of {specification.candidates} candidates, "
+          f"{time.monotonic() - start:.1f} s")
+    return 0
+
+
+def command_views(args) -> int:
+    written = netlist.build(Path(args.sized), Path(args.out))
+    if args.render:
+        netlist.render(xschem.read(Path(args.sized)), Path(args.out), Path(args.render))
+    print(f"views: {len(written)} files under {args.out}")
+    return 0
+
+
+def command_electrode(args) -> int:
+    cases = electrode.load(Path(args.cases))
+    simulations = {name: electrode.simulate(case) for name, case in cases.items()}
+    for line in electrode.report(cases, simulations):
+        print(line)
+    return 0 if all(electrode.within_tolerance(electrode.compare(case, simulations[name]))
+                    for name, case in cases.items()) else 1
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="anthill-sizer", description="gm/ID sizing for IHP SG13G2")
     top.add_argument("--kit", default="ihp-sg13g2")
@@ -44,10 +82,23 @@ def parser() -> argparse.ArgumentParser:
     predict.add_argument("--pending", default="signoff/pending", help="the list that holds known misses")
     predict.add_argument("--draw", type=int, metavar="N", help="score N random points; gates nothing")
     predict.add_argument("--seed", type=int, metavar="S")
+
+    size = commands.add_parser("size", help="size a block from its specification")
+    size.add_argument("spec", help="the YAML specification, as specs/tia.yaml")
+    size.add_argument("-o", "--output", default="designs/tia/sized.yaml")
+
+    views = commands.add_parser("views", help="xschem schematics and the netlist from a sized file")
+    views.add_argument("sized", help="the sized file, as designs/tia/sized.yaml")
+    views.add_argument("--out", default=".", help="folder that gets xschem/ and netlist/")
+    views.add_argument("--render", metavar="FOLDER", help="also draw every schematic as SVG there")
+
+    cases = commands.add_parser("electrode", help="the electrode model against ngspice .ac")
+    cases.add_argument("--cases", default=str(electrode.CASES))
     return top
 
 
-HANDLERS = {"tables": command_tables, "predict": command_predict}
+HANDLERS = {"tables": command_tables, "predict": command_predict, "size": command_size, "views": command_views,
+            "electrode": command_electrode}
 
 
 def main(argv=None) -> int:
@@ -55,8 +106,9 @@ def main(argv=None) -> int:
     try:
         kits.kit(args.kit)
         return HANDLERS[args.command](args)
-    except (UsageError, kits.KitError, tables.TableError, ngspice.SpiceError, predict.CaseError,
-            lookup.OutOfGrid) as error:
+    except (UsageError, kits.KitError, tables.TableError, ngspice.SpiceError, predict.CaseError, lookup.OutOfGrid,
+            spec.SpecError, units.UnitError, electrode.ElectrodeError, tia.SizingError, devices.DesignError,
+            network.NetworkError, xschem.ViewError) as error:
         print(f"anthill-sizer {args.command}: {error}", file=sys.stderr)
         return 2
 

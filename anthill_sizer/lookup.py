@@ -13,6 +13,7 @@ OVERLAP_FIXED = {"cgg": ("cgs_fixed", "cgd_fixed"), "cgs": ("cgs_fixed",), "cgd"
 LOG_AXES = ("w_um", "l_um")
 UNITS = {"w_um": "um", "l_um": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 BISECTIONS = 48
+WEIGHTS_KEPT = 100000
 
 
 class OutOfGrid(ValueError):
@@ -27,7 +28,16 @@ class Table:
         self.corner = self.meta["corner"]
         self.axes = {name: np.array(values, dtype=np.float64) for name, values in tables.grid().items()}
         self.data = {name: loaded[name].astype(np.float64) for name in tables.STORED}
+        # flat copies, and logarithms that are NaN where a value is not positive, for fast cells
+        self.flat = {name: values.ravel() for name, values in self.data.items()}
+        with np.errstate(divide="ignore", invalid="ignore"):
+            self.logarithm = {name: np.where(values > 0, np.log(np.where(values > 0, values, 1.0)), np.nan)
+                              for name, values in self.flat.items()}
+        self.strides = np.cumprod((1,) + tuple(len(self.axes[name]) for name in reversed(tables.AXES)))[-2::-1]
+        self.partial = {}
         self.coordinates = {name: np.log(axis) if name in LOG_AXES else axis for name, axis in self.axes.items()}
+        self.weights = {}
+        self.inverted = {}
 
     def where(self, point: dict) -> list:
         """Cubic Hermite weights on each axis as (indices, weights); a value off the grid names its axis."""
@@ -40,21 +50,43 @@ class Table:
                 raise OutOfGrid(f"{self.device} {self.corner}: {name} = {value:g} {UNITS[name]} is outside "
                                 f"the table's grid, {axis[0]:g} to {axis[-1]:g} {UNITS[name]}")
             value = min(max(value, axis[0]), axis[-1])
-            coordinate = math.log(value) if name in LOG_AXES else value
-            found.append(hermite(self.coordinates[name], coordinate))
+            key = (name, value)
+            if key not in self.weights:
+                if len(self.weights) > WEIGHTS_KEPT:
+                    self.weights.clear()
+                coordinate = math.log(value) if name in LOG_AXES else value
+                self.weights[key] = hermite(self.coordinates[name], coordinate)
+            found.append(self.weights[key])
         return found
 
-    def base(self, quantity: str, point: dict) -> float:
+    def cell(self, point: dict) -> tuple:
+        """Flat indices and weights of the cell around point; the part over W, L and VSB is kept, because a
+        device's look-ups share it."""
+        found = self.where(point)
+        key = tuple(float(point[name]) for name in tables.AXES[:3])
+        if key not in self.partial:
+            if len(self.partial) > WEIGHTS_KEPT:
+                self.partial.clear()
+            (i0, w0), (i1, w1), (i2, w2) = found[:3]
+            base = (i0 * self.strides[0])[:, None, None] + (i1 * self.strides[1])[None, :, None] \
+                + (i2 * self.strides[2])[None, None, :]
+            self.partial[key] = (base, np.multiply.outer(np.multiply.outer(w0, w1), w2))
+        base, weights = self.partial[key]
+        (i3, w3), (i4, w4) = found[3:]
+        index = base[..., None, None] + (i3 * self.strides[3])[:, None] + i4 * self.strides[4]
+        return index, weights[..., None, None] * np.multiply.outer(w3, w4)
+
+    def contract(self, quantity: str, cell: tuple) -> float:
         """Tensor-product cubic in (log W, log L, VSB, VDS, VGS), taken in the logarithm where every value
         that counts is positive: currents, conductances and noise span decades between grid points."""
-        cell = self.where(point)
-        block = self.data[quantity][np.ix_(*(indices for indices, _ in cell))]
-        weights = cell[0][1]
-        for _, axis_weights in cell[1:]:
-            weights = np.multiply.outer(weights, axis_weights)
-        if np.all(block > 0):
-            return float(np.exp(np.sum(weights * np.log(block))))
-        return float(np.sum(weights * block))
+        index, weights = cell
+        logarithm = float(np.dot(weights.ravel(), self.logarithm[quantity].take(index).ravel()))
+        if math.isfinite(logarithm):
+            return math.exp(logarithm)
+        return float(np.dot(weights.ravel(), self.flat[quantity].take(index).ravel()))
+
+    def base(self, quantity: str, point: dict) -> float:
+        return self.contract(quantity, self.cell(point))
 
     def at(self, quantity: str, **point) -> float:
         """A per-finger quantity, or gm_id (1/V), gm_gds, ft (Hz), id_w (A/um), at one point of the grid."""
@@ -72,6 +104,12 @@ class Table:
 
     def vgs_for_gm_id(self, gm_id: float, w_um: float, l_um: float, vds: float, vsb: float) -> float:
         """The VGS, on the falling side of gm/ID against VGS, where the device reaches gm_id."""
+        key = (gm_id, w_um, l_um, vds, vsb)
+        if key not in self.inverted:
+            self.inverted[key] = self.invert_gm_id(gm_id, w_um, l_um, vds, vsb)
+        return self.inverted[key]
+
+    def invert_gm_id(self, gm_id: float, w_um: float, l_um: float, vds: float, vsb: float) -> float:
         fixed = dict(w_um=w_um, l_um=l_um, vds=vds, vsb=vsb)
         curve = []
         for vgs in self.axes["vgs"]:
@@ -117,6 +155,22 @@ class Table:
             return per_finger
         fixed = sum(self.at(name, **point) for name in OVERLAP_FIXED.get(quantity, ()))
         return ((per_finger - fixed) * ng + fixed) * m
+
+    def scaled_many(self, quantities, w_um: float, ng: int, m: int = 1, **bias) -> dict:
+        """scaled() of several stored quantities at one point, interpolation weights found once."""
+        cell = self.cell(dict(bias, w_um=w_um / ng))
+        per_finger = {name: self.contract(name, cell) for name in
+                      set(quantities) | {part for name in quantities for part in OVERLAP_FIXED.get(name, ())}}
+        found = {}
+        for name in quantities:
+            if name not in tables.STORED:
+                raise KeyError(f"quantity: expected one of {', '.join(tables.STORED)}, got {name!r}")
+            if name not in EXTENSIVE:
+                found[name] = per_finger[name]
+                continue
+            fixed = sum(per_finger[part] for part in OVERLAP_FIXED.get(name, ()))
+            found[name] = ((per_finger[name] - fixed) * ng + fixed) * m
+        return found
 
 
 def hermite(grid: np.ndarray, x: float) -> tuple:

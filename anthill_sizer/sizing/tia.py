@@ -1,0 +1,486 @@
+import collections
+import itertools
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from anthill_sizer import electrode, lookup, passives, tables
+from anthill_sizer.sizing import bias, devices, network, opamp
+from anthill_sizer.sizing.devices import Capacitor, DesignError, Mos, Resistor
+
+FORMAT = "anthill-sizer sized 1"
+PORTS = ("VDD", "VSS", "VREF", "IN", "OUT", "FB")
+CELLS = {
+    "tia_opamp": ("xopamp", "two-stage Miller op-amp with an NMOS input pair",
+                  {"VDD": "VDD", "VSS": "VSS", "INN": "IN", "INP": "VREF", "OUT": "OUT", "NBIAS": "NBIAS"}),
+    "tia_bias": ("xbias", "constant-gm reference with start-up", {"VDD": "VDD", "VSS": "VSS", "NBIAS": "NBIAS"}),
+    "tia_feedback": ("xfeedback", "feedback network", {"IN": "IN", "FB": "FB", "VSS": "VSS"}),
+}
+MEMBERS = {"tia_opamp": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "RZ", "CC"),
+           "tia_bias": ("MB1", "MB2", "MB3", "MB4", "RB", "MS1", "MS2", "MS3"),
+           "tia_feedback": ("RF", "CF")}
+DEVICE_NAMES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+BINDING = ("supply_current", "transimpedance", "bandwidth", "input_noise", "phase_margin", "supply_ripple")
+PREDICTED = BINDING + ("phase_margin_e2",)
+FIGURES = {"supply_current": "idd_ua", "transimpedance": "zt_10k_kohm", "bandwidth": "bw_mhz",
+           "input_noise": "in_100k_pa", "phase_margin": "pm_deg", "supply_ripple": "ripple_100k_db",
+           "phase_margin_e2": "pm_e2_deg"}
+
+# the candidate grid, walked in the order of estimated supply current
+CC_PF = (0.5, 0.75, 1.0, 1.5)
+PAIR_GM_ID = (18.0, 21.0)
+PAIR_L_UM = (2.0, 4.0)
+MIRROR = ((8.0, 4.0), (10.0, 4.0), (12.0, 4.0))
+SECOND_L_UM = (0.5, 1.0)
+OUT_RATIO = (1.5, 2.0, 3.0)
+GBW_FACTOR = (0.6, 0.8, 1.0)
+SINK = ((14.0, 10.0), (14.0, 4.0))
+# Cf and RZ in the order of falling phase margin: when the first fails it, the rest are skipped
+CF_PF = (0.8, 0.6, 0.45)
+RZ_FACTOR = (5.0, 4.0, 3.0)
+# rows that neither Cf nor RZ moves much: once one fails, the rest of a candidate's Cf and RZ are skipped
+CORE_ROWS = ("supply_current", "input_noise", "supply_ripple")
+# corners most likely to fail go first, so a poor candidate costs one corner
+EVALUATION_ORDER = ("ss", "ff", "tt")
+
+# analyses
+ZT_HZ = np.logspace(4, 8, 4 * 40 + 1)
+LOOP_HZ = np.logspace(0, 10, 10 * 20 + 1)
+RIPPLE_HZ = 1e5
+NOISE_HZ = 1e5
+LOOP_PHASE_AT_1HZ_DEG = 10.0
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    nmos: lookup.Table
+    pmos: lookup.Table
+
+    def table(self, device: str) -> lookup.Table:
+        return self.nmos if device == "nmos" else self.pmos
+
+
+@dataclass
+class Design:
+    choice: opamp.Choice
+    gm1: float
+    parts: dict
+    cf_f: float = None
+    rz_factor: float = None
+    figures: dict = field(default_factory=dict)
+    operating: dict = field(default_factory=dict)
+    rejected: str = None
+
+
+def corners_of(spec, root: Path) -> dict:
+    """The tables of each corner to size at; a table at another temperature than the corner's is an error."""
+    found = {}
+    for name in spec.size_at:
+        corner = spec.corners[name]
+        loaded = {device: lookup.open_table(spec.kit, device, corner.process, root) for device in ("nmos", "pmos")}
+        for device, table in loaded.items():
+            if abs(table.meta["temp"] - corner.temp) > 1e-6:
+                raise SizingError(f"{spec.path}: corners.{name}.temp: expected the {device} table's "
+                                  f"{table.meta['temp']:g} degC for process {corner.process}, got {corner.temp:g} degC")
+        section, temp = passives.CORNERS.get(name, (None, None))
+        if (section, temp) != (corner.res, corner.temp) or corner.res != corner.cap:
+            raise SizingError(f"{spec.path}: corners.{name}: expected res and cap {section} at {temp} degC, as the "
+                              f"passives table holds them, got res {corner.res}, cap {corner.cap} at {corner.temp:g} degC")
+        found[name] = Corner(name, corner.vdd, corner.temp, loaded["nmos"], loaded["pmos"])
+    return found
+
+
+def flat(name: str, net: str) -> str:
+    """A cell's net as the top cell names it."""
+    cell = next(cell for cell, members in MEMBERS.items() if name in members)
+    return CELLS[cell][2].get(net, net)
+
+
+def build_network(design: Design, corner: Corner, values: dict, ops: dict, source: electrode.Electrode,
+                  load_f: float) -> network.Network:
+    """The TIA's small-signal network at one corner: the electrode from E into IN driven by source VS, the
+    supply as source VDD, VREF quiet, and Tian's probe VP from OUT to FB."""
+    circuit = network.Network(grounds=("VSS", "VREF"))
+    circuit.voltage_source("VDD", "VDD", "VSS")
+    circuit.voltage_source("VS", "E", "VSS")
+    circuit.voltage_source("VP", "FB", "OUT")
+    circuit.capacitance("E", "EM", source.cp_f)
+    circuit.conductance("EM", "IN", 1 / source.rl_ohm)
+    circuit.capacitance("EM", "IN", source.cl_f)
+    circuit.capacitance("OUT", "VSS", load_f)
+
+    for name, part in design.parts.items():
+        if isinstance(part, Mos):
+            d, g, s, b = (flat(name, net) for net in (part.d, part.g, part.s, part.b))
+            op = ops[name]
+            circuit.transconductance(d, s, g, s, op["gm"])
+            circuit.transconductance(d, s, b, s, op["gmb"])
+            circuit.conductance(d, s, op["gds"])
+            circuit.capacitance(g, s, op["cgs"])
+            circuit.capacitance(g, d, op["cgd"])
+            circuit.capacitance(g, b, max(op["cgg"] - op["cgs"] - op["cgd"], 0.0))
+            junction = max(op["cdd"] - op["cgd"], 0.0)
+            circuit.capacitance(d, b, junction)
+            # the tables hold no source junction; the drain's stands in for it
+            circuit.capacitance(s, b, junction)
+            circuit.noise_current(d, s, lambda f, white=op["sid"]: np.full_like(f, white), f"{name} thermal")
+            circuit.noise_current(d, s, lambda f, flicker=op["sfl"]: flicker / f, f"{name} flicker")
+        elif isinstance(part, Resistor):
+            circuit.resistor(flat(name, part.plus), flat(name, part.minus), values[name], corner.temp,
+                             f"{name} thermal")
+        else:
+            circuit.capacitance(flat(name, part.top), flat(name, part.bottom), values[name])
+    return circuit
+
+
+def passive_values(design: Design, table, corner: str) -> dict:
+    found = {}
+    for name, part in design.parts.items():
+        if isinstance(part, Resistor):
+            found[name] = table.rppd_ohm(corner, part.w_um, part.l_um, part.b) / part.m
+        elif isinstance(part, Capacitor):
+            found[name] = table.cmim_farad(corner, part.w_um, part.l_um) * part.m
+    return found
+
+
+def operating_point(design: Design, corner: Corner, vdd: float, vref: float, values: dict) -> dict:
+    """Every device's bias and small-signal values, and the supply current, at one corner and supply."""
+    parts = design.parts
+    reference = bias.solve(corner.nmos, corner.pmos, parts, values["RB"], vdd)
+    amplifier = opamp.solve(corner.nmos, corner.pmos, parts, reference["nbias"], vdd, vref)
+    biases = dict(amplifier["biases"])
+    nbias, pbias, nr, st = reference["nbias"], reference["pbias"], reference["nr"], reference["st"]
+    biases.update({
+        "MB1": (nbias, nbias, 0.0), "MB2": (nbias - nr, pbias - nr, nr), "MB3": (vdd - pbias, vdd - nbias, 0.0),
+        "MB4": (vdd - pbias, vdd - pbias, 0.0), "MS1": (vdd, vdd - st, 0.0), "MS2": (nbias, st, 0.0),
+        "MS3": (st, pbias, 0.0),
+    })
+    short = opamp.saturation({"nmos": corner.nmos, "pmos": corner.pmos},
+                             {name: parts[name] for name in ("M1", "M2", "M4", "M5", "M6", "M7")},
+                             {name: biases[name] for name in ("M1", "M2", "M4", "M5", "M6", "M7")})
+    ops = {name: devices.operating(corner.table(parts[name].device), parts[name], *biases[name]) for name in biases}
+    supply = (ops["MB3"]["id"] + ops["MB4"]["id"] + ops["MS1"]["id"] + ops["M3"]["id"] + ops["M4"]["id"]
+              + ops["M6"]["id"])
+    return dict(ops=ops, supply=supply, short=short, offset=amplifier["systematic_offset"],
+                nodes=dict(amplifier["nodes"], NBIAS=nbias, PBIAS=pbias, NR=nr, ST=st))
+
+
+def phase_margin(design, corner, values, ops, source, load_f) -> tuple:
+    circuit = build_network(design, corner, values, ops, source, load_f)
+    gain = network.loop_gain(circuit, LOOP_HZ, "VP", "FB")
+    start = math.degrees(np.angle(gain[0]))
+    if abs(start) > LOOP_PHASE_AT_1HZ_DEG:
+        raise DesignError(f"arg T at 1 Hz is {start:.1f} deg, not near 0: the loop is not negative feedback")
+    frequency, phase = network.crossover(LOOP_HZ, gain)
+    if frequency is None:
+        raise DesignError("the loop gain never crosses 1 between 1 Hz and 10 GHz")
+    return 180.0 + phase, frequency
+
+
+def figures(design: Design, corner: Corner, spec, sources: dict, values: dict, ops: dict, supply: float) -> dict:
+    """The predicted figures of one corner, in each row's unit."""
+    main = sources[spec.electrode]
+    circuit = build_network(design, corner, values, ops, main, spec.load_f)
+    drive = circuit.solve(ZT_HZ, drives={"VS": 1.0})
+    zt = np.abs(drive.v("OUT") / drive.i("VS"))
+    bandwidth = network.falls_below(ZT_HZ, zt, zt[0] / math.sqrt(2))
+    at_noise = int(np.argmin(np.abs(ZT_HZ - NOISE_HZ)))
+    gain = np.abs(drive.v("OUT")[at_noise] / drive.v("IN")[at_noise])
+    noise = math.sqrt(circuit.output_noise([NOISE_HZ], "OUT")[0]) / zt[at_noise]
+    ripple = circuit.solve([RIPPLE_HZ], drives={"VDD": 1.0}).v("OUT")[0]
+    margin, crossing = phase_margin(design, corner, values, ops, main, spec.load_f)
+    margin_e2, _ = phase_margin(design, corner, values, ops, sources[spec.stability], spec.load_f)
+    return {
+        "idd_ua": supply * 1e6,
+        "zt_10k_kohm": zt[0] / 1e3,
+        "bw_mhz": (bandwidth or ZT_HZ[-1]) / 1e6,
+        "in_100k_pa": noise * 1e12,
+        "pm_deg": margin,
+        "pm_e2_deg": margin_e2,
+        "ripple_100k_db": 20 * math.log10(abs(ripple)),
+        "gbw_mhz": gain * NOISE_HZ / 1e6,
+        "ugf_mhz": crossing / 1e6,
+    }
+
+
+def meets(spec, row: str, value: float, margin: bool = True) -> bool:
+    """A row's own check, tightened by the specification's margin for that row when margin is set."""
+    limit = spec.rows[row]
+    inside = spec.margins.get(row, 0.0) if margin else 0.0
+    return limit.slack(value) >= inside
+
+
+def choices() -> list:
+    grid = itertools.product(CC_PF, PAIR_GM_ID, PAIR_L_UM, MIRROR, SECOND_L_UM, OUT_RATIO, GBW_FACTOR, SINK)
+    return [(opamp.Choice(cc * 1e-12, pair_gm_id, pair_l, mirror[0], mirror[1], second_l, ratio, sink[0], sink[1]),
+             factor) for cc, pair_gm_id, pair_l, mirror, second_l, ratio, factor, sink in grid]
+
+
+def noise_group(choice: opamp.Choice, factor: float) -> tuple:
+    """What sets the input noise: the pair, its mirror and its current."""
+    return choice.cc_f, choice.pair_gm_id, choice.pair_l_um, choice.mirror_gm_id, choice.mirror_l_um, factor
+
+
+def gbw_need(spec, corners: dict, sources: dict, rf: Resistor, table) -> float:
+    """The op-amp GBW for which |A(100 kHz)| times the feedback factor at 100 kHz reaches the ripple row's
+    bound with its margin, at the corner that needs most."""
+    bound = spec.rows["supply_ripple"].maximum - spec.margins.get("supply_ripple", 0.0)
+    loop = 10 ** (-bound / 20)
+    need = 0.0
+    for name in corners:
+        source = sources[spec.electrode]
+        s = 2j * math.pi * RIPPLE_HZ
+        source_impedance = 1 / (s * source.cp_f) + 1 / (1 / source.rl_ohm + s * source.cl_f)
+        feedback = table.rppd_ohm(name, rf.w_um, rf.l_um, rf.b)
+        beta = abs(source_impedance / (source_impedance + feedback))
+        need = max(need, loop / beta * RIPPLE_HZ)
+    return need
+
+
+def feedback_parts(spec, table, cf_f: float) -> dict:
+    corner = spec.size_at[0]
+    rf = bias.resistor("RF", "feedback resistor", "FB", "IN", spec.feedback_ohm, table, corner)
+    side = round(table.cmim_side_um(corner, cf_f), 2)
+    # top plate on IN, so the bottom plate's capacitance to substrate sits on FB, which OUT drives
+    return {"RF": rf, "CF": Capacitor("CF", "feedback capacitor", "IN", "FB", side, side)}
+
+
+def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
+    sources = electrode.load(spec.electrode_cases)
+    for key, name in (("electrode.case", spec.electrode), ("electrode.stability", spec.stability)):
+        if name not in sources:
+            raise SizingError(f"{spec.path}: {key}: expected a case of {spec.electrode_cases} "
+                              f"({', '.join(sources)}), got {name!r}")
+    corners = corners_of(spec, root)
+    order = sorted(corners, key=lambda name: EVALUATION_ORDER.index(name) if name in EVALUATION_ORDER else 99)
+    corners = {name: corners[name] for name in order}
+    table = passives.load(spec.kit, root)
+    first = spec.size_at[0]
+    sizing = corners[first]
+    vref_of = {name: spec.vref_ratio * corner.vdd for name, corner in corners.items()}
+
+    rf = feedback_parts(spec, table, CF_PF[0] * 1e-12)["RF"]
+    need = gbw_need(spec, corners, sources, rf, table)
+
+    # candidates in the order of their estimated current; the bound counts every one looked at
+    ordered = sorted(choices(), key=lambda item: estimated_current(item[0], need * item[1]))
+    evaluated, best, chosen = 0, None, None
+    rejected = collections.Counter()
+    noisy = set()
+    for choice, factor in ordered:
+        if evaluated >= spec.candidates or chosen:
+            break
+        if noise_group(choice, factor) in noisy:
+            continue
+        gm1 = 2 * math.pi * need * factor * choice.cc_f
+        try:
+            core, unit, unit_current = opamp.size(choice, gm1, sizing.nmos, sizing.pmos, sizing.vdd,
+                                                  vref_of[first])
+            parts = {part.name: part for part in core}
+            for part in bias.size(sizing.nmos, sizing.pmos, unit, unit_current, sizing.vdd, table, first):
+                parts[part.name] = part
+            parts["RF"] = rf
+        except DesignError as error:
+            evaluated += 1
+            rejected[f"sizing: {error}"] += 1
+            continue
+        states = {}
+        first_inner = True
+        for cf_f, rz_factor in itertools.product(CF_PF, RZ_FACTOR):
+            if evaluated >= spec.candidates:
+                break
+            evaluated += 1
+            design = Design(choice, gm1, dict(parts), cf_f * 1e-12, rz_factor)
+            outcome = evaluate(design, spec, corners, sources, table, vref_of, states)
+            if progress:
+                progress(evaluated, spec.candidates)
+            if outcome is None:
+                rejected[design.rejected] += 1
+                break
+            score = worst_slack(spec, design.figures)
+            if best is None or score > best[0]:
+                best = (score, design)
+            missed = {row for name, values in design.figures.items() for row in BINDING
+                      if not meets(spec, row, values[FIGURES[row]])}
+            if not missed and len(design.figures) == len(corners):
+                chosen = design
+                break
+            if "input_noise" in missed:
+                noisy.add(noise_group(choice, factor))
+            if missed & set(CORE_ROWS) or (first_inner and "phase_margin" in missed):
+                break
+            first_inner = False
+
+    if chosen is None:
+        if best is None:
+            common, count = rejected.most_common(1)[0]
+            raise SizingError(f"{spec.path}: rows: none of {evaluated} candidates could be biased at every corner; "
+                              f"{count} failed as {common}")
+        row, corner, reached = worst_row(spec, best[1].figures)
+        limit = spec.rows[row]
+        bound = " ".join(f"{side} {value:g}" for side, value in (("min", limit.minimum), ("max", limit.maximum))
+                         if value is not None)
+        raise SizingError(f"{spec.path}: rows.{row}: no candidate of {evaluated} meets it with its margin of "
+                          f"{spec.margins.get(row, 0.0):g} {limit.unit}; the best reached {reached:.3g} {limit.unit} "
+                          f"at {corner} ({bound} {limit.unit})")
+    chosen.figures = {name: chosen.figures[name] for name in spec.size_at}
+    return dict(design=chosen, evaluated=evaluated, need_gbw=need, corners=corners, passives=table, vref=vref_of,
+                rejected=rejected)
+
+
+def estimated_current(choice: opamp.Choice, gbw: float) -> float:
+    pair = 2 * math.pi * gbw * choice.cc_f / choice.pair_gm_id
+    return pair * (2 + choice.out_ratio)
+
+
+def evaluate(design, spec, corners, sources, table, vref_of, states: dict):
+    """Figures at each corner in order, stopping at the first corner where a binding row misses its margin;
+    None when the candidate can't be biased or leaves a device out of saturation. states keeps each corner's
+    operating point, which Cf and RZ do not move."""
+    supply_vdd = spec.rows["supply_current"].vdd
+    try:
+        for name, corner in corners.items():
+            if name not in states:
+                values = passive_values(design, table, name)
+                state = operating_point(design, corner, corner.vdd, vref_of[name], values)
+                if state["short"]:
+                    design.rejected = f"{name}: {state['short'][0]}"
+                    return None
+                if abs(corner.vdd - supply_vdd) < 1e-9:
+                    state["supply_at_row"] = state["supply"]
+                else:
+                    state["supply_at_row"] = operating_point(design, corner, supply_vdd,
+                                                             supply_vdd * spec.vref_ratio, values)["supply"]
+                states[name] = state
+            state = states[name]
+            if "CC" not in design.parts:
+                gm6 = states[spec.size_at[0]]["ops"]["M6"]["gm"] if spec.size_at[0] in states else state["ops"]["M6"]["gm"]
+                design.parts.update(feedback_parts(spec, table, design.cf_f))
+                for part in opamp.compensation(design.choice.cc_f, gm6, design.rz_factor, table, spec.size_at[0]):
+                    design.parts[part.name] = part
+            values = passive_values(design, table, name)
+            design.figures[name] = figures(design, corner, spec, sources, values, state["ops"], state["supply_at_row"])
+            design.operating[name] = state
+            if not all(meets(spec, row, design.figures[name][FIGURES[row]]) for row in BINDING):
+                return design.figures
+    except DesignError as error:
+        design.rejected = f"{name}: {error}"
+        return None
+    return design.figures
+
+
+def shortfalls(spec, found: dict) -> list:
+    """(slack beyond the margin as a fraction of the limit, row, corner, value) of every binding row at every
+    corner reached."""
+    found_rows = []
+    for name, values in found.items():
+        for row in BINDING:
+            limit = spec.rows[row]
+            scale = abs(limit.maximum if limit.maximum is not None else limit.minimum)
+            slack = limit.slack(values[FIGURES[row]]) - spec.margins.get(row, 0.0)
+            found_rows.append((slack / scale, row, name, values[FIGURES[row]]))
+    return found_rows
+
+
+def worst_slack(spec, found: dict) -> float:
+    """The least slack beyond the margins; corners not reached count as failing by their number."""
+    return min(item[0] for item in shortfalls(spec, found)) - (len(spec.size_at) - len(found))
+
+
+def worst_row(spec, found: dict) -> tuple:
+    """The binding row, corner and value that lie least inside their limit and margin."""
+    _, row, corner, value = min(shortfalls(spec, found), key=lambda item: item[0])
+    return row, corner, value
+
+
+def rounded(value: float, digits: int = 4) -> float:
+    return float(f"{float(value):.{digits}g}")
+
+
+def device_entry(part) -> dict:
+    if isinstance(part, Mos):
+        return {"name": part.name, "device": DEVICE_NAMES[part.device], "role": part.role, "d": part.d, "g": part.g,
+                "s": part.s, "b": part.b, "finger_w_um": part.finger_w_um, "l_um": part.l_um, "ng": part.ng,
+                "m": part.m}
+    if isinstance(part, Resistor):
+        return {"name": part.name, "device": "rppd", "role": part.role, "plus": part.plus, "minus": part.minus,
+                "body": part.body, "w_um": part.w_um, "l_um": part.l_um, "b": part.b, "m": part.m}
+    return {"name": part.name, "device": "cap_cmim", "role": part.role, "top": part.top, "bottom": part.bottom,
+            "w_um": part.w_um, "l_um": part.l_um, "m": part.m}
+
+
+def document(spec, result: dict) -> dict:
+    """The sized file's content: cells and devices for the views, the search, and each predicted figure
+    beside its limit at every corner."""
+    design = result["design"]
+    cells = [{"name": name, "instance": instance, "about": about, "ports": dict(ports),
+              "devices": [device_entry(design.parts[member]) for member in MEMBERS[name]]}
+             for name, (instance, about, ports) in CELLS.items()]
+    choice = design.choice
+    predicted = {}
+    for row in PREDICTED:
+        limit = spec.rows[row]
+        entry = {"figure": limit.figure, "unit": limit.unit}
+        if limit.minimum is not None:
+            entry["min"] = limit.minimum
+        if limit.maximum is not None:
+            entry["max"] = limit.maximum
+        if row in spec.margins:
+            entry["margin"] = spec.margins[row]
+        values = {name: rounded(design.figures[name][FIGURES[row]]) for name in spec.size_at}
+        entry.update(values)
+        entry["worst"] = limit.worst(values)
+        entry["met"] = all(limit.holds(value) for value in values.values())
+        predicted[row] = entry
+    predicted["gbw"] = {"figure": "|A(100 kHz)| x 100 kHz", "unit": "MHz",
+                        **{name: rounded(design.figures[name]["gbw_mhz"]) for name in spec.size_at}}
+    predicted["loop_crossover"] = {"figure": "loop gain crossover with E1", "unit": "MHz",
+                                   **{name: rounded(design.figures[name]["ugf_mhz"]) for name in spec.size_at}}
+    first = spec.size_at[0]
+    state = design.operating[first]
+    operating = {name: {"id_ua": rounded(op["id"] * 1e6), "gm_id": rounded(op["gm"] / op["id"], 3),
+                        "vgs": round(op["vgs"], 3), "vds": round(op["vds"], 3), "vdss": round(op["vdss"], 3)}
+                 for name, op in state["ops"].items()}
+    return {
+        "format": FORMAT,
+        "block": spec.block,
+        "kit": spec.kit,
+        "spec": str(spec.path),
+        "ports": list(PORTS),
+        "cells": cells,
+        "search": {
+            "candidates": result["evaluated"],
+            "bound": spec.candidates,
+            "gbw_need_mhz": rounded(result["need_gbw"] / 1e6),
+            "choice": {"cc_pf": rounded(choice.cc_f * 1e12), "pair_gm_id": choice.pair_gm_id,
+                       "pair_l_um": choice.pair_l_um, "mirror_gm_id": choice.mirror_gm_id,
+                       "mirror_l_um": choice.mirror_l_um, "second_l_um": choice.second_l_um,
+                       "out_ratio": choice.out_ratio, "sink_gm_id": choice.sink_gm_id,
+                       "sink_l_um": choice.sink_l_um, "gm1_us": rounded(design.gm1 * 1e6),
+                       "cf_pf": rounded(design.cf_f * 1e12), "rz_gm6": design.rz_factor},
+        },
+        "predicted": predicted,
+        "operating_point": {"corner": first, "nodes_v": {name: round(value, 3) for name, value in state["nodes"].items()},
+                            "devices": operating},
+    }
+
+
+def write(path: Path, spec, content: dict) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = (f"# Generated by anthill-sizer size from {spec.path}; change the specification, not this file.\n"
+            + yaml.safe_dump(content, sort_keys=False, width=120, default_flow_style=None))
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(text)
+    temporary.replace(path)
+    return path

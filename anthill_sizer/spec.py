@@ -1,0 +1,212 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from anthill_sizer import kit as kits
+from anthill_sizer import units
+
+CORNER_KEYS = ("process", "vdd", "temp", "res", "cap")
+PROCESSES = ("tt", "ss", "ff")
+SECTIONS = ("typ", "wcs", "bcs")
+# rows whose limits may lie at or below zero
+SIGNED_UNITS = ("dB",)
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    unit: str
+    minimum: float = None
+    maximum: float = None
+    stretch: bool = False
+    vdd: float = None
+
+    def holds(self, value: float) -> bool:
+        """Met when inside both bounds; a limit is met exactly at its value."""
+        if self.minimum is not None and not value >= self.minimum:
+            return False
+        if self.maximum is not None and not value <= self.maximum:
+            return False
+        return True
+
+    def slack(self, value: float) -> float:
+        """Distance inside the nearer bound, in the row's unit; negative when the row fails."""
+        sides = []
+        if self.minimum is not None:
+            sides.append(value - self.minimum)
+        if self.maximum is not None:
+            sides.append(self.maximum - value)
+        return min(sides)
+
+    def worst(self, values: dict) -> str:
+        """The corner whose value lies least inside the limit; the first named wins a tie."""
+        return min(values, key=lambda corner: self.slack(values[corner]))
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: Path
+    block: str
+    kit: str
+    electrode_cases: Path
+    electrode: str
+    stability: str
+    load_f: float
+    vref_ratio: float
+    corners: dict
+    size_at: tuple
+    rows: dict
+    feedback_ohm: float
+    candidates: int
+    margins: dict = field(default_factory=dict)
+
+
+class Reader:
+    def __init__(self, path: Path):
+        self.path = path
+
+    def fail(self, key: str, expected: str, got=None):
+        tail = "" if got is None else f", got {got!r}"
+        raise SpecError(f"{self.path}: {key}: expected {expected}{tail}")
+
+    def table(self, data, key: str) -> dict:
+        if not isinstance(data, dict):
+            self.fail(key, "a mapping", data)
+        return data
+
+    def known(self, data: dict, key: str, allowed) -> None:
+        for name in data:
+            if name not in allowed:
+                where = f"{key}.{name}" if key else str(name)
+                self.fail(where, f"a known key ({', '.join(allowed)})", name)
+
+    def take(self, data: dict, key: str, name: str):
+        if name not in data:
+            self.fail(f"{key}.{name}" if key else name, "a value; the key is missing")
+        return data[name]
+
+    def quantity(self, text, key: str, unit: str, positive=True, prefixed=True) -> float:
+        try:
+            if positive:
+                return units.positive(text, unit, prefixed)
+            return units.parse(text, unit, prefixed)
+        except units.UnitError as error:
+            self.fail(key, str(error).removeprefix("expected "))
+
+    def word(self, value, key: str, allowed=None) -> str:
+        if not isinstance(value, str) or not value.strip():
+            self.fail(key, "a name", value)
+        if allowed is not None and value not in allowed:
+            self.fail(key, f"one of {', '.join(allowed)}", value)
+        return value
+
+
+def load(path) -> Spec:
+    path = Path(path)
+    reader = Reader(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: expected a specification file; there is none")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except (yaml.YAMLError, UnicodeDecodeError) as error:
+        first = str(error).strip().splitlines()[0]
+        raise SpecError(f"{path}: expected YAML; it does not parse ({first})") from None
+    data = reader.table(data, "(top)")
+    reader.known(data, "", ("block", "kit", "electrode", "load", "vref", "corners", "size_at", "rows", "design"))
+
+    block = reader.word(reader.take(data, "", "block"), "block")
+    kit_name = reader.word(reader.take(data, "", "kit"), "kit")
+    try:
+        kits.kit(kit_name)
+    except kits.KitError as error:
+        reader.fail("kit", f"an installed kit ({error})")
+
+    electrode = reader.table(reader.take(data, "", "electrode"), "electrode")
+    reader.known(electrode, "electrode", ("cases", "case", "stability"))
+    cases = Path(reader.word(reader.take(electrode, "electrode", "cases"), "electrode.cases"))
+    case = reader.word(reader.take(electrode, "electrode", "case"), "electrode.case")
+    stability = reader.word(reader.take(electrode, "electrode", "stability"), "electrode.stability")
+
+    load_f = reader.quantity(reader.take(data, "", "load"), "load", "F")
+    vref = reader.take(data, "", "vref")
+    if isinstance(vref, bool) or not isinstance(vref, (int, float)) or not 0 < vref < 1:
+        reader.fail("vref", "VREF as a fraction of VDD, above 0 and below 1", vref)
+
+    corners = {}
+    for name, given in reader.table(reader.take(data, "", "corners"), "corners").items():
+        key = f"corners.{name}"
+        given = reader.table(given, key)
+        reader.known(given, key, CORNER_KEYS)
+        values = {item: reader.take(given, key, item) for item in CORNER_KEYS}
+        corners[name] = Corner(
+            name=str(name),
+            process=reader.word(values["process"], f"{key}.process", PROCESSES),
+            vdd=reader.quantity(values["vdd"], f"{key}.vdd", "V"),
+            temp=reader.quantity(values["temp"], f"{key}.temp", "degC", positive=False),
+            res=reader.word(values["res"], f"{key}.res", SECTIONS),
+            cap=reader.word(values["cap"], f"{key}.cap", SECTIONS))
+    if not corners:
+        reader.fail("corners", "at least one corner")
+    size_at = reader.take(data, "", "size_at")
+    if not isinstance(size_at, list) or not size_at:
+        reader.fail("size_at", "a list of corner names", size_at)
+    for name in size_at:
+        reader.word(name, "size_at", tuple(corners))
+
+    rows = {}
+    for name, given in reader.table(reader.take(data, "", "rows"), "rows").items():
+        rows[name] = row(reader, f"rows.{name}", str(name), reader.table(given, f"rows.{name}"))
+
+    design = reader.table(reader.take(data, "", "design"), "design")
+    reader.known(design, "design", ("feedback_resistor", "candidates", "margins"))
+    feedback = reader.quantity(reader.take(design, "design", "feedback_resistor"), "design.feedback_resistor",
+                               "Ohm")
+    candidates = reader.take(design, "design", "candidates")
+    if isinstance(candidates, bool) or not isinstance(candidates, int) or candidates < 1:
+        reader.fail("design.candidates", "a whole number of at least 1", candidates)
+    margins = {}
+    for name, text in reader.table(reader.take(design, "design", "margins"), "design.margins").items():
+        if name not in rows:
+            reader.fail(f"design.margins.{name}", f"the name of a row ({', '.join(rows)})", name)
+        margins[name] = reader.quantity(text, f"design.margins.{name}", rows[name].unit, prefixed=False)
+
+    return Spec(path=path, block=block, kit=kit_name, electrode_cases=cases, electrode=case, stability=stability,
+                load_f=load_f, vref_ratio=float(vref), corners=corners, size_at=tuple(size_at), rows=rows,
+                feedback_ohm=feedback, candidates=candidates, margins=margins)
+
+
+def row(reader: Reader, key: str, name: str, given: dict) -> Row:
+    reader.known(given, key, ("figure", "unit", "min", "max", "stretch", "vdd"))
+    figure = reader.word(reader.take(given, key, "figure"), f"{key}.figure")
+    if figure.count(".") != 1:
+        reader.fail(f"{key}.figure", "BENCH.NAME", figure)
+    unit = reader.word(reader.take(given, key, "unit"), f"{key}.unit")
+    if "min" not in given and "max" not in given:
+        reader.fail(key, "a min or a max; both are missing")
+    positive = unit not in SIGNED_UNITS
+    bounds = {side: reader.quantity(given[side], f"{key}.{side}", unit, positive, prefixed=False)
+              for side in ("min", "max") if side in given}
+    if "min" in bounds and "max" in bounds and not bounds["min"] < bounds["max"]:
+        reader.fail(f"{key}.max", f"a value above min ({given['min']})", given["max"])
+    stretch = given.get("stretch", False)
+    if not isinstance(stretch, bool):
+        reader.fail(f"{key}.stretch", "true or false", stretch)
+    vdd = reader.quantity(given["vdd"], f"{key}.vdd", "V") if "vdd" in given else None
+    return Row(name=name, figure=figure, unit=unit, minimum=bounds.get("min"), maximum=bounds.get("max"),
+               stretch=stretch, vdd=vdd)
