@@ -44,6 +44,8 @@ def command_size(args) -> int:
     corners = specification.size_at
     print(f"{'row':<18} {'limit':>16} " + " ".join(f"{name:>9}" for name in corners))
     for row, entry in content["predicted"].items():
+        if not all(isinstance(entry.get(name), float) for name in corners):
+            continue
         bounds = " ".join(f"{side} {entry[side]:g}" for side in ("min", "max") if side in entry) or "-"
         print(f"{row:<18} {bounds + ' ' + entry['unit']:>16} " + " ".join(f"{entry[name]:>9.4g}" for name in corners))
     print(f"size: {written}, {result['evaluated']} of {specification.candidates} candidates, "

@@ -74,6 +74,8 @@ class Spec:
     rows: dict
     feedback_ohm: float
     candidates: int
+    loop_gain_min: float
+    loop_gain_corner: str
     margins: dict = field(default_factory=dict)
 
 
@@ -174,21 +176,38 @@ def load(path) -> Spec:
         rows[name] = row(reader, f"rows.{name}", str(name), reader.table(given, f"rows.{name}"))
 
     design = reader.table(reader.take(data, "", "design"), "design")
-    reader.known(design, "design", ("feedback_resistor", "candidates", "margins"))
+    reader.known(design, "design", ("feedback_resistor", "candidates", "loop_gain_100k", "margins"))
     feedback = reader.quantity(reader.take(design, "design", "feedback_resistor"), "design.feedback_resistor",
                                "Ohm")
     candidates = reader.take(design, "design", "candidates")
     if isinstance(candidates, bool) or not isinstance(candidates, int) or candidates < 1:
         reader.fail("design.candidates", "a whole number of at least 1", candidates)
+    loop = reader.table(reader.take(design, "design", "loop_gain_100k"), "design.loop_gain_100k")
+    reader.known(loop, "design.loop_gain_100k", ("min", "corner"))
+    loop_min = reader.take(loop, "design.loop_gain_100k", "min")
+    if isinstance(loop_min, bool) or not isinstance(loop_min, (int, float)) or not loop_min > 0:
+        reader.fail("design.loop_gain_100k.min", "a loop gain magnitude above zero", loop_min)
+    loop_corner = reader.word(reader.take(loop, "design.loop_gain_100k", "corner"), "design.loop_gain_100k.corner",
+                              tuple(corners))
     margins = {}
     for name, text in reader.table(reader.take(design, "design", "margins"), "design.margins").items():
         if name not in rows:
             reader.fail(f"design.margins.{name}", f"the name of a row ({', '.join(rows)})", name)
-        margins[name] = reader.quantity(text, f"design.margins.{name}", rows[name].unit, prefixed=False)
+        key, limit = f"design.margins.{name}", rows[name]
+        margin = reader.quantity(text, key, limit.unit, positive=False, prefixed=False)
+        if margin < 0:
+            reader.fail(key, f"a margin of zero or more {limit.unit}", text)
+        if limit.minimum is not None and limit.maximum is not None and not 2 * margin < limit.maximum - limit.minimum:
+            reader.fail(key, f"a margin under half the span from min to max, {limit.maximum - limit.minimum:g} "
+                        f"{limit.unit}", text)
+        if limit.minimum is None and limit.unit not in SIGNED_UNITS and not margin < limit.maximum:
+            reader.fail(key, f"a margin under the row's max, {limit.maximum:g} {limit.unit}", text)
+        margins[name] = margin
 
     return Spec(path=path, block=block, kit=kit_name, electrode_cases=cases, electrode=case, stability=stability,
                 load_f=load_f, vref_ratio=float(vref), corners=corners, size_at=tuple(size_at), rows=rows,
-                feedback_ohm=feedback, candidates=candidates, margins=margins)
+                feedback_ohm=feedback, candidates=candidates, loop_gain_min=float(loop_min),
+                loop_gain_corner=loop_corner, margins=margins)
 
 
 def row(reader: Reader, key: str, name: str, given: dict) -> Row:

@@ -5,14 +5,16 @@ from pathlib import Path
 import pytest
 import yaml
 
-from anthill_sizer import electrode, ngspice
+from anthill_sizer import electrode, ngspice, spec
 from anthill_sizer import kit as kits
 from anthill_sizer.views import netlist
 
 SIZED = Path("designs/tia/sized.yaml")
+SPEC = Path("specs/tia.yaml")
 NETLIST = Path("netlist/tia.spice")
-DECK = Path("tests/cases/tia_tt_second_simulation.sp")
+DECK = Path("tests/cases/tia_second_simulation.sp")
 PENDING = Path("signoff/pending")
+CORNERS = ("tt", "ss", "ff")
 TOLERANCE = 0.25
 # predicted row: the figure the deck writes
 FIGURES = {"transimpedance": "zt_10k_kohm", "bandwidth": "bw_mhz", "input_noise": "in_100k_pa",
@@ -25,46 +27,51 @@ def magnitude(row: str, value: float) -> float:
 
 
 def listed() -> set:
-    return set(re.findall(r"^misses:sizer:tt:(\w+)\s", PENDING.read_text(), re.MULTILINE))
+    return set(re.findall(r"^misses:sizer:(\w+:\w+)\s", PENDING.read_text(), re.MULTILINE))
+
+
+def simulate(corner: str) -> dict:
+    specification = spec.load(SPEC)
+    case = electrode.load(specification.electrode_cases)[specification.electrode]
+    chosen = specification.corners[corner]
+    supply = specification.rows["supply_current"].vdd
+    models = kits.kit_folder(specification.kit) / kits.KITS[specification.kit].models
+    deck = DECK.read_text().format(
+        models=models, netlist=NETLIST.resolve(), process=chosen.process, res=chosen.res, cap=chosen.cap,
+        temp=chosen.temp, vdd=chosen.vdd, vref=chosen.vdd * specification.vref_ratio, load=specification.load_f,
+        cp=case.cp_f, rl=case.rl_ohm, cl=case.cl_f, supply_vdd=supply, supply_vref=supply * specification.vref_ratio)
+    plots = ngspice.run(ngspice.Job(f"second-simulation-{corner}", deck, vectors=tuple(FIGURES.values())))
+    return {name: float(values[0]) for name, values in plots["out.raw"][-1].items()}
 
 
 @pytest.fixture(scope="module")
 def simulated() -> dict:
-    sized = yaml.safe_load(SIZED.read_text())
-    case = electrode.load(electrode.CASES)[sized_source()]
-    models = kits.kit_folder("ihp-sg13g2") / kits.KITS["ihp-sg13g2"].models
-    load = yaml.safe_load(Path(sized["spec"]).read_text())["load"].replace(" ", "")
-    deck = DECK.read_text().format(models=models, netlist=NETLIST.resolve(), load=load, cp=case.cp_f,
-                                   rl=case.rl_ohm, cl=case.cl_f)
-    plots = ngspice.run(ngspice.Job("second-simulation", deck, vectors=tuple(FIGURES.values())))["out.raw"]
-    return {name: float(values[0]) for name, values in plots[-1].items()}
+    return {corner: simulate(corner) for corner in CORNERS}
 
 
-def sized_source() -> str:
-    sized = yaml.safe_load(SIZED.read_text())
-    return yaml.safe_load(Path(sized["spec"]).read_text())["electrode"]["case"]
-
-
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("row", FIGURES)
-def test_prediction_within_a_quarter_of_the_schematic(simulated, row):
-    predicted = yaml.safe_load(SIZED.read_text())["predicted"][row]["tt"]
-    figure = simulated[FIGURES[row]]
+def test_prediction_within_a_quarter_of_the_schematic(simulated, row, corner):
+    predicted = yaml.safe_load(SIZED.read_text())["predicted"][row][corner]
+    figure = simulated[corner][FIGURES[row]]
     error = abs(magnitude(row, predicted) / magnitude(row, figure) - 1)
-    if error > TOLERANCE and row in listed():
-        pytest.xfail(f"misses:sizer:tt:{row} predicted {predicted:.4g}, simulated {figure:.4g}")
-    assert error <= TOLERANCE, f"{row}: predicted {predicted:.4g}, simulated {figure:.4g} ({error:.0%} apart)"
+    if error > TOLERANCE and f"{corner}:{row}" in listed():
+        pytest.xfail(f"misses:sizer:{corner}:{row} predicted {predicted:.4g}, simulated {figure:.4g}")
+    assert error <= TOLERANCE, f"{row} at {corner}: predicted {predicted:.4g}, simulated {figure:.4g} ({error:.0%})"
 
 
-def test_second_simulation_reads_the_deck_figures(simulated):
-    assert set(simulated) >= set(FIGURES.values())
-    assert all(math.isfinite(value) for value in simulated.values())
+def test_second_simulation_reads_every_figure(simulated):
+    for corner in CORNERS:
+        assert set(simulated[corner]) >= set(FIGURES.values())
+        assert all(math.isfinite(value) for value in simulated[corner].values())
 
 
 def test_quarter_tolerance_catches_a_factor_of_two():
     for row in FIGURES:
         value = -43.0 if row == "supply_ripple" else 40.0
-        doubled = value + 20 * math.log10(2) if row == "supply_ripple" else 2 * value
-        assert abs(magnitude(row, doubled) / magnitude(row, value) - 1) > TOLERANCE
+        for factor in (2.0, 0.5):
+            changed = value + 20 * math.log10(factor) if row == "supply_ripple" else factor * value
+            assert abs(magnitude(row, changed) / magnitude(row, value) - 1) > TOLERANCE
 
 
 def test_committed_netlist_builds_the_same_in_two_folders(tmp_path):

@@ -4,6 +4,8 @@ from anthill_sizer.sizing import devices
 from anthill_sizer.sizing.devices import DesignError, Mos, Resistor
 
 MIRROR_RATIO = 4
+SENSE_RATIO = 8
+STARTUP_LEAK = 0.01
 RESISTOR_W_UM = 0.5
 SEGMENT_MAX_UM = 20.0
 PMOS_GM_ID = 8.0
@@ -48,9 +50,12 @@ def size(nmos, pmos, unit: Mos, unit_current: float, vdd: float, passives, corne
     ohm = devices.root(excess, 1.0, (gate - 0.01) / current, tolerance=1e-3)
     resistance = resistor("RB", "reference resistor", "NR", "VSS", ohm, passives, corner)
 
+    # MS2 mirrors MB1 SENSE_RATIO times, so that once the reference runs it outpulls the weak MS1 at every
+    # corner and holds MS3 off; a sense device in weak inversion of its own did not at ff
     startup = [
         Mos("MS1", "pmos", "start-up pull-up", "ST", "VSS", "VDD", "VDD", 0.15, 10.0, 1),
-        Mos("MS2", "nmos", "start-up sense", "ST", "NBIAS", "VSS", "VSS", 0.5, 0.5, 2),
+        Mos("MS2", "nmos", "start-up sense", "ST", "NBIAS", "VSS", "VSS", unit.finger_w_um, unit.l_um,
+            unit.ng * SENSE_RATIO),
         Mos("MS3", "nmos", "start-up kick", "PBIAS", "ST", "VSS", "VSS", 0.3, 1.0, 1),
     ]
     return [reference, wide, mirror, diode, resistance] + startup
@@ -96,4 +101,8 @@ def solve(nmos, pmos, parts: dict, ohm: float, vdd: float) -> dict:
         lambda v: devices.current(pmos, pull, vdd, vdd - v) - devices.current(nmos, sense, result["nbias"], v),
         0.0, vdd, tolerance=1e-6)
     result["istart"] = devices.current(pmos, pull, vdd, vdd - result["st"])
+    leak = devices.current(nmos, parts["MS3"], result["st"], result["pbias"])
+    if leak > STARTUP_LEAK * result["ib"]:
+        raise DesignError(f"MS3: the start-up stays on, {leak * 1e9:.3g} nA into PBIAS against "
+                          f"{result['ib'] * 1e6:.3g} uA in the reference")
     return result

@@ -126,7 +126,10 @@ class Network:
         unit = np.zeros(self.size())
         unit[index] = 1.0
         matrices = np.swapaxes(self.matrices(frequencies), 1, 2)
-        gains = np.linalg.solve(matrices, np.broadcast_to(unit, (len(frequencies), self.size()))[..., None])[..., 0]
+        try:
+            gains = np.linalg.solve(matrices, np.broadcast_to(unit, (len(frequencies), self.size()))[..., None])[..., 0]
+        except np.linalg.LinAlgError:
+            raise NetworkError("the small-signal network is singular: a node floats") from None
         parts = {}
         for a, b, density, label in self.noise:
             transfer = (gains[:, a] if a is not None else 0) - (gains[:, b] if b is not None else 0)
@@ -180,7 +183,8 @@ def crossover(frequencies: np.ndarray, gain: np.ndarray):
 
 
 def falls_below(frequencies: np.ndarray, magnitude: np.ndarray, level: float):
-    """The first frequency at which magnitude falls below level, interpolated in log-log; None if never."""
+    """The first frequency at which magnitude falls below level, interpolated in log-log (linearly in the
+    magnitude where it reaches zero); None if never."""
     below = np.nonzero(magnitude < level)[0]
     if below.size == 0:
         return None
@@ -188,5 +192,8 @@ def falls_below(frequencies: np.ndarray, magnitude: np.ndarray, level: float):
     if high == 0:
         return float(frequencies[0])
     low = high - 1
-    fraction = (math.log(magnitude[low]) - math.log(level)) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+    if magnitude[high] > 0:
+        fraction = (math.log(magnitude[low]) - math.log(level)) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+    else:
+        fraction = (magnitude[low] - level) / (magnitude[low] - magnitude[high])
     return math.exp(math.log(frequencies[low]) + fraction * math.log(frequencies[high] / frequencies[low]))

@@ -23,6 +23,7 @@ MEMBERS = {"tia_opamp": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "RZ", "CC"),
            "tia_bias": ("MB1", "MB2", "MB3", "MB4", "RB", "MS1", "MS2", "MS3"),
            "tia_feedback": ("RF", "CF")}
 DEVICE_NAMES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+LOOP_GAIN = "loop_gain_100k"
 BINDING = ("supply_current", "transimpedance", "bandwidth", "input_noise", "phase_margin", "supply_ripple")
 PREDICTED = BINDING + ("phase_margin_e2",)
 FIGURES = {"supply_current": "idd_ua", "transimpedance": "zt_10k_kohm", "bandwidth": "bw_mhz",
@@ -30,19 +31,19 @@ FIGURES = {"supply_current": "idd_ua", "transimpedance": "zt_10k_kohm", "bandwid
            "phase_margin_e2": "pm_e2_deg"}
 
 # the candidate grid, walked in the order of estimated supply current
-CC_PF = (0.5, 0.75, 1.0, 1.5)
+CC_PF = (0.4, 0.5, 0.75)
 PAIR_GM_ID = (18.0, 21.0)
 PAIR_L_UM = (2.0, 4.0)
-MIRROR = ((8.0, 4.0), (10.0, 4.0), (12.0, 4.0))
+MIRROR = ((10.0, 4.0), (12.0, 4.0))
 SECOND_L_UM = (0.5, 1.0)
 OUT_RATIO = (1.5, 2.0, 3.0)
-GBW_FACTOR = (0.6, 0.8, 1.0)
-SINK = ((14.0, 10.0), (14.0, 4.0))
+GBW_FACTOR = (1.0, 1.3, 1.6, 2.0)
+SINK = ((14.0, 10.0),)
 # Cf and RZ in the order of falling phase margin: when the first fails it, the rest are skipped
 CF_PF = (0.8, 0.6, 0.45)
 RZ_FACTOR = (5.0, 4.0, 3.0)
 # rows that neither Cf nor RZ moves much: once one fails, the rest of a candidate's Cf and RZ are skipped
-CORE_ROWS = ("supply_current", "input_noise", "supply_ripple")
+CORE_ROWS = ("supply_current", "input_noise", "supply_ripple", "loop_gain_100k")
 # corners most likely to fail go first, so a poor candidate costs one corner
 EVALUATION_ORDER = ("ss", "ff", "tt")
 
@@ -95,7 +96,8 @@ def corners_of(spec, root: Path) -> dict:
         section, temp = passives.CORNERS.get(name, (None, None))
         if (section, temp) != (corner.res, corner.temp) or corner.res != corner.cap:
             raise SizingError(f"{spec.path}: corners.{name}: expected res and cap {section} at {temp} degC, as the "
-                              f"passives table holds them, got res {corner.res}, cap {corner.cap} at {corner.temp:g} degC")
+                              f"passives table holds them, got res {corner.res}, cap {corner.cap} at "
+                              f"{corner.temp:g} degC")
         found[name] = Corner(name, corner.vdd, corner.temp, loaded["nmos"], loaded["pmos"])
     return found
 
@@ -184,7 +186,8 @@ def phase_margin(design, corner, values, ops, source, load_f) -> tuple:
     frequency, phase = network.crossover(LOOP_HZ, gain)
     if frequency is None:
         raise DesignError("the loop gain never crosses 1 between 1 Hz and 10 GHz")
-    return 180.0 + phase, frequency
+    at_ripple = int(np.argmin(np.abs(LOOP_HZ - RIPPLE_HZ)))
+    return 180.0 + phase, frequency, abs(gain[at_ripple])
 
 
 def figures(design: Design, corner: Corner, spec, sources: dict, values: dict, ops: dict, supply: float) -> dict:
@@ -198,8 +201,8 @@ def figures(design: Design, corner: Corner, spec, sources: dict, values: dict, o
     gain = np.abs(drive.v("OUT")[at_noise] / drive.v("IN")[at_noise])
     noise = math.sqrt(circuit.output_noise([NOISE_HZ], "OUT")[0]) / zt[at_noise]
     ripple = circuit.solve([RIPPLE_HZ], drives={"VDD": 1.0}).v("OUT")[0]
-    margin, crossing = phase_margin(design, corner, values, ops, main, spec.load_f)
-    margin_e2, _ = phase_margin(design, corner, values, ops, sources[spec.stability], spec.load_f)
+    margin, crossing, loop = phase_margin(design, corner, values, ops, main, spec.load_f)
+    margin_e2, _, _ = phase_margin(design, corner, values, ops, sources[spec.stability], spec.load_f)
     return {
         "idd_ua": supply * 1e6,
         "zt_10k_kohm": zt[0] / 1e3,
@@ -210,7 +213,34 @@ def figures(design: Design, corner: Corner, spec, sources: dict, values: dict, o
         "ripple_100k_db": 20 * math.log10(abs(ripple)),
         "gbw_mhz": gain * NOISE_HZ / 1e6,
         "ugf_mhz": crossing / 1e6,
+        "loop_100k": loop,
     }
+
+
+NOISE_GROUPS = {"RF": ("RF thermal",), "pair thermal": ("M1 thermal", "M2 thermal"),
+                "pair flicker": ("M1 flicker", "M2 flicker"), "mirror thermal": ("M3 thermal", "M4 thermal"),
+                "mirror flicker": ("M3 flicker", "M4 flicker")}
+
+
+def noise_budget(design: Design, corner: Corner, spec, sources: dict, values: dict, ops: dict) -> dict:
+    """Input-referred noise at 100 kHz in pA/rtHz by source group; the groups add as powers to the total."""
+    circuit = build_network(design, corner, values, ops, sources[spec.electrode], spec.load_f)
+    drive = circuit.solve([NOISE_HZ], drives={"VS": 1.0})
+    zt = abs(drive.v("OUT")[0] / drive.i("VS")[0])
+    parts = {label: value[0] for label, value in circuit.noise_parts([NOISE_HZ], "OUT").items()}
+    grouped = {name: sum(parts[label] for label in labels) for name, labels in NOISE_GROUPS.items()}
+    grouped["rest"] = sum(parts.values()) - sum(grouped.values())
+    grouped["total"] = sum(parts.values())
+    return {name: math.sqrt(max(value, 0.0)) / zt * 1e12 for name, value in grouped.items()}
+
+
+def missed(spec, corner: str, values: dict) -> set:
+    """Binding rows that miss their margin at one corner, and the loop gain at 100 kHz where the
+    specification asks for it at this corner."""
+    found = {row for row in BINDING if not meets(spec, row, values[FIGURES[row]])}
+    if corner == spec.loop_gain_corner and values["loop_100k"] < spec.loop_gain_min:
+        found.add(LOOP_GAIN)
+    return found
 
 
 def meets(spec, row: str, value: float, margin: bool = True) -> bool:
@@ -310,14 +340,13 @@ def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
             score = worst_slack(spec, design.figures)
             if best is None or score > best[0]:
                 best = (score, design)
-            missed = {row for name, values in design.figures.items() for row in BINDING
-                      if not meets(spec, row, values[FIGURES[row]])}
-            if not missed and len(design.figures) == len(corners):
+            misses = set().union(*(missed(spec, name, values) for name, values in design.figures.items()))
+            if not misses and len(design.figures) == len(corners):
                 chosen = design
                 break
-            if "input_noise" in missed:
+            if "input_noise" in misses:
                 noisy.add(noise_group(choice, factor))
-            if missed & set(CORE_ROWS) or (first_inner and "phase_margin" in missed):
+            if misses & set(CORE_ROWS) or (first_inner and "phase_margin" in misses):
                 break
             first_inner = False
 
@@ -327,6 +356,9 @@ def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
             raise SizingError(f"{spec.path}: rows: none of {evaluated} candidates could be biased at every corner; "
                               f"{count} failed as {common}")
         row, corner, reached = worst_row(spec, best[1].figures)
+        if row == LOOP_GAIN:
+            raise SizingError(f"{spec.path}: design.loop_gain_100k: no candidate of {evaluated} reaches it; the best "
+                              f"reached {reached:.3g} at {corner} (min {spec.loop_gain_min:g})")
         limit = spec.rows[row]
         bound = " ".join(f"{side} {value:g}" for side, value in (("min", limit.minimum), ("max", limit.maximum))
                          if value is not None)
@@ -363,15 +395,16 @@ def evaluate(design, spec, corners, sources, table, vref_of, states: dict):
                                                              supply_vdd * spec.vref_ratio, values)["supply"]
                 states[name] = state
             state = states[name]
+            # RZ follows gm6 at the first corner evaluated, ss where there is one
             if "CC" not in design.parts:
-                gm6 = states[spec.size_at[0]]["ops"]["M6"]["gm"] if spec.size_at[0] in states else state["ops"]["M6"]["gm"]
+                gm6 = states[next(iter(corners))]["ops"]["M6"]["gm"]
                 design.parts.update(feedback_parts(spec, table, design.cf_f))
                 for part in opamp.compensation(design.choice.cc_f, gm6, design.rz_factor, table, spec.size_at[0]):
                     design.parts[part.name] = part
             values = passive_values(design, table, name)
             design.figures[name] = figures(design, corner, spec, sources, values, state["ops"], state["supply_at_row"])
             design.operating[name] = state
-            if not all(meets(spec, row, design.figures[name][FIGURES[row]]) for row in BINDING):
+            if missed(spec, name, design.figures[name]):
                 return design.figures
     except DesignError as error:
         design.rejected = f"{name}: {error}"
@@ -381,7 +414,7 @@ def evaluate(design, spec, corners, sources, table, vref_of, states: dict):
 
 def shortfalls(spec, found: dict) -> list:
     """(slack beyond the margin as a fraction of the limit, row, corner, value) of every binding row at every
-    corner reached."""
+    corner reached, and of the loop gain at 100 kHz where it is asked for."""
     found_rows = []
     for name, values in found.items():
         for row in BINDING:
@@ -389,6 +422,9 @@ def shortfalls(spec, found: dict) -> list:
             scale = abs(limit.maximum if limit.maximum is not None else limit.minimum)
             slack = limit.slack(values[FIGURES[row]]) - spec.margins.get(row, 0.0)
             found_rows.append((slack / scale, row, name, values[FIGURES[row]]))
+        if name == spec.loop_gain_corner:
+            loop = values["loop_100k"]
+            found_rows.append(((loop - spec.loop_gain_min) / spec.loop_gain_min, LOOP_GAIN, name, loop))
     return found_rows
 
 
@@ -442,10 +478,21 @@ def document(spec, result: dict) -> dict:
         entry["worst"] = limit.worst(values)
         entry["met"] = all(limit.holds(value) for value in values.values())
         predicted[row] = entry
+    loop = {name: rounded(design.figures[name]["loop_100k"]) for name in spec.size_at}
+    predicted[LOOP_GAIN] = {"figure": "|T(100 kHz)| with E1", "unit": "1", "min": spec.loop_gain_min,
+                            "corner": spec.loop_gain_corner, **loop,
+                            "met": loop[spec.loop_gain_corner] >= spec.loop_gain_min}
     predicted["gbw"] = {"figure": "|A(100 kHz)| x 100 kHz", "unit": "MHz",
                         **{name: rounded(design.figures[name]["gbw_mhz"]) for name in spec.size_at}}
     predicted["loop_crossover"] = {"figure": "loop gain crossover with E1", "unit": "MHz",
                                    **{name: rounded(design.figures[name]["ugf_mhz"]) for name in spec.size_at}}
+    sources = electrode.load(spec.electrode_cases)
+    budgets = {name: noise_budget(design, result["corners"][name], spec, sources,
+                                  passive_values(design, result["passives"], name), design.operating[name]["ops"])
+               for name in spec.size_at}
+    predicted["noise_budget"] = {"figure": "input noise at 100 kHz by source, adding as powers", "unit": "pA/rtHz",
+                                 **{group: {name: rounded(budgets[name][group], 3) for name in spec.size_at}
+                                    for group in budgets[spec.size_at[0]]}}
     first = spec.size_at[0]
     state = design.operating[first]
     operating = {name: {"id_ua": rounded(op["id"] * 1e6), "gm_id": rounded(op["gm"] / op["id"], 3),
@@ -470,8 +517,9 @@ def document(spec, result: dict) -> dict:
                        "cf_pf": rounded(design.cf_f * 1e12), "rz_gm6": design.rz_factor},
         },
         "predicted": predicted,
-        "operating_point": {"corner": first, "nodes_v": {name: round(value, 3) for name, value in state["nodes"].items()},
-                            "devices": operating},
+        "nodes_v": {corner: {name: round(value, 3) for name, value in design.operating[corner]["nodes"].items()}
+                    for corner in spec.size_at},
+        "operating_point": {"corner": first, "devices": operating},
     }
 
 

@@ -1,0 +1,232 @@
+import itertools
+import tomllib
+from pathlib import Path
+
+import pytest
+import yaml
+
+from anthill_sizer import cli, spec
+from anthill_sizer.sizing import tia
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs/tia.yaml"
+LIMITS = ROOT / "signoff/tia.limits.toml"
+TOP_KEYS = ("block", "kit", "electrode", "load", "vref", "corners", "size_at", "rows", "design")
+MISSING = object()
+
+
+@pytest.fixture(scope="module")
+def loaded():
+    return spec.load(SPEC)
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return tomllib.loads(LIMITS.read_text())
+
+
+def edited(tmp_path, where, value) -> Path:
+    """A copy of specs/tia.yaml with one key set to value, or removed when value is MISSING."""
+    data = yaml.safe_load(SPEC.read_text())
+    *parents, last = where
+    place = data
+    for key in parents:
+        place = place[key]
+    if value is MISSING:
+        del place[last]
+    else:
+        place[last] = value
+    path = tmp_path / "tia.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def refused(capsys, tmp_path, path, key, words=()) -> None:
+    assert cli.main(["size", str(path), "-o", str(tmp_path / "sized.yaml")]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.endswith("\n"), error
+    assert str(path) in error, error
+    if key is not None:
+        assert f": {key}: expected " in error, error
+    else:
+        assert ": expected " in error, error
+    for word in words:
+        assert word in error, f"{word!r} not in {error!r}"
+    assert not (tmp_path / "sized.yaml").exists()
+
+
+# the locked table
+
+def test_rows_equal_the_locked_table(loaded, limits):
+    locked = {row["name"]: row for row in limits["spec"]}
+    assert loaded.kit == limits["kit"]
+    assert set(loaded.rows) == set(locked)
+    for name, row in loaded.rows.items():
+        expected = locked[name]
+        assert (row.name, row.figure, row.unit) == (expected["name"], expected["figure"], expected["unit"])
+        assert row.minimum == expected.get("min"), name
+        assert row.maximum == expected.get("max"), name
+        assert row.stretch == expected.get("stretch", False), name
+
+
+def test_corners_equal_the_locked_table(loaded, limits):
+    locked = {corner["name"]: corner for corner in limits["corner"]}
+    assert set(loaded.corners) == set(locked)
+    for name, corner in loaded.corners.items():
+        expected = locked[name]
+        assert (corner.process, corner.vdd, corner.temp, corner.res, corner.cap) == \
+            (expected["process"], expected["vdd"], expected["temp"], expected["res"], expected["cap"]), name
+
+
+def test_supply_row_is_held_at_the_locked_vdd(loaded, limits):
+    locked = next(row for row in limits["spec"] if row["name"] == "supply_current")
+    assert loaded.rows["supply_current"].vdd == locked["at"]["vdd"]
+
+
+def test_negative_decibels_and_degrees_are_accepted(tmp_path):
+    found = spec.load(edited(tmp_path, ("corners", "tt", "temp"), "-40 degC"))
+    assert found.rows["supply_ripple"].maximum == -40
+    assert found.corners["tt"].temp == -40 and found.corners["ff"].temp == -40
+
+
+# bad input
+
+def test_yaml_that_does_not_parse(tmp_path, capsys):
+    path = tmp_path / "tia.yaml"
+    path.write_text(SPEC.read_text().replace("size_at: [tt, ss, ff]", "size_at: [tt, ss, ff"))
+    refused(capsys, tmp_path, path, None, ["YAML"])
+
+
+def test_empty_file(tmp_path, capsys):
+    path = tmp_path / "tia.yaml"
+    path.write_text("")
+    refused(capsys, tmp_path, path, "(top)", ["mapping"])
+
+
+def test_missing_file(tmp_path, capsys):
+    refused(capsys, tmp_path, tmp_path / "none.yaml", None, ["specification file"])
+
+
+@pytest.mark.parametrize("key", TOP_KEYS)
+def test_missing_top_level_key(tmp_path, capsys, key):
+    refused(capsys, tmp_path, edited(tmp_path, (key,), MISSING), key, ["missing"])
+
+
+@pytest.mark.parametrize("where, value, key, words", [
+    (("rows", "bandwidth", "figure"), MISSING, "rows.bandwidth.figure", ["missing"]),
+    (("rows", "bandwidth", "unit"), MISSING, "rows.bandwidth.unit", ["missing"]),
+    (("rows", "input_noise", "max"), MISSING, "rows.input_noise", ["min or a max"]),
+    (("rows", "supply_current", "max"), "60 uAmp", "rows.supply_current.max", ["uA"]),
+    (("rows", "supply_current", "max"), "60", "rows.supply_current.max", ["uA"]),
+    (("rows", "supply_current", "max"), 60, "rows.supply_current.max", ["uA"]),
+    (("rows", "supply_current", "max"), "0.06 mA", "rows.supply_current.max", ["uA"]),
+    (("load",), "0 pF", "load", ["above zero"]),
+    (("load",), "-1 pF", "load", ["above zero"]),
+    (("corners", "ss", "vdd"), "0 V", "corners.ss.vdd", ["above zero"]),
+    (("corners", "ss", "vdd"), "-1.08 V", "corners.ss.vdd", ["above zero"]),
+    (("design", "feedback_resistor"), "0 kOhm", "design.feedback_resistor", ["above zero"]),
+    (("design", "feedback_resistor"), "-100 kOhm", "design.feedback_resistor", ["above zero"]),
+    (("rows", "transimpedance", "min"), "120 kOhm", "rows.transimpedance.max", ["above min"]),
+    (("rows", "transimpedance", "min"), "130 kOhm", "rows.transimpedance.max", ["above min"]),
+    (("gain",), "1 dB", "gain", ["known key"]),
+    (("rows", "bandwidth", "typ"), "2 MHz", "rows.bandwidth.typ", ["known key"]),
+    (("corners", "tt", "corner"), "tm", "corners.tt.corner", ["known key"]),
+    (("electrode", "model"), "randles", "electrode.model", ["known key"]),
+    (("design", "seed"), 1, "design.seed", ["known key"]),
+    (("kit",), "nokit", "kit", ["nokit"]),
+    (("design", "candidates"), 0, "design.candidates", ["whole number"]),
+    (("design", "candidates"), 2.5, "design.candidates", ["whole number"]),
+    (("design", "candidates"), "30", "design.candidates", ["whole number"]),
+    (("vref",), 0, "vref", ["fraction of VDD"]),
+    (("vref",), 1, "vref", ["fraction of VDD"]),
+    (("vref",), 1.5, "vref", ["fraction of VDD"]),
+    (("size_at",), ["tt", "typical"], "size_at", ["'typical'"]),
+    (("design", "margins", "gain"), "1 dB", "design.margins.gain", ["name of a row"]),
+    (("design", "margins", "input_noise"), "-0.1 pA/rtHz", "design.margins.input_noise", ["zero or more"]),
+    (("design", "margins", "input_noise"), "1 pA/rtHz", "design.margins.input_noise", ["under the row's max"]),
+    (("design", "margins", "transimpedance"), "20 kOhm", "design.margins.transimpedance", ["half the span"]),
+    (("design", "loop_gain_100k"), MISSING, "design.loop_gain_100k", ["missing"]),
+    (("design", "loop_gain_100k", "min"), 0, "design.loop_gain_100k.min", ["above zero"]),
+    (("design", "loop_gain_100k", "min"), "100", "design.loop_gain_100k.min", ["above zero"]),
+    (("design", "loop_gain_100k", "corner"), "sf", "design.loop_gain_100k.corner", ["one of"]),
+], ids=lambda item: "missing" if item is MISSING else None)
+def test_bad_input_stops_size(tmp_path, capsys, where, value, key, words):
+    refused(capsys, tmp_path, edited(tmp_path, where, value), key, words)
+
+
+def test_margins_just_inside_their_limits_are_accepted(tmp_path):
+    path = edited(tmp_path, ("design", "margins", "input_noise"), "0.99 pA/rtHz")
+    assert spec.load(path).margins["input_noise"] == 0.99
+    path = edited(tmp_path, ("design", "margins", "transimpedance"), "19.9 kOhm")
+    assert spec.load(path).margins["transimpedance"] == 19.9
+    path = edited(tmp_path, ("design", "margins", "phase_margin"), "0 deg")
+    assert spec.load(path).margins["phase_margin"] == 0
+
+
+# limits and margins
+
+def just_past(value: float, outward: int) -> float:
+    return value + outward * abs(value) * 1e-9
+
+
+@pytest.mark.parametrize("name, bound, outward", [
+    ("bandwidth", 1.0, -1),
+    ("supply_current", 60.0, 1),
+    ("supply_ripple", -40.0, 1),
+    ("transimpedance", 80.0, -1),
+    ("transimpedance", 120.0, 1),
+])
+def test_limit_met_exactly_and_just_past(loaded, name, bound, outward):
+    row = loaded.rows[name]
+    assert row.holds(bound) and tia.meets(loaded, name, bound, margin=False)
+    assert not row.holds(just_past(bound, outward))
+    assert not tia.meets(loaded, name, just_past(bound, outward), margin=False)
+    assert row.holds(just_past(bound, -outward))
+
+
+@pytest.mark.parametrize("name, bound, outward", [
+    ("bandwidth", 1.0, -1),
+    ("supply_current", 60.0, 1),
+    ("supply_ripple", -40.0, 1),
+    ("input_noise", 1.0, 1),
+    ("transimpedance", 80.0, -1),
+    ("transimpedance", 120.0, 1),
+])
+def test_margin_met_exactly_and_just_past(loaded, name, bound, outward):
+    tightened = bound - outward * loaded.margins[name]
+    assert tia.meets(loaded, name, tightened)
+    assert tia.meets(loaded, name, just_past(tightened, -outward))
+    assert not tia.meets(loaded, name, just_past(tightened, outward))
+    assert tia.meets(loaded, name, just_past(tightened, outward), margin=False)
+
+
+# the worst corner
+
+def orders(values: dict):
+    return [dict(order) for order in itertools.permutations(values.items())]
+
+
+@pytest.mark.parametrize("name, values, worst", [
+    ("bandwidth", {"tt": 1.5, "ss": 1.1}, "ss"),
+    ("bandwidth", {"tt": 1.5, "ss": 0.9, "ff": 1.2}, "ss"),
+    ("supply_current", {"tt": 50.0, "ff": 58.0}, "ff"),
+    ("supply_current", {"tt": 50.0, "ss": 45.0, "ff": 61.0}, "ff"),
+    ("supply_ripple", {"tt": -45.0, "ss": -41.0}, "ss"),
+    ("supply_ripple", {"tt": -45.0, "ss": -41.0, "ff": -50.0}, "ss"),
+    ("supply_ripple", {"tt": -45.0, "ss": -38.0, "ff": -50.0}, "ss"),
+    ("transimpedance", {"tt": 82.0, "ss": 117.0}, "tt"),
+    ("transimpedance", {"tt": 100.0, "ss": 83.0, "ff": 118.0}, "ff"),
+])
+def test_worst_corner_in_every_order(loaded, name, values, worst):
+    for order in orders(values):
+        assert loaded.rows[name].worst(order) == worst, order
+
+
+def test_worst_row_in_every_order(loaded):
+    passing = {"idd_ua": 40.0, "zt_10k_kohm": 100.0, "bw_mhz": 2.0, "in_100k_pa": 0.5, "pm_deg": 70.0,
+               "ripple_100k_db": -50.0, "loop_100k": 1000.0}
+    found = {"tt": dict(passing), "ss": dict(passing, pm_deg=58.0), "ff": dict(passing, bw_mhz=1.35)}
+    slack = (58.0 - 55.0 - loaded.margins["phase_margin"]) / 55.0
+    for order in orders(found):
+        assert tia.worst_row(loaded, order) == ("phase_margin", "ss", 58.0)
+        assert tia.worst_slack(loaded, order) == pytest.approx(slack)

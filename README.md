@@ -18,8 +18,10 @@ On a machine with the tools below, two commands do all the work:
 | stage | what it does |
 |---|---|
 | unit | `pytest -m "not built"`, the tests that read no built file |
-| tables | `anthill-sizer tables`, the gm/ID tables in `build/tables/ihp-sg13g2/` |
+| tables | `anthill-sizer tables`, the gm/ID tables and the passives table in `build/tables/ihp-sg13g2/` |
 | predict | `anthill-sizer predict --check`, the look-up held to ngspice `.op` at the holdout points |
+| size | `anthill-sizer size specs/tia.yaml` into `build/rebuilt/designs/tia/sized.yaml` |
+| views | `anthill-sizer views designs/tia/sized.yaml` into `build/rebuilt/xschem/` and `build/rebuilt/netlist/` |
 | primitives | `build/gds/CELL.gds` for each primitive |
 | signoff | `signoff run -v` of `signoff/primitives.toml`, `signoff/tia.toml` and `signoff/vga.toml`, each whole |
 | crosscheck | `pytest -m built`, the tests that read built files; a missing input fails them |
@@ -35,6 +37,10 @@ folder, and runs `make test`.
     anthill-sizer tables                       # sweeps both devices at tt, ss and ff; the only command that builds tables
     anthill-sizer predict --check              # every point of tests/cases/holdout_ops.yaml
     anthill-sizer predict --draw N --seed S    # N random points, scored; gates nothing
+    anthill-sizer size specs/tia.yaml          # sizes the TIA into designs/tia/sized.yaml (-o elsewhere)
+    anthill-sizer views designs/tia/sized.yaml # xschem/ and netlist/tia.spice from the sized file (--out ROOT)
+    anthill-sizer electrode                    # the electrode cases' Y(s), zeros and poles against ngspice .ac
+    make designs                               # remakes the committed sized file, schematics and netlist
 
 `python -m anthill_sizer` is the same command. The Makefile uses that form, so that a fault's copy of the
 project runs its own sources. `ANTHILL_WORKERS` sets the number of ngspice runs at once; the default is
@@ -47,8 +53,9 @@ names the file and the key.
   the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed is listed in `signoff/pending`, which is not signed off.
 - ngspice 45, KLayout (and its Python module `klayout.db`), Magic and Netgen, as signoff calls them.
+- xschem, which writes the netlist from the generated schematics.
 - The IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
-- Python 3.11 with NumPy and PyYAML.
+- Python 3.11 with NumPy, PyYAML and lcapy (which brings SymPy and SciPy).
 
 ## Repository
 
@@ -57,6 +64,14 @@ names the file and the key.
     anthill_sizer/tables.py     the sweeps, the table files and their freshness key
     anthill_sizer/lookup.py     interpolation, gm/ID to VGS, width for a current, multi-finger scaling
     anthill_sizer/predict.py    the prediction invariant and the random draw
+    anthill_sizer/passives.py   rppd and cap_cmim values at each corner, fitted from ngspice
+    anthill_sizer/electrode.py  the electrode's Y(s) by lcapy, its zeros and pole, the .ac cross-check
+    anthill_sizer/spec.py       the YAML specification reader; units.py reads values with units
+    anthill_sizer/sizing/       the TIA sizer: devices, bias, op-amp, small-signal network, search
+    anthill_sizer/views/        xschem schematics and symbols, and the netlist by xschem -n
+    specs/tia.yaml              the TIA's specification for the sizer
+    designs/tia/sized.yaml      the sized TIA (generated)
+    xschem/, netlist/tia.spice  its schematics and netlist (generated)
     layout/tech.py              IHP SG13G2 layer numbers and rule values, each named by its rule and section
     layout/primitives.py        klayout.db drawing of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, tap rings, vias
     layout/primitive_set.py     the primitive set that signoff/primitives.toml signs off
@@ -64,6 +79,7 @@ names the file and the key.
     netlist/primitives/         one-device SPICE schematic of each primitive, written apart from the layout
     signoff/                    configurations, the locked *.limits.toml copies, and pending
     docs/tables.md              the gm/ID tables and how well they predict
+    docs/sizer.md               the TIA, how it is sized, and its predicted figures
     docs/review-table.md        each design-review finding with the test or run that keeps it fixed
     tests/                      pytest; tests marked `built` read what the builds made
 

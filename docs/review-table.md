@@ -9,12 +9,12 @@ fixed. A finding whose part is not built yet stays open, and its part's row in `
 | id | finding, in short | fix | test or run that keeps it fixed | status |
 |---|---|---|---|---|
 | DR1 | tables at one finger width, scaled by W, mis-predict multi-finger devices | finger width is a table axis; quantities per finger | `anthill-sizer predict --check` on `tests/cases/holdout_ops.yaml`, whose points lie between grid finger widths at 1, 4 and 10 fingers (`tests/test_holdout_cases.py` holds the list to that) | closed |
-| DR2 | VSB, VGS and VDS axes end short of the ff corner and the VGA switches | VGS and VDS 0 to 1.35 V, VSB 0 to 0.8 V | `tests/test_tables.py::test_grid_ends`; look-ups just inside and just outside each axis end in `tests/test_lookup.py`; the sizer at ff comes with issue 4 | closed for the tables; the sizer's run at ff is open (issue 4) |
+| DR2 | VSB, VGS and VDS axes end short of the ff corner and the VGA switches | VGS and VDS 0 to 1.35 V, VSB 0 to 0.8 V | `tests/test_tables.py::test_grid_ends`; look-ups just inside and just outside each axis end in `tests/test_lookup.py`; the sizer sizes at ff in every `make size`; the committed sized file puts the input pair's source (TAIL) at 0.379 V at ff | closed |
 | DR3 | sign-off budgets stated on 8 cores overrun CI's 60 min on 2 cores | every budget on 2 cores; each stage prints its own time | `make test` prints `== stage NAME: N s on C cores` for every stage; `.ci/run` prints the install stage and the whole | closed |
 | DR4 | `make test` ran pytest before the builds; cross-checks met missing inputs or skipped | order: unit tests, builds, each `signoff run`, cross-checks, `cat signoff/pending` | `make test` in that order; tests marked `built` fail on a missing input (`tests/conftest.py`, fixture `built`); `.ci/run` on a clean clone | closed |
-| DR5 | GBW sized for bandwidth alone leaves supply ripple at −20 to −22 dB | the ripple row is a sizing constraint, GBW about 31 MHz at ss | the sizer's ripple against the psr bench; the psr row at all corners | open: issues 4 and 5 |
+| DR5 | GBW sized for bandwidth alone leaves supply ripple at −20 to −22 dB | the ripple row is a sizing constraint, GBW about 31 MHz at ss | the sizer's GBW need and its constraint \|T(100 kHz)\| ≥ 100 at ss (`design.loop_gain_100k` in `specs/tia.yaml`, 100.1 in the committed sized file); its predicted ripple against an ngspice run of the netlist at tt, ss and ff within 25% (`tests/test_sized_tia.py`); the psr row at all corners comes with the benches | closed for the sizer; the psr bench is open (issue 5) |
 | DR6 | a lone MOS primitive breaks latch-up rules LU.a and LU.b | every MOS primitive carries its own tie ring, labelled as its bulk port B | `signoff run signoff/primitives.toml`: drc PASS on nmos_w0p15_l0p13, nmos_w10_l1_ng4, pmos_w0p15_l0p13, pmos_w10_l1_ng4 | closed |
-| DR7 | xschem's absolute `sch_path` line makes the netlist differ between clones | rewrite it relative to the repository | the netlist built in two folders, compared byte for byte | open: issue 4 |
+| DR7 | xschem's absolute `sch_path` line makes the netlist differ between clones | rewrite it relative to the repository | the netlist built in two folders, compared byte for byte, from the example (`tests/test_views.py`) and from the committed sized file (`tests/test_sized_tia.py`); signoff's `rebuilt` check on `netlist/tia.spice` | closed |
 | DR8 | `vdsat` is no PSP parameter; every table run fails | save `vdss` | `tests/test_op_quantities.py`: every table quantity from one `.op` of each device, and `vdsat` refused | closed |
 | DR9 | the swap_gm_gds fault's old tables count as fresh | a freshness key over models, kit, grid and writer sources; only `tables` builds | the `[[fault]]` swap_gm_gds in `signoff/tia.toml` (its build removes the tables first); `tests/test_tables.py::test_stale_table_fails` and `test_key_follows_the_writer_sources`; `tests/test_cli.py::test_stale_table_stops_predict` | closed |
 | DR10 | `ph()` wraps −190° to +170°; a removed Cc passes the phase-margin row | `cph()` over 1 Hz to 10 GHz; arg T at 1 Hz held within 10° of its expected value | test loops of −10°, 54° and 56° read back within 1° | open: issue 5 |
@@ -38,3 +38,13 @@ is built yet. Each held for the plan as written: no planned bench or row covers 
 | T3.1 | PSP's `cgg`, `cgs`, `cgd` and `cdd` are intrinsic: the overlap capacitances (`cgsol`, `cgdol`) and the drain junction are separate. With PSP's `cgg`, ft at L 0.5 um read 24% above an `.ac` of the same finger | the table's cgg adds both overlaps, cgs and cgd their own, cdd the drain overlap and junction | `tests/test_built_tables.py::test_ft_against_the_unity_current_gain`, within 20% | closed |
 | T3.2 | the overlap capacitances grow as a·ng + b: part of them is held once per device, so ng times one finger reads 5% high at 10 fingers and 15% high for a short switch at 4 fingers | a two-finger instance in every sweep gives the fixed part, stored as `cgs_fixed` and `cgd_fixed`; the look-up adds it once | the holdout points at 4 and 10 fingers in `predict --check`; `tests/test_tables.py::test_assemble_refuses_overlaps_that_change_with_length` | closed |
 | T3.3 | gm/W of a finger falls about 17% between 0.15 and 0.16 um wide near minimum length, so a finger between the 0.15 and 0.3 um grid widths is predicted up to 24% high | none within the planned width grid; the sizer picks grid widths | `misses:predict:pmos_tt_narrow_short` and `misses:predict:nmos_ff_narrow_short` in `signoff/pending` | open |
+
+## Found while building the sizer (issue 4)
+
+| id | finding, in short | fix | test or run that keeps it fixed | status |
+|---|---|---|---|---|
+| S4.1 | a start-up whose sense device sat in weak inversion at NBIAS left ST at 0.73 V at ff, and MS3 pulled 17 uA out of PBIAS against a 1.1 uA reference | MS2 mirrors MB1 eight times, so it outpulls MS1 at every corner; ST now rests at 2 to 7 mV | the sizer refuses a candidate whose start-up leaks over 1% of the reference current; the supply current against ngspice at ff within 25% (0.1% apart in `tests/test_sized_tia.py`) | closed; the power-up bench (R2.1) is open |
+| S4.2 | the LV NMOS reaches gm/gds of only 25 to 55 even at L 10 um, so \|A(100 kHz)\| at ss is held by the DC gain as much as by GBW | the sink, tail and reference at L 10 um, the pair at L 2 or 4 um; the loop gain at 100 kHz is a sizing constraint | `design.loop_gain_100k` in the sizer's row check | closed |
+| S4.3 | DR5 assumes VDD reaches OUT at 0 dB before the loop; the committed design's predicted ripple at ss (−47.7 dB at \|T\| = 100.1) puts that coupling near −7.6 dB | none: the sizer keeps DR5's constraint and predicts the ripple itself | the psr bench at all corners (issue 5) | open |
+| S4.4 | the PMOS mirror's thermal noise at 100 kHz is as large as the input pair's, and its flicker noise needs L 4 um | the mirror at L 4 um; the sized file prints the noise budget by source at each corner | the noise row's prediction against ngspice within 25% at each corner (`tests/test_sized_tia.py`) | closed |
+
