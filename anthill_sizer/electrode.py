@@ -5,9 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-import yaml
-
-from anthill_sizer import ngspice, units
+from anthill_sizer import files, ngspice, units
 
 CASES = Path("tests/cases/electrodes.yaml")
 FIELDS = {"name": None, "CP": "F", "RL": "Ohm", "CL": "F", "reason": None}
@@ -38,12 +36,7 @@ class Electrode:
 def load(path: Path = CASES) -> dict:
     """Every case of the electrode file by name; every fault names the file, the case and the key."""
     path = Path(path)
-    if not path.is_file():
-        raise ElectrodeError(f"{path}: no such file")
-    try:
-        document = yaml.safe_load(path.read_text())
-    except (yaml.YAMLError, UnicodeDecodeError) as error:
-        raise ElectrodeError(f"{path}: not YAML ({str(error).splitlines()[0]})") from None
+    document = files.read_yaml(path, ElectrodeError)
     if not isinstance(document, dict) or not isinstance(document.get("cases"), list) or not document["cases"]:
         raise ElectrodeError(f"{path}: key 'cases': expected a list of electrode cases")
 

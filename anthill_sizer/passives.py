@@ -8,7 +8,7 @@ import numpy as np
 import yaml
 
 from anthill_sizer import kit as kits
-from anthill_sizer import ngspice, tables
+from anthill_sizer import files, ngspice, tables
 from anthill_sizer.tables import TableError
 
 FORMAT = "anthill-sizer passives table 1"
@@ -55,14 +55,7 @@ def freshness_key(kit_name: str) -> str:
     digest = hashlib.sha256()
     digest.update(json.dumps({"format": FORMAT, "kit": kit_name, "corners": CORNERS, "widths": RPPD_WIDTHS_UM,
                               "rppd": RPPD_FIT, "cmim": CMIM_FIT}, sort_keys=True).encode())
-    for name, path in model_paths(kit_name):
-        if not path.is_file():
-            raise TableError(f"{path}: model file of kit '{kit_name}' is missing")
-        digest.update(name.encode() + hashlib.sha256(path.read_bytes()).digest())
-    here = Path(__file__).resolve().parent
-    for source in ("passives.py", "ngspice.py", "kit.py"):
-        digest.update(source.encode() + hashlib.sha256((here / source).read_bytes()).digest())
-    return digest.hexdigest()
+    return tables.digested(digest, kit_name, model_paths(kit_name), ("passives.py", "ngspice.py", "kit.py"))
 
 
 def rppd_instances() -> list:
@@ -200,12 +193,7 @@ def read_corner(path: Path, name: str, entry) -> tuple:
 def load(kit_name: str, root: Path = tables.ROOT) -> "Passives":
     """The table checked for format, kit and freshness; any fault is one line naming the file and key."""
     path = path_of(root, kit_name)
-    if not path.is_file():
-        raise TableError(f"{path}: no passives table; build it with anthill-sizer tables")
-    try:
-        document = yaml.safe_load(path.read_text())
-    except (yaml.YAMLError, UnicodeDecodeError) as error:
-        raise TableError(f"{path}: not a readable passives table ({type(error).__name__}){REBUILD}") from None
+    document = files.read_yaml(path, TableError, "passives table", REBUILD)
     if not isinstance(document, dict):
         raise TableError(f"{path}: not a readable passives table (no mapping){REBUILD}")
     if document.get("format") != FORMAT:

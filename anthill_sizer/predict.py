@@ -4,10 +4,8 @@ import statistics
 from pathlib import Path
 
 import numpy as np
-import yaml
-
 from anthill_sizer import kit as kits
-from anthill_sizer import lookup, ngspice, tables
+from anthill_sizer import files, lookup, ngspice, tables
 
 LIMIT = 0.15
 CHECKED = ("gm", "gds", "cgg")
@@ -24,12 +22,7 @@ class CaseError(ValueError):
 
 def read_points(path: Path) -> list:
     """The holdout list; every fault names the file, the point and the key."""
-    if not path.is_file():
-        raise CaseError(f"{path}: no such file")
-    try:
-        document = yaml.safe_load(path.read_text())
-    except (yaml.YAMLError, UnicodeDecodeError) as error:
-        raise CaseError(f"{path}: not YAML ({str(error).splitlines()[0]})") from None
+    document = files.read_yaml(path, CaseError)
     if not isinstance(document, dict) or not isinstance(document.get("points"), list) or not document["points"]:
         raise CaseError(f"{path}: key 'points': expected a list of operating points")
     points, names = [], set()

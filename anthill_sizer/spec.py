@@ -1,8 +1,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
+from anthill_sizer import files
 from anthill_sizer import kit as kits
 from anthill_sizer import units
 
@@ -122,13 +121,7 @@ class Reader:
 def load(path) -> Spec:
     path = Path(path)
     reader = Reader(path)
-    if not path.is_file():
-        raise SpecError(f"{path}: expected a specification file; there is none")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except (yaml.YAMLError, UnicodeDecodeError) as error:
-        first = str(error).strip().splitlines()[0]
-        raise SpecError(f"{path}: expected YAML; it does not parse ({first})") from None
+    data = files.read_yaml(path, SpecError, "specification file")
     data = reader.table(data, "(top)")
     reader.known(data, "", ("block", "kit", "electrode", "load", "vref", "corners", "size_at", "rows", "design"))
 

@@ -77,13 +77,18 @@ def freshness_key(kit_name: str) -> str:
     digest.update(json.dumps({"format": FORMAT, "kit": kit_name, "grid": grid(),
                               "corners": CORNERS, "saved": SAVED,
                               "fixed": FIXED, "pair": PAIR_L_UM}, sort_keys=True).encode())
-    for relative in record.mos_model_files:
-        path = folder / relative
+    return digested(digest, kit_name, [(relative, folder / relative) for relative in record.mos_model_files],
+                    ("tables.py", "ngspice.py", "kit.py"))
+
+
+def digested(digest, kit_name: str, models: list, sources: tuple) -> str:
+    """The digest after each kit file (name, path) and each of the package's own sources named."""
+    for name, path in models:
         if not path.is_file():
             raise TableError(f"{path}: model file of kit '{kit_name}' is missing")
-        digest.update(relative.encode() + hashlib.sha256(path.read_bytes()).digest())
+        digest.update(name.encode() + hashlib.sha256(path.read_bytes()).digest())
     here = Path(__file__).resolve().parent
-    for source in ("tables.py", "ngspice.py", "kit.py"):
+    for source in sources:
         digest.update(source.encode() + hashlib.sha256((here / source).read_bytes()).digest())
     return digest.hexdigest()
 

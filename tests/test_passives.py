@@ -137,7 +137,7 @@ def test_feedback_rppd_spread(table, width, bends):
 
 # stored file
 def test_missing_table_fails(tmp_path):
-    with pytest.raises(tables.TableError, match="no passives table; build it with anthill-sizer tables"):
+    with pytest.raises(tables.TableError, match="expected a passives table, found no such file; rebuild it with anthill-sizer tables"):
         passives.load(KIT, tmp_path)
 
 
@@ -146,7 +146,7 @@ def test_garbled_table_fails(tmp_path, text):
     path = passives.path_of(tmp_path, KIT)
     path.parent.mkdir(parents=True)
     path.write_bytes(text.encode("latin-1"))
-    with pytest.raises(tables.TableError, match="not a readable passives table.*anthill-sizer tables") as caught:
+    with pytest.raises(tables.TableError, match="(not a readable passives table|not YAML).*anthill-sizer tables") as caught:
         passives.load(KIT, tmp_path)
     assert str(path) in str(caught.value) and "\n" not in str(caught.value)
 
@@ -193,7 +193,8 @@ def test_changed_source_makes_the_table_stale(root, monkeypatch, tmp_path):
     package = Path(passives.__file__).parent
     for source in ("passives.py", "ngspice.py", "kit.py"):
         shutil.copy(package / source, tmp_path / source)
-    monkeypatch.setattr(passives, "__file__", str(tmp_path / "passives.py"))
+    # the key reads the package's sources beside tables.py
+    monkeypatch.setattr(tables, "__file__", str(tmp_path / "tables.py"))
     passives.load(KIT, root)
     (tmp_path / "ngspice.py").write_text((tmp_path / "ngspice.py").read_text() + "\n# changed\n")
     with pytest.raises(tables.TableError, match="stale"):

@@ -104,7 +104,7 @@ def test_empty_file(tmp_path, capsys):
 
 
 def test_missing_file(tmp_path, capsys):
-    refused(capsys, tmp_path, tmp_path / "none.yaml", None, ["specification file"])
+    refused(capsys, tmp_path, tmp_path / "none.yaml", None, ["specification file", "no such file"])
 
 
 @pytest.mark.parametrize("key", TOP_KEYS)

@@ -426,14 +426,14 @@ def edited(tmp_path, edit) -> Path:
 
 
 def test_missing_sized_file_names_it(tmp_path):
-    with pytest.raises(ViewError, match=r"none\.yaml: no such sized file"):
+    with pytest.raises(ViewError, match=r"none\.yaml: expected a sized file, found no such file"):
         netlist.build(tmp_path / "none.yaml", tmp_path / "views")
 
 
 def test_unparsed_sized_file_names_it(tmp_path):
     path = tmp_path / "garbled.yaml"
     path.write_text("cells: [\n  - name: tia_opamp\n")
-    with pytest.raises(ViewError, match=r"garbled\.yaml: not YAML"):
+    with pytest.raises(ViewError, match=r"garbled\.yaml: expected a sized file in YAML; it is not YAML"):
         netlist.build(path, tmp_path / "views")
 
 

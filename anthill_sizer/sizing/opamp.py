@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 from anthill_sizer import tables
@@ -146,6 +145,3 @@ def compensation(cc_f: float, gm6: float, factor: float, passives, corner: str) 
     resistor = bias.resistor("RZ", "nulling resistor", "N2", "NC", factor / gm6, passives, corner)
     return [resistor, Capacitor("CC", "compensation", "NC", "OUT", side, side)]
 
-
-def unit_count(current: float, unit_current: float) -> int:
-    return max(1, math.floor(current / unit_current + 0.5))

@@ -5,8 +5,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
+from anthill_sizer import files
 from anthill_sizer import kit as kits
 
 FORMAT = "anthill-sizer sized 1"
@@ -112,12 +111,7 @@ def engineering(value: float) -> str:
 def read(path) -> Sized:
     """A sized file checked for every key the views use; other keys are left alone."""
     path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"{path}: no such sized file")
-    try:
-        document = yaml.safe_load(path.read_text())
-    except (yaml.YAMLError, UnicodeDecodeError) as error:
-        raise ViewError(f"{path}: not YAML ({' '.join(str(error).split())})") from None
+    document = files.read_yaml(path, ViewError, "sized file")
     if not isinstance(document, dict):
         raise ViewError(f"{path}: expected a mapping with format, block, kit, ports and cells")
 
