@@ -5,6 +5,7 @@ BUILD := build
 CONFIGS := primitives tia vga
 PRIMITIVE_SOURCES := layout/primitive_set.py layout/primitives.py layout/tech.py anthill_sizer/kit.py
 KIT := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
 TABLE_SOURCES := anthill_sizer/tables.py anthill_sizer/passives.py anthill_sizer/ngspice.py anthill_sizer/kit.py
 TABLES := $(foreach device,nmos pmos,$(foreach corner,tt ss ff,$(BUILD)/tables/$(KIT)/$(device)_$(corner).npz)) \
 	$(BUILD)/tables/$(KIT)/passives.yaml
@@ -18,7 +19,7 @@ REBUILT := $(BUILD)/rebuilt
 stage = start=$$SECONDS; echo "== stage $(1)"; rc=0; $(2) || rc=$$?; \
 	echo "== stage $(1): $$((SECONDS - start)) s on $$(nproc) cores, exit $$rc"; [ $$rc -eq 0 ]
 
-.PHONY: all tables predict-check size views designs primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
+.PHONY: all tables predict-check size views designs netlist bench-corners primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
 	crosscheck test clean
 
 all: tables size views primitives signoff
@@ -38,15 +39,31 @@ size: $(REBUILT)/designs/tia/sized.yaml
 $(REBUILT)/designs/tia/sized.yaml: specs/tia.yaml $(TABLES) $(SIZING_SOURCES)
 	$(SIZER) size specs/tia.yaml -o $@
 
-views: $(REBUILT)/netlist/tia.spice
+views: $(REBUILT)/netlist/tia.spice $(REBUILT)/benches/electrodes.inc benches/.spiceinit
 
 $(REBUILT)/netlist/tia.spice: designs/tia/sized.yaml $(VIEW_SOURCES)
 	$(SIZER) views designs/tia/sized.yaml --out $(REBUILT)
 
-# the committed sized file and views, remade in place
+$(REBUILT)/benches/electrodes.inc: tests/cases/electrodes.yaml anthill_sizer/electrode.py
+	$(SIZER) electrode --spice $@
+
+# the committed sized file and views, remade in place; netlist redraws the views alone, as a fault's build
+# does after patching the sized file
 designs: tables
 	$(SIZER) size specs/tia.yaml
+	$(MAKE) --no-print-directory netlist
+	$(SIZER) electrode --spice benches/electrodes.inc
+
+netlist:
 	$(SIZER) views designs/tia/sized.yaml
+
+# the kit's .spiceinit beside the benches, for running a deck by hand; a copy, never committed
+benches/.spiceinit: $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit
+	cp $< $@
+
+# signoff runs a row with samples at tt's samples alone on the schematic; this runs those rows at ss and ff
+bench-corners: views
+	$(SIZER) corners signoff/tia.toml
 
 primitives: $(BUILD)/gds/.primitives
 
@@ -77,6 +94,7 @@ test:
 	@$(call stage,views,$(MAKE) --no-print-directory views)
 	@$(call stage,primitives,$(MAKE) --no-print-directory primitives)
 	@$(foreach c,$(CONFIGS),$(call stage,signoff $(c),signoff run signoff/$(c).toml -v);)
+	@$(call stage,bench corners,$(MAKE) --no-print-directory bench-corners)
 	@$(call stage,crosscheck,$(MAKE) --no-print-directory crosscheck)
 	@echo "== signoff/pending"; cat signoff/pending
 

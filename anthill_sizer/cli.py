@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from anthill_sizer import kit as kits
-from anthill_sizer import electrode, lookup, ngspice, passives, predict, spec, tables, units
+from anthill_sizer import corners, electrode, lookup, ngspice, passives, predict, spec, tables, units
 from anthill_sizer.sizing import devices, network, tia
 from anthill_sizer.views import netlist, xschem
 
@@ -61,8 +61,15 @@ def command_views(args) -> int:
     return 0
 
 
+def command_corners(args) -> int:
+    return corners.check(Path(args.config), Path(args.limits))
+
+
 def command_electrode(args) -> int:
     cases = electrode.load(Path(args.cases))
+    if args.spice:
+        print(f"electrode: {electrode.write_subcircuits(cases, Path(args.spice), Path(args.cases))}")
+        return 0
     simulations = {name: electrode.simulate(case) for name, case in cases.items()}
     for line in electrode.report(cases, simulations):
         print(line)
@@ -94,13 +101,18 @@ def parser() -> argparse.ArgumentParser:
     views.add_argument("--out", default=".", help="folder that gets xschem/ and netlist/")
     views.add_argument("--render", metavar="FOLDER", help="also draw every schematic as SVG there")
 
+    benches = commands.add_parser("corners", help="every binding row with samples at ss and ff, on the schematic")
+    benches.add_argument("config", help="the signoff configuration, as signoff/tia.toml")
+    benches.add_argument("--limits", default="signoff/tia.limits.toml")
+
     cases = commands.add_parser("electrode", help="the electrode model against ngspice .ac")
     cases.add_argument("--cases", default=str(electrode.CASES))
+    cases.add_argument("--spice", metavar="FILE", help="write the cases as SPICE subcircuits instead")
     return top
 
 
 HANDLERS = {"tables": command_tables, "predict": command_predict, "size": command_size, "views": command_views,
-            "electrode": command_electrode}
+            "electrode": command_electrode, "corners": command_corners}
 
 
 def main(argv=None) -> int:
@@ -110,7 +122,7 @@ def main(argv=None) -> int:
         return HANDLERS[args.command](args)
     except (UsageError, kits.KitError, tables.TableError, ngspice.SpiceError, predict.CaseError, lookup.OutOfGrid,
             spec.SpecError, units.UnitError, electrode.ElectrodeError, tia.SizingError, devices.DesignError,
-            network.NetworkError, xschem.ViewError) as error:
+            network.NetworkError, xschem.ViewError, corners.CornerError) as error:
         print(f"anthill-sizer {args.command}: {error}", file=sys.stderr)
         return 2
 

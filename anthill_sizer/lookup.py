@@ -6,10 +6,10 @@ import numpy as np
 from anthill_sizer import tables
 
 # per-finger quantities that add up over fingers and multipliers; the rest hold per device
-EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sid", "sfl")
+EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "csg", "sid", "sfl")
 DERIVED = ("gm_id", "gm_gds", "ft", "id_w")
 OVERLAP_FIXED = {"cgg": ("cgs_fixed", "cgd_fixed"), "cgs": ("cgs_fixed",), "cgd": ("cgd_fixed",),
-                 "cdd": ("cgd_fixed",)}
+                 "cdd": ("cgd_fixed",), "cdg": ("cgd_fixed",), "csg": ("cgs_fixed",)}
 LOG_AXES = ("w_um", "l_um")
 UNITS = {"w_um": "um", "l_um": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 BISECTIONS = 48

@@ -24,12 +24,14 @@ CORNERS = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 DEVICES = ("nmos", "pmos")
 
 # table quantity: the PSP operating-point values that add up to it, magnitudes for either polarity. PSP's
-# cgg, cgs, cgd and cdd are intrinsic only, so the overlap capacitances and the drain junction are added
-# here: without them ft at L 0.5 um reads about 25% high against an .ac of the same finger.
+# capacitances are intrinsic only, so the overlap capacitances and the drain junction are added here:
+# without them ft at L 0.5 um reads about 25% high against an .ac of the same finger. cdg and csg are the
+# drain's and source's transcapacitances to the gate; in saturation cdg is far larger than cgd, and a
+# network with only reciprocal caps reads the phase margin several degrees high.
 SAVED = {
     "id": ("ids",), "gm": ("gm",), "gds": ("gds",), "gmb": ("gmb",),
     "cgg": ("cgg", "cgsol", "cgdol"), "cgs": ("cgs", "cgsol"), "cgd": ("cgd", "cgdol"),
-    "cdd": ("cdd", "cgdol", "cjd"),
+    "cdd": ("cdd", "cgdol", "cjd"), "cdg": ("cdg", "cgdol"), "csg": ("csg", "cgsol"),
     "vth": ("vth",), "vdss": ("vdss",), "sid": ("sid",), "sfl": ("sfl",),
 }
 PSP = tuple(dict.fromkeys(name for parts in SAVED.values() for name in parts))

@@ -35,6 +35,7 @@ def smooth(w, l, vsb, vds, vgs):
         "id": scale * softplus**2, "gm": gm, "gds": 1e-7 * w / l * softplus**2, "gmb": 0.25 * gm,
         "cgg": intrinsic + source_overlap + drain_overlap, "cgs": 0.7 * intrinsic + source_overlap,
         "cgd": 0.1 * intrinsic + drain_overlap, "cdd": drain_overlap + 5e-16 * w * (1 + 0.2 * vds),
+        "cdg": 0.4 * intrinsic + drain_overlap, "csg": 0.5 * intrinsic + source_overlap,
         "cgs_fixed": cgs_fixed, "cgd_fixed": cgd_fixed, "vth": vth,
         "vdss": -0.5 + 0.02 * np.log(w) - 0.03 * np.log(l) + 0.1 * vsb - 0.2 * vds + 0.1 * vgs,
         "sid": 1e-24 * np.sqrt(w) / l * np.exp(2 * vsb - vds + 10 * vgs),
@@ -256,6 +257,12 @@ def fixed_once(table, quantity: str, fixed: tuple) -> float:
 @pytest.mark.parametrize("quantity, fixed", [("cgg", ("cgs_fixed", "cgd_fixed")), ("cgs", ("cgs_fixed",)),
                                              ("cgd", ("cgd_fixed",))])
 def test_scaled_holds_the_fixed_overlap_once_a_device(table, quantity, fixed):
+    expected = fixed_once(table, quantity, fixed)
+    assert table.scaled(quantity, 6.0, 4, 2, **SCALED_BIAS) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("quantity, fixed", [("cdg", ("cgd_fixed",)), ("csg", ("cgs_fixed",))])
+def test_scaled_transcapacitances_hold_their_fixed_overlap_once(table, quantity, fixed):
     expected = fixed_once(table, quantity, fixed)
     assert table.scaled(quantity, 6.0, 4, 2, **SCALED_BIAS) == pytest.approx(expected, rel=1e-12, abs=0)
 

@@ -5,7 +5,7 @@ from anthill_sizer import lookup, tables
 
 ROOT_STEPS = 60
 VGS_TOLERANCE = 1e-6
-SMALL_SIGNAL = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sid", "sfl", "vdss", "vth")
+SMALL_SIGNAL = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "csg", "sid", "sfl", "vdss", "vth")
 VGS_MAX = tables.VGS[-1]
 VDS_MAX = tables.VDS[-1]
 VSB_MAX = tables.VSB[-1]

@@ -19,6 +19,7 @@ class Network:
         self.conductances = []
         self.capacitances = []
         self.transconductances = []
+        self.transcapacitances = []
         self.sources = {}
         self.noise = []
 
@@ -46,6 +47,11 @@ class Network:
     def transconductance(self, out_p: str, out_n: str, in_p: str, in_n: str, value: float) -> None:
         """A current value*(v(in_p) - v(in_n)) from out_p through the element to out_n."""
         self.transconductances.append((self.node(out_p), self.node(out_n), self.node(in_p), self.node(in_n),
+                                       float(value)))
+
+    def transcapacitance(self, out_p: str, out_n: str, in_p: str, in_n: str, value: float) -> None:
+        """A current s*value*(v(in_p) - v(in_n)) from out_p through the element to out_n."""
+        self.transcapacitances.append((self.node(out_p), self.node(out_n), self.node(in_p), self.node(in_n),
                                        float(value)))
 
     def voltage_source(self, name: str, p: str, n: str) -> None:
@@ -77,11 +83,12 @@ class Network:
             stamp(conductance, a, b, value)
         for a, b, value in self.capacitances:
             stamp(capacitance, a, b, value)
-        for out_p, out_n, in_p, in_n, value in self.transconductances:
-            for row, sign_row in ((out_p, 1), (out_n, -1)):
-                for column, sign_column in ((in_p, 1), (in_n, -1)):
-                    if row is not None and column is not None:
-                        conductance[row, column] += sign_row * sign_column * value
+        for matrix, elements in ((conductance, self.transconductances), (capacitance, self.transcapacitances)):
+            for out_p, out_n, in_p, in_n, value in elements:
+                for row, sign_row in ((out_p, 1), (out_n, -1)):
+                    for column, sign_column in ((in_p, 1), (in_n, -1)):
+                        if row is not None and column is not None:
+                            matrix[row, column] += sign_row * sign_column * value
         for index, (p, n) in enumerate(self.sources.values()):
             row = len(self.nodes) + index
             for node, sign in ((p, 1), (n, -1)):

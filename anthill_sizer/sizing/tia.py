@@ -39,17 +39,16 @@ SECOND_L_UM = (0.5, 1.0)
 OUT_RATIO = (1.5, 2.0, 3.0)
 GBW_FACTOR = (1.0, 1.3, 1.6, 2.0)
 SINK = ((14.0, 10.0),)
-# Cf and RZ in the order of falling phase margin: when the first fails it, the rest are skipped
-CF_PF = (0.8, 0.6, 0.45)
-RZ_FACTOR = (5.0, 4.0, 3.0)
+CF_PF = (0.8, 1.0, 0.6)
+RZ_FACTOR = (8.0, 10.0, 6.0, 5.0)
 # rows that neither Cf nor RZ moves much: once one fails, the rest of a candidate's Cf and RZ are skipped
 CORE_ROWS = ("supply_current", "input_noise", "supply_ripple", "loop_gain_100k")
 # corners most likely to fail go first, so a poor candidate costs one corner
 EVALUATION_ORDER = ("ss", "ff", "tt")
 
 # analyses
-ZT_HZ = np.logspace(4, 8, 4 * 40 + 1)
-LOOP_HZ = np.logspace(0, 10, 10 * 20 + 1)
+ZT_HZ = np.logspace(4, 8, 4 * 20 + 1)
+LOOP_HZ = np.logspace(0, 10, 10 * 10 + 1)
 RIPPLE_HZ = 1e5
 NOISE_HZ = 1e5
 LOOP_PHASE_AT_1HZ_DEG = 10.0
@@ -135,6 +134,9 @@ def build_network(design: Design, corner: Corner, values: dict, ops: dict, sourc
             circuit.capacitance(d, b, junction)
             # the tables hold no source junction; the drain's stands in for it
             circuit.capacitance(s, b, junction)
+            # drain and source charge follow the gate by cdg and csg, not by the reciprocal cgd and cgs
+            circuit.transcapacitance(d, b, g, b, -(op["cdg"] - op["cgd"]))
+            circuit.transcapacitance(s, b, g, b, -(op["csg"] - op["cgs"]))
             circuit.noise_current(d, s, lambda f, white=op["sid"]: np.full_like(f, white), f"{name} thermal")
             circuit.noise_current(d, s, lambda f, flicker=op["sfl"]: flicker / f, f"{name} flicker")
         elif isinstance(part, Resistor):
@@ -324,8 +326,7 @@ def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
             evaluated += 1
             rejected[f"sizing: {error}"] += 1
             continue
-        states = {}
-        first_inner = True
+        states, fallback = {}, None
         for cf_f, rz_factor in itertools.product(CF_PF, RZ_FACTOR):
             if evaluated >= spec.candidates:
                 break
@@ -342,13 +343,16 @@ def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
                 best = (score, design)
             misses = set().union(*(missed(spec, name, values) for name, values in design.figures.items()))
             if not misses and len(design.figures) == len(corners):
-                chosen = design
-                break
+                # a stretch row that this candidate's own Cf and RZ can meet as well is met
+                if all(meets(spec, "phase_margin_e2", values["pm_e2_deg"]) for values in design.figures.values()):
+                    chosen = design
+                    break
+                fallback = fallback or design
             if "input_noise" in misses:
                 noisy.add(noise_group(choice, factor))
-            if misses & set(CORE_ROWS) or (first_inner and "phase_margin" in misses):
+            if misses & set(CORE_ROWS):
                 break
-            first_inner = False
+        chosen = chosen or fallback
 
     if chosen is None:
         if best is None:

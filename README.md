@@ -21,9 +21,10 @@ On a machine with the tools below, two commands do all the work:
 | tables | `anthill-sizer tables`, the gm/ID tables and the passives table in `build/tables/ihp-sg13g2/` |
 | predict | `anthill-sizer predict --check`, the look-up held to ngspice `.op` at the holdout points |
 | size | `anthill-sizer size specs/tia.yaml` into `build/rebuilt/designs/tia/sized.yaml` |
-| views | `anthill-sizer views designs/tia/sized.yaml` into `build/rebuilt/xschem/` and `build/rebuilt/netlist/` |
+| views | `anthill-sizer views designs/tia/sized.yaml` into `build/rebuilt/xschem/` and `build/rebuilt/netlist/`, and the electrode include into `build/rebuilt/benches/` |
 | primitives | `build/gds/CELL.gds` for each primitive |
 | signoff | `signoff run -v` of `signoff/primitives.toml`, `signoff/tia.toml` and `signoff/vga.toml`, each whole |
+| bench corners | `anthill-sizer corners signoff/tia.toml`, every binding row with samples at ss and ff on the schematic, which signoff's spec check runs at tt's samples alone |
 | crosscheck | `pytest -m built`, the tests that read built files; a missing input fails them |
 
 It ends by printing `signoff/pending`, the one list of what is unmet.
@@ -40,7 +41,10 @@ folder, and runs `make test`.
     anthill-sizer size specs/tia.yaml          # sizes the TIA into designs/tia/sized.yaml (-o elsewhere)
     anthill-sizer views designs/tia/sized.yaml # xschem/ and netlist/tia.spice from the sized file (--out ROOT)
     anthill-sizer electrode                    # the electrode cases' Y(s), zeros and poles against ngspice .ac
-    make designs                               # remakes the committed sized file, schematics and netlist
+    anthill-sizer electrode --spice FILE       # the cases as SPICE subcircuits, as benches/electrodes.inc
+    anthill-sizer corners signoff/tia.toml     # the sampled binding rows at ss and ff through signoff sim
+    make designs                               # remakes the committed sized file, views and electrode include
+    make netlist                               # redraws the views from designs/tia/sized.yaml alone
 
 `python -m anthill_sizer` is the same command. The Makefile uses that form, so that a fault's copy of the
 project runs its own sources. `ANTHILL_WORKERS` sets the number of ngspice runs at once; the default is
@@ -67,11 +71,14 @@ names the file and the key.
     anthill_sizer/passives.py   rppd and cap_cmim values at each corner, fitted from ngspice
     anthill_sizer/electrode.py  the electrode's Y(s) by lcapy, its zeros and pole, the .ac cross-check
     anthill_sizer/spec.py       the YAML specification reader; units.py reads values with units
+    anthill_sizer/corners.py    the sampled binding rows at ss and ff, run through signoff sim
     anthill_sizer/sizing/       the TIA sizer: devices, bias, op-amp, small-signal network, search
     anthill_sizer/views/        xschem schematics and symbols, and the netlist by xschem -n
     specs/tia.yaml              the TIA's specification for the sizer
     designs/tia/sized.yaml      the sized TIA (generated)
     xschem/, netlist/tia.spice  its schematics and netlist (generated)
+    benches/                    the TIA's ngspice benches (dc, ac, noise, loop, psr, swing, aggressor), the
+                                generated electrode include, and elapsed.py, which prints a run's wall time
     layout/tech.py              IHP SG13G2 layer numbers and rule values, each named by its rule and section
     layout/primitives.py        klayout.db drawing of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, tap rings, vias
     layout/primitive_set.py     the primitive set that signoff/primitives.toml signs off
@@ -80,6 +87,7 @@ names the file and the key.
     signoff/                    configurations, the locked *.limits.toml copies, and pending
     docs/tables.md              the gm/ID tables and how well they predict
     docs/sizer.md               the TIA, how it is sized, and its predicted figures
+    docs/tia-study.md           the TIA's design study: noise, ripple, headroom, phase margin, compensation
     docs/review-table.md        each design-review finding with the test or run that keeps it fixed
     tests/                      pytest; tests marked `built` read what the builds made
 

@@ -12,13 +12,13 @@ fixed. A finding whose part is not built yet stays open, and its part's row in `
 | DR2 | VSB, VGS and VDS axes end short of the ff corner and the VGA switches | VGS and VDS 0 to 1.35 V, VSB 0 to 0.8 V | `tests/test_tables.py::test_grid_ends`; look-ups just inside and just outside each axis end in `tests/test_lookup.py`; the sizer sizes at ff in every `make size`; the committed sized file puts the input pair's source (TAIL) at 0.379 V at ff | closed |
 | DR3 | sign-off budgets stated on 8 cores overrun CI's 60 min on 2 cores | every budget on 2 cores; each stage prints its own time | `make test` prints `== stage NAME: N s on C cores` for every stage; `.ci/run` prints the install stage and the whole | closed |
 | DR4 | `make test` ran pytest before the builds; cross-checks met missing inputs or skipped | order: unit tests, builds, each `signoff run`, cross-checks, `cat signoff/pending` | `make test` in that order; tests marked `built` fail on a missing input (`tests/conftest.py`, fixture `built`); `.ci/run` on a clean clone | closed |
-| DR5 | GBW sized for bandwidth alone leaves supply ripple at −20 to −22 dB | the ripple row is a sizing constraint, GBW about 31 MHz at ss | the sizer's GBW need and its constraint \|T(100 kHz)\| ≥ 100 at ss (`design.loop_gain_100k` in `specs/tia.yaml`, 100.1 in the committed sized file); its predicted ripple against an ngspice run of the netlist at tt, ss and ff within 25% (`tests/test_sized_tia.py`); the psr row at all corners comes with the benches | closed for the sizer; the psr bench is open (issue 5) |
+| DR5 | GBW sized for bandwidth alone leaves supply ripple at −20 to −22 dB | the ripple row is a sizing constraint, GBW about 31 MHz at ss | the sizer's GBW need and its constraint \|T(100 kHz)\| ≥ 100 at ss (`design.loop_gain_100k` in `specs/tia.yaml`); its predicted ripple against an ngspice run of the netlist at tt, ss and ff within 25% (`tests/test_sized_tia.py`); `benches/psr.sp` in `signoff run signoff/tia.toml` at tt's 40 samples and in `make bench-corners` at ss and ff | closed |
 | DR6 | a lone MOS primitive breaks latch-up rules LU.a and LU.b | every MOS primitive carries its own tie ring, labelled as its bulk port B | `signoff run signoff/primitives.toml`: drc PASS on nmos_w0p15_l0p13, nmos_w10_l1_ng4, pmos_w0p15_l0p13, pmos_w10_l1_ng4 | closed |
 | DR7 | xschem's absolute `sch_path` line makes the netlist differ between clones | rewrite it relative to the repository | the netlist built in two folders, compared byte for byte, from the example (`tests/test_views.py`) and from the committed sized file (`tests/test_sized_tia.py`); signoff's `rebuilt` check on `netlist/tia.spice` | closed |
 | DR8 | `vdsat` is no PSP parameter; every table run fails | save `vdss` | `tests/test_op_quantities.py`: every table quantity from one `.op` of each device, and `vdsat` refused | closed |
 | DR9 | the swap_gm_gds fault's old tables count as fresh | a freshness key over models, kit, grid and writer sources; only `tables` builds | the `[[fault]]` swap_gm_gds in `signoff/tia.toml` (its build removes the tables first); `tests/test_tables.py::test_stale_table_fails` and `test_key_follows_the_writer_sources`; `tests/test_cli.py::test_stale_table_stops_predict` | closed |
-| DR10 | `ph()` wraps −190° to +170°; a removed Cc passes the phase-margin row | `cph()` over 1 Hz to 10 GHz; arg T at 1 Hz held within 10° of its expected value | test loops of −10°, 54° and 56° read back within 1° | open: issue 5 |
-| DR11 | the aggressor transient from power-up costs about 9 min a corner | start from `.op`, 2 us, save V(OUT) and V(VDD) only | the bench's run time per corner, printed | open: issue 5 |
+| DR10 | `ph()` wraps −190° to +170°; a removed Cc passes the phase-margin row | `cph()` over 1 Hz to 10 GHz; arg T at 1 Hz held within 10° of its expected value | `benches/loop.sp`; `tests/test_loop_probe.py`: ideal loops of −10°, 54° and 56° read back within 1° (−10.12°, 53.97°, 55.94°), an inverted loop and loops at ±11° at 1 Hz fail while ±9° pass; the `[[fault]]` no_compensation_cap, caught at −21.5° | closed |
+| DR11 | the aggressor transient from power-up costs about 9 min a corner | start from `.op`, 2 us, save V(OUT) and V(VDD) only | `benches/aggressor.sp` prints `aggressor_seconds` for each corner through `benches/elapsed.py` (47 s at ff in `signoff sim signoff/tia.toml aggressor --corner ff --schematic --samples 0`); `tests/test_elapsed.py` | closed |
 
 ## Second review (issue 7)
 
@@ -47,4 +47,14 @@ is built yet. Each held for the plan as written: no planned bench or row covers 
 | S4.2 | the LV NMOS reaches gm/gds of only 25 to 55 even at L 10 um, so \|A(100 kHz)\| at ss is held by the DC gain as much as by GBW | the sink, tail and reference at L 10 um, the pair at L 2 or 4 um; the loop gain at 100 kHz is a sizing constraint | `design.loop_gain_100k` in the sizer's row check | closed |
 | S4.3 | DR5 assumes VDD reaches OUT at 0 dB before the loop; the committed design's predicted ripple at ss (−47.7 dB at \|T\| = 100.1) puts that coupling near −7.6 dB | none: the sizer keeps DR5's constraint and predicts the ripple itself | the psr bench at all corners (issue 5) | open |
 | S4.4 | the PMOS mirror's thermal noise at 100 kHz is as large as the input pair's, and its flicker noise needs L 4 um | the mirror at L 4 um; the sized file prints the noise budget by source at each corner | the noise row's prediction against ngspice within 25% at each corner (`tests/test_sized_tia.py`) | closed |
+| S4.5 | the small-signal network held only reciprocal capacitances; PSP's cdg in saturation is hundreds of times cgd, and the network read the phase margin 5 to 7° above ngspice's loop bench (64.5° against 57.5° at tt, 60.8° against 53.2° at ff, for the design sized before the fix) | the tables store cdg and csg; the network adds each MOS's gate-to-drain and gate-to-source transcapacitance | the loop bench against the prediction: 67.6°, 71.7° and 63.1° measured against 66.3°, 70.5° and 61.8° predicted at tt, ss and ff (`docs/sizer.md`) | closed |
+
+## Found while building the benches (issue 5)
+
+| id | finding, in short | fix | test or run that keeps it fixed | status |
+|---|---|---|---|---|
+| B5.1 | on the schematic, signoff's spec check runs a row that has samples at tt's 40 samples alone: no binding row is simulated at ss or ff | `anthill-sizer corners signoff/tia.toml` (`make bench-corners`, a stage of `make test`) runs every sampled row's bench at ss and ff through `signoff sim` and fails on a miss | `tests/test_corners.py`; the fault quarter_width_input_pair_at_corners | open: `tia:faults:quarter_width_input_pair` |
+| B5.2 | the quarter-width pair stays under the noise limit at tt (0.923 pA/rtHz worst of 40 samples) and crosses it at ss only | none: the design is not weakened; the own check of B5.1 catches it at ss | the faults quarter_width_input_pair (not caught) and quarter_width_input_pair_at_corners | open |
+| B5.3 | a current step on IN gives V(OUT) no overshoot, because Rf and Cf filter the closed-loop response, so it cannot confirm the phase margin | the step is injected in series between OUT and FB, where the probe sits | `tests/test_loop_probe.py`: 4.28% overshoot reads as 65.6° against the bench's 67.6° at tt; the current step stays as `misses:loop_step:current_step` | open for the current step |
+| B5.4 | with E2 as source the phase margin is 41 to 44° on the schematic (stretch row, 55°); the sizer predicts 45 to 50° | none yet: no candidate within the count meets it with the binding rows | the loop bench's `pm_e2_deg`, printed as a stretch row | open |
 

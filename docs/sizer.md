@@ -69,7 +69,10 @@ stage follow with OUT and IN at VREF. A candidate is refused when a device in th
 its VDSS, or when the start-up leaks more than 1% of the reference current into PBIAS.
 
 The figures come from a small-signal network of the whole TIA with the electrode, built from each device's
-gm, gmb, gds, capacitances and noise at its operating point, and solved by nodal analysis:
+gm, gmb, gds, capacitances and noise at its operating point, and solved by nodal analysis. Besides the
+reciprocal capacitances, each MOS carries the transcapacitances from its gate to its drain (cdg) and source
+(csg) that PSP reports. In saturation cdg far exceeds cgd, and without them the network read the phase
+margin 5 to 7 degrees above ngspice.
 
 | figure | how it is found |
 |---|---|
@@ -80,31 +83,38 @@ gm, gmb, gds, capacitances and noise at its operating point, and solved by nodal
 | phase margin | Tian's loop gain from a voltage and a current injection between OUT and FB, 1 Hz to 10 GHz; a phase at 1 Hz more than 10° from zero refuses the candidate |
 | GBW | the op-amp's own \|A(100 kHz)\| times 100 kHz, where A is V(OUT) over V(IN) |
 
-Candidates are walked in the order of their estimated current and evaluated at ss, ff and tt in that order,
-and the first that meets every binding row with its margin at every corner is kept. The count of candidates
-looked at is bounded by `design.candidates`. A candidate that misses the noise row drops every candidate
-with the same pair, mirror and current. When the count runs out, the command stops with exit code 2 and names
-the row that came closest and the best figure it reached.
+Candidates are walked in the order of their estimated current and evaluated at ss, ff and tt in that order.
+For each set of devices the sizer tries Cf of 0.8, 1.0 and 0.6 pF and RZ of 8, 10, 6 and 5 over gm6, and keeps
+the first candidate that meets every binding row with its margin at every corner. Among the Cf and RZ
+choices of that set of devices, one that also meets the stretch row phase_margin_e2 is preferred. The count
+of candidates looked at is bounded by `design.candidates`. A candidate that misses the noise row drops every
+candidate with the same pair, mirror and current, and one that misses a row that Cf and RZ barely move
+(current, noise, ripple or loop gain) skips its remaining Cf and RZ. When the count runs out, the command
+stops with exit code 2 and names the row that came closest and the best figure it reached.
 
 ## Results
 
-The committed `designs/tia/sized.yaml` was written by `make designs` after 100 of 400 candidates, in
-12.7 s on one core. Its predicted figures:
+The committed `designs/tia/sized.yaml` was written by `make designs` after 129 of 600 candidates, in
+17.9 s on one core. Its predicted figures:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| supply_current (uA, at 1.2 V) | max 60 | 42.38 | 51.5 | 38.4 |
-| transimpedance (kOhm) | 80 to 120 | 99.78 | 111.9 | 89.01 |
-| bandwidth (MHz) | min 1 | 2.024 | 1.637 | 2.526 |
-| input_noise (pA/rtHz) | max 1 | 0.6655 | 0.792 | 0.5735 |
-| phase_margin (deg) | min 55 | 64.49 | 68.7 | 60.83 |
-| supply_ripple (dB) | max −40 | −50.62 | −47.68 | −54.13 |
-| phase_margin_e2 (deg) | min 55 | 65.34 | 69.39 | 61.2 |
-| loop gain at 100 kHz | min 100 at ss | 147.6 | 100.1 | 218 |
-| GBW (MHz) | | 36.9 | 27.39 | 49.89 |
+| supply_current (uA, at 1.2 V) | max 60 | 43.35 | 52.59 | 39.32 |
+| transimpedance (kOhm) | 80 to 120 | 99.82 | 111.9 | 89.04 |
+| bandwidth (MHz) | min 1 | 2.061 | 1.665 | 2.578 |
+| input_noise (pA/rtHz) | max 1 | 0.6715 | 0.8016 | 0.5773 |
+| phase_margin (deg) | min 55 | 66.34 | 70.51 | 61.83 |
+| supply_ripple (dB) | max −40 | −50.28 | −47.22 | −54.38 |
+| phase_margin_e2 (deg) | min 55 | 48.17 | 50.36 | 45.22 |
+| loop gain at 100 kHz | min 100 at ss | 147.7 | 100.5 | 217.6 |
+| GBW (MHz) | | 38.53 | 28.5 | 52.24 |
 
-The noise budget in the same file shows the mirror's thermal noise as large as the pair's (0.411 and
-0.376 pA/rtHz at ss), above Rf's 0.443 pA/rtHz. The mirror runs at gm/ID 12 and L 4 um for that reason.
+The stretch row phase_margin_e2 is not met. With E2 the electrode loads IN with only 0.1 pF, so the feedback
+factor and the loop's crossing frequency are higher than with E1. No candidate within the count that met
+every binding row also met it, and the sizer then keeps the first that meets the binding rows alone.
+
+The noise budget in the same file shows the mirror's thermal noise as large as the pair's (0.449 and
+0.415 pA/rtHz at ss), about Rf's 0.443 pA/rtHz. The mirror runs at gm/ID 12 and L 4 um for that reason.
 
 `tests/test_sized_tia.py` simulates the committed netlist with ngspice at each corner with E1 as the
 source (`tests/cases/tia_second_simulation.sp`) and holds each of the five figures below within 25% of the
@@ -112,14 +122,16 @@ prediction, dB figures compared as magnitudes. Its run on the committed files ga
 
 | figure | tt predicted / simulated | ss | ff |
 |---|---|---|---|
-| Zt at 10 kHz (kOhm) | 99.78 / 99.78 | 111.9 / 111.9 | 89.01 / 89.01 |
-| bandwidth (MHz) | 2.024 / 2.026 | 1.637 / 1.639 | 2.526 / 2.529 |
-| input noise (pA/rtHz) | 0.6655 / 0.6657 | 0.792 / 0.7925 | 0.5735 / 0.5736 |
-| ripple (dB) | −50.62 / −50.37 | −47.68 / −47.06 | −54.13 / −54.01 |
-| supply current (uA) | 42.38 / 42.4 | 51.5 / 51.55 | 38.4 / 38.46 |
+| Zt at 10 kHz (kOhm) | 99.82 / 99.82 | 111.9 / 111.9 | 89.04 / 89.04 |
+| bandwidth (MHz) | 2.061 / 2.064 | 1.665 / 1.668 | 2.578 / 2.581 |
+| input noise (pA/rtHz) | 0.6715 / 0.6712 | 0.8016 / 0.8016 | 0.5773 / 0.5767 |
+| ripple (dB) | −50.28 / −50.12 | −47.22 / −46.98 | −54.38 / −54.18 |
+| supply current (uA) | 43.35 / 43.37 | 52.59 / 52.63 | 39.32 / 39.37 |
 
-The ripple differs most, by 6.9% in magnitude at ss. Phase margin is not in this comparison. The loop
-bench of the benches' issue measures it on the schematic.
+The ripple differs most, by 2.7% in magnitude at ss. The loop bench measures the phase margin on the same
+netlist at 67.6, 71.7 and 63.1 degrees at tt, ss and ff (`signoff sim signoff/tia.toml loop --schematic
+--samples 0` at each corner), against the predicted 66.3, 70.5 and 61.8. With E2 it measures 43.4, 44.3 and
+41.0 degrees against the predicted 48.2, 50.4 and 45.2, so the prediction with E2 is the weaker one.
 
 ## Electrode model
 
