@@ -19,7 +19,7 @@ REBUILT := $(BUILD)/rebuilt
 stage = start=$$SECONDS; echo "== stage $(1)"; rc=0; $(2) || rc=$$?; \
 	echo "== stage $(1): $$((SECONDS - start)) s on $$(nproc) cores, exit $$rc"; [ $$rc -eq 0 ]
 
-.PHONY: all tables predict-check size views designs netlist bench-corners primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
+.PHONY: all tables predict-check size views designs netlist bench-corners study primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
 	crosscheck test clean
 
 all: tables size views primitives signoff
@@ -64,6 +64,10 @@ benches/.spiceinit: $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit
 # signoff runs a row with samples at tt's samples alone on the schematic; this runs those rows at ss and ff
 bench-corners: views
 	$(SIZER) corners signoff/tia.toml
+
+# Miller against indirect compensation, the design study's comparison
+study: views
+	$(PYTHON) tests/cases/study/compare.py
 
 primitives: $(BUILD)/gds/.primitives
 

@@ -1,8 +1,9 @@
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from anthill_sizer import files
 
 FIGURE = re.compile(r"([A-Za-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 CORNERS = ("ss", "ff")
@@ -33,12 +34,7 @@ class Row:
 
 def sampled_rows(limits: Path) -> list:
     """The binding rows that carry mismatch samples: signoff runs those at tt's samples only on the schematic."""
-    if not limits.is_file():
-        raise CornerError(f"{limits}: no such limits file")
-    try:
-        document = tomllib.loads(limits.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CornerError(f"{limits}: expected TOML; it is not ({error})") from None
+    document = files.read_toml(limits, CornerError, "limits file")
     rows = []
     for index, entry in enumerate(document.get("spec", [])):
         if entry.get("stretch") or "samples" not in entry:

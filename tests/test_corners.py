@@ -85,11 +85,11 @@ def test_missing_figure_fails(limits):
 
 
 def test_missing_and_garbled_limits_fail(tmp_path):
-    with pytest.raises(corners.CornerError, match="no such limits file"):
+    with pytest.raises(corners.CornerError, match="limits file, found no such file"):
         corners.sampled_rows(tmp_path / "none.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[spec]\nname =")
-    with pytest.raises(corners.CornerError, match="TOML"):
+    with pytest.raises(corners.CornerError, match="it is not TOML"):
         corners.sampled_rows(garbled)
     empty = tmp_path / "empty.toml"
     empty.write_text('kind = "analog"\n')

@@ -12,12 +12,15 @@ def run(folder: Path, *arguments) -> subprocess.CompletedProcess:
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)))
 
 
-def test_prints_the_time_between_deck_and_log(tmp_path):
-    (tmp_path / "run.sp").write_text("deck\n")
-    (tmp_path / "run.log").write_text("log\n")
+def files_aged(folder: Path, deck_age: float, log_age: float) -> None:
     now = time.time()
-    os.utime(tmp_path / "run.sp", (now - 41.25, now - 41.25))
-    os.utime(tmp_path / "run.log", (now, now))
+    for name, age in (("run.sp", deck_age), ("run.log", log_age)):
+        (folder / name).write_text(name + "\n")
+        os.utime(folder / name, (now - age, now - age))
+
+
+def test_prints_the_time_between_deck_and_log(tmp_path):
+    files_aged(tmp_path, 41.25, 0)
     completed = run(tmp_path, "aggressor")
     assert completed.returncode == 0
     assert completed.stdout == "aggressor_seconds = 41.2\n" or completed.stdout == "aggressor_seconds = 41.3\n"
@@ -30,11 +33,7 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_log_older_than_deck_fails(tmp_path):
-    (tmp_path / "run.sp").write_text("deck\n")
-    (tmp_path / "run.log").write_text("log\n")
-    now = time.time()
-    os.utime(tmp_path / "run.log", (now - 10, now - 10))
-    os.utime(tmp_path / "run.sp", (now, now))
+    files_aged(tmp_path, 0, 10)
     assert run(tmp_path, "aggressor").returncode == 2
 
 

@@ -497,11 +497,10 @@ def document(spec, result: dict) -> dict:
     predicted["noise_budget"] = {"figure": "input noise at 100 kHz by source, adding as powers", "unit": "pA/rtHz",
                                  **{group: {name: rounded(budgets[name][group], 3) for name in spec.size_at}
                                     for group in budgets[spec.size_at[0]]}}
-    first = spec.size_at[0]
-    state = design.operating[first]
-    operating = {name: {"id_ua": rounded(op["id"] * 1e6), "gm_id": rounded(op["gm"] / op["id"], 3),
-                        "vgs": round(op["vgs"], 3), "vds": round(op["vds"], 3), "vdss": round(op["vdss"], 3)}
-                 for name, op in state["ops"].items()}
+    operating = {corner: {name: {"id_ua": rounded(op["id"] * 1e6), "gm_id": rounded(op["gm"] / op["id"], 3),
+                                 "vgs": round(op["vgs"], 3), "vds": round(op["vds"], 3), "vdss": round(op["vdss"], 3)}
+                          for name, op in design.operating[corner]["ops"].items()}
+                 for corner in spec.size_at}
     return {
         "format": FORMAT,
         "block": spec.block,
@@ -523,7 +522,7 @@ def document(spec, result: dict) -> dict:
         "predicted": predicted,
         "nodes_v": {corner: {name: round(value, 3) for name, value in design.operating[corner]["nodes"].items()}
                     for corner in spec.size_at},
-        "operating_point": {"corner": first, "devices": operating},
+        "operating_point": operating,
     }
 
 

@@ -45,7 +45,7 @@ is built yet. Each held for the plan as written: no planned bench or row covers 
 |---|---|---|---|---|
 | S4.1 | a start-up whose sense device sat in weak inversion at NBIAS left ST at 0.73 V at ff, and MS3 pulled 17 uA out of PBIAS against a 1.1 uA reference | MS2 mirrors MB1 eight times, so it outpulls MS1 at every corner; ST now rests at 2 to 7 mV | the sizer refuses a candidate whose start-up leaks over 1% of the reference current; the supply current against ngspice at ff within 25% (0.1% apart in `tests/test_sized_tia.py`) | closed; the power-up bench (R2.1) is open |
 | S4.2 | the LV NMOS reaches gm/gds of only 25 to 55 even at L 10 um, so \|A(100 kHz)\| at ss is held by the DC gain as much as by GBW | the sink, tail and reference at L 10 um, the pair at L 2 or 4 um; the loop gain at 100 kHz is a sizing constraint | `design.loop_gain_100k` in the sizer's row check | closed |
-| S4.3 | DR5 assumes VDD reaches OUT at 0 dB before the loop; the committed design's predicted ripple at ss (−47.7 dB at \|T\| = 100.1) puts that coupling near −7.6 dB | none: the sizer keeps DR5's constraint and predicts the ripple itself | the psr bench at all corners (issue 5) | open |
+| S4.3 | DR5 assumes VDD reaches OUT at 0 dB before the loop; the committed design's ripple at ss (−46.99 dB measured at \|T\| = 100.5 predicted) puts that coupling near −7 dB | none: the sizer keeps DR5's constraint and predicts the ripple itself; `docs/tia-study.md` compares indirect compensation, which lowers the coupling further | `benches/psr.sp` at every corner (`make bench-corners` at ss and ff, signoff at tt's samples) | closed |
 | S4.4 | the PMOS mirror's thermal noise at 100 kHz is as large as the input pair's, and its flicker noise needs L 4 um | the mirror at L 4 um; the sized file prints the noise budget by source at each corner | the noise row's prediction against ngspice within 25% at each corner (`tests/test_sized_tia.py`) | closed |
 | S4.5 | the small-signal network held only reciprocal capacitances; PSP's cdg in saturation is hundreds of times cgd, and the network read the phase margin 5 to 7° above ngspice's loop bench (64.5° against 57.5° at tt, 60.8° against 53.2° at ff, for the design sized before the fix) | the tables store cdg and csg; the network adds each MOS's gate-to-drain and gate-to-source transcapacitance | the loop bench against the prediction: 67.6°, 71.7° and 63.1° measured against 66.3°, 70.5° and 61.8° predicted at tt, ss and ff (`docs/sizer.md`) | closed |
 
