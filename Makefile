@@ -2,8 +2,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 BUILD := build
-CONFIGS := primitives tia vga
-PRIMITIVE_SOURCES := layout/primitive_set.py layout/primitives.py layout/tech.py anthill_sizer/kit.py
+CONFIGS := tia vga
+PRIMITIVE_SOURCES := layout/primitive_set.py layout/primitives.py layout/tech.py anthill_sizer/kit.py \
+	designs/tia/sized.yaml
 KIT := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 TABLE_SOURCES := anthill_sizer/tables.py anthill_sizer/passives.py anthill_sizer/ngspice.py anthill_sizer/kit.py
@@ -19,7 +20,7 @@ REBUILT := $(BUILD)/rebuilt
 stage = start=$$SECONDS; echo "== stage $(1)"; rc=0; $(2) || rc=$$?; \
 	echo "== stage $(1): $$((SECONDS - start)) s on $$(nproc) cores, exit $$rc"; [ $$rc -eq 0 ]
 
-.PHONY: all tables predict-check size views designs netlist bench-corners study primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
+.PHONY: all tables predict-check size views designs netlist bench-corners study gds primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
 	crosscheck test clean
 
 all: tables size views primitives signoff
@@ -39,7 +40,8 @@ size: $(REBUILT)/designs/tia/sized.yaml
 $(REBUILT)/designs/tia/sized.yaml: specs/tia.yaml $(TABLES) $(SIZING_SOURCES)
 	$(SIZER) size specs/tia.yaml -o $@
 
-views: $(REBUILT)/netlist/tia.spice $(REBUILT)/benches/electrodes.inc benches/.spiceinit
+views: $(REBUILT)/netlist/tia.spice $(REBUILT)/benches/electrodes.inc $(REBUILT)/netlist/primitives/.tia \
+	benches/.spiceinit
 
 $(REBUILT)/netlist/tia.spice: designs/tia/sized.yaml $(VIEW_SOURCES)
 	$(SIZER) views designs/tia/sized.yaml --out $(REBUILT)
@@ -47,12 +49,17 @@ $(REBUILT)/netlist/tia.spice: designs/tia/sized.yaml $(VIEW_SOURCES)
 $(REBUILT)/benches/electrodes.inc: tests/cases/electrodes.yaml anthill_sizer/electrode.py
 	$(SIZER) electrode --spice $@
 
+$(REBUILT)/netlist/primitives/.tia: designs/tia/sized.yaml layout/primitive_set.py
+	$(PYTHON) -m layout.primitive_set --schematics $(REBUILT)/netlist/primitives
+	touch $@
+
 # the committed sized file and views, remade in place; netlist redraws the views alone, as a fault's build
 # does after patching the sized file
 designs: tables
 	$(SIZER) size specs/tia.yaml
 	$(MAKE) --no-print-directory netlist
 	$(SIZER) electrode --spice benches/electrodes.inc
+	$(PYTHON) -m layout.primitive_set --schematics netlist/primitives
 
 netlist:
 	$(SIZER) views designs/tia/sized.yaml
@@ -69,6 +76,12 @@ bench-corners: views
 study: views
 	$(PYTHON) tests/cases/study/compare.py
 
+# the TIA's layout; a layout fault's build remakes it (DR12)
+gds: $(BUILD)/gds/tia.gds
+
+$(BUILD)/gds/tia.gds: layout/tia.py layout/primitives.py layout/tech.py designs/tia/sized.yaml
+	$(PYTHON) -m layout.tia designs/tia/sized.yaml $@
+
 primitives: $(BUILD)/gds/.primitives
 
 $(BUILD)/gds/.primitives: $(PRIMITIVE_SOURCES)
@@ -77,8 +90,7 @@ $(BUILD)/gds/.primitives: $(PRIMITIVE_SOURCES)
 
 signoff: $(addprefix signoff-,$(CONFIGS))
 
-signoff-primitives: primitives
-signoff-tia: tables size views
+signoff-tia: tables size views gds primitives
 signoff-%:
 	signoff run signoff/$*.toml
 
@@ -96,6 +108,7 @@ test:
 	@$(call stage,predict,$(MAKE) --no-print-directory predict-check)
 	@$(call stage,size,$(MAKE) --no-print-directory size)
 	@$(call stage,views,$(MAKE) --no-print-directory views)
+	@$(call stage,gds,$(MAKE) --no-print-directory gds)
 	@$(call stage,primitives,$(MAKE) --no-print-directory primitives)
 	@$(foreach c,$(CONFIGS),$(call stage,signoff $(c),signoff run signoff/$(c).toml -v);)
 	@$(call stage,bench corners,$(MAKE) --no-print-directory bench-corners)

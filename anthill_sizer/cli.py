@@ -62,7 +62,7 @@ def command_views(args) -> int:
 
 
 def command_corners(args) -> int:
-    return corners.check(Path(args.config), Path(args.limits))
+    return corners.check(Path(args.config), Path(args.limits), Path(args.pending))
 
 
 def command_electrode(args) -> int:
@@ -104,6 +104,7 @@ def parser() -> argparse.ArgumentParser:
     benches = commands.add_parser("corners", help="every binding row with samples at ss and ff, on the schematic")
     benches.add_argument("config", help="the signoff configuration, as signoff/tia.toml")
     benches.add_argument("--limits", default="signoff/tia.limits.toml")
+    benches.add_argument("--pending", default="signoff/pending", help="the list that holds known misses")
 
     cases = commands.add_parser("electrode", help="the electrode model against ngspice .ac")
     cases.add_argument("--cases", default=str(electrode.CASES))

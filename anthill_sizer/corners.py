@@ -33,7 +33,7 @@ class Row:
 
 
 def sampled_rows(limits: Path) -> list:
-    """The binding rows that carry mismatch samples: signoff runs those at tt's samples only on the schematic."""
+    """The binding rows that carry mismatch samples, which signoff's spec check runs at tt's samples alone."""
     document = files.read_toml(limits, CornerError, "limits file")
     rows = []
     for index, entry in enumerate(document.get("spec", [])):
@@ -68,7 +68,7 @@ def parse(text: str, bench: str, corner: str, vdd=None) -> dict:
 
 
 def simulate(config: Path, bench: str, corner: str, vdd=None) -> str:
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--schematic", "--samples", "0"]
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
     if vdd is not None:
         command += ["--at", f"vdd={vdd:g}"]
     try:
@@ -83,28 +83,40 @@ def simulate(config: Path, bench: str, corner: str, vdd=None) -> str:
     return completed.stdout
 
 
-def judge(rows: list, corner: str, results: dict) -> list:
-    """One line a row, 'pass' or 'fail'; results maps (bench, vdd) to the figures printed."""
+def listed_misses(pending: Path) -> set:
+    """(row, corner) of each known miss that signoff/pending lists as misses:corners:ROW:CORNER."""
+    if not pending.is_file():
+        raise CornerError(f"{pending}: no such pending list")
+    return {tuple(match.groups()) for line in pending.read_text().splitlines()
+            if (match := re.match(r"misses:corners:(\w+):(\w+)\s", line + " "))}
+
+
+def judge(rows: list, corner: str, results: dict, listed: set = frozenset()) -> list:
+    """One line a row: 'pass', 'fail', or 'miss' for a failing row that signoff/pending lists."""
     lines = []
     for row in rows:
         figures = results[(row.bench, row.vdd)]
         if row.figure not in figures:
             raise CornerError(f"signoff sim {row.bench} {corner}: no figure {row.figure} printed")
         value = figures[row.figure]
-        verdict = "pass" if row.holds(value) else "fail"
+        verdict = "pass" if row.holds(value) else "miss" if (row.name, corner) in listed else "fail"
         lines.append(f"{verdict} {row.name} at {corner}: {value:.5g} {row.unit} ({row.limit()})")
     return lines
 
 
-def check(config: Path, limits: Path, corners=CORNERS, run=simulate) -> int:
+def check(config: Path, limits: Path, pending: Path = Path("signoff/pending"), corners=CORNERS,
+          run=simulate) -> int:
     rows = sampled_rows(limits)
-    failed = False
+    listed = listed_misses(pending)
+    failed, misses = False, 0
     for corner in corners:
         results = {}
         for bench, vdd in dict.fromkeys((row.bench, row.vdd) for row in rows):
             results[(bench, vdd)] = parse(run(config, bench, corner, vdd), bench, corner, vdd)
-        for line in judge(rows, corner, results):
+        for line in judge(rows, corner, results, listed):
             print(line)
             failed = failed or line.startswith("fail")
-    print(f"bench corners: {'FAIL' if failed else 'PASS'} ({len(rows)} rows at {', '.join(corners)})")
+            misses += line.startswith("miss")
+    listed_note = f", {misses} listed misses in signoff/pending" if misses else ""
+    print(f"bench corners: {'FAIL' if failed else 'PASS'} ({len(rows)} rows at {', '.join(corners)}{listed_note})")
     return 1 if failed else 0

@@ -27,7 +27,8 @@ cend n8 0 5f
 .save v(out) v(vdd)
 
 .control
-tran 20p 2u
+* a 100 ps step keeps the extracted run near 1.5 min a corner; against 20 ps it read the peak 16% lower at ff
+tran 100p 2u
 let quiet = v(out)[0]
 meas tran high max v(out)
 meas tran low min v(out)

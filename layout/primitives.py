@@ -38,6 +38,7 @@ TAP_WIDTH = CONT + 2 * ACT_ENC_CONT          # 0.30 um: one contact with its Act
 STRAP = CONT + 2 * M1_ENDCAP                 # 0.26 um: Metal1 over one contact, kept under 0.3 um (M1.e)
 TIE_CLEARANCE = 400                          # device shapes to the inner edge of its tie ring, nm
 WELL_ENC_TIE = nm(rule("NW.e"))
+WELL_ENC_PACT = nm(rule("NW.c"))
 PSD_ENC_PTAP = nm(rule("pSD.c1"))
 PSD_ENC_PACT = nm(rule("pSD.c"))
 PSD_ENC_PGATE = nm(rule("pSD.i"))
@@ -201,12 +202,13 @@ def _edges(box: db.Box):
 # MOS
 
 def mos(layout: db.Layout, name: str, polarity: str, w_um: float, l_um: float, ng: int = 1,
-        kit: str = tech.KIT) -> db.Cell:
+        kit: str = tech.KIT, tie: bool = True) -> db.Cell:
     """sg13_lv_nmos (polarity "n") or sg13_lv_pmos ("p"): total width w_um in ng fingers of length l_um.
 
     Fingers stand side by side; sources and drains alternate, source first. Sources join in a Metal1 strap
     below the Activ (port S), drains above it (port D), gates in a contacted GatPoly strap above that (port G).
-    A tie ring (ptap for n, ntap in the NWell for p) surrounds the device: port B.
+    A tie ring (ptap for n, ntap in the NWell for p) surrounds the device: port B. Without tie the device
+    has no ring and no port B, for a block's guard ring to tie; a p device then gets an NWell of its own.
     """
     kind = {"n": "nmos", "p": "pmos"}.get(polarity)
     if kind is None:
@@ -284,13 +286,17 @@ def mos(layout: db.Layout, name: str, polarity: str, w_um: float, l_um: float, n
         psd = (activ.enlarged(PSD_ENC_PACT, PSD_ENC_PACT) + channel.enlarged(PSD_ENC_PGATE, PSD_ENC_PGATE)
                + draw.bbox("GatPoly").enlarged(PSD_ENC_PACT, PSD_ENC_PACT))
         draw.box("pSD", *_edges(psd))
-        inner_box = core.enlarged(TIE_CLEARANCE, TIE_CLEARANCE) + psd.enlarged(PSD_TO_NTAP, PSD_TO_NTAP)
-        b_box = tap_ring(draw, inner_box, "n")
-        draw.box("NWell", *_edges(inner_box.enlarged(TAP_WIDTH + WELL_ENC_TIE, TAP_WIDTH + WELL_ENC_TIE)))
-    else:
+        if tie:
+            inner_box = core.enlarged(TIE_CLEARANCE, TIE_CLEARANCE) + psd.enlarged(PSD_TO_NTAP, PSD_TO_NTAP)
+            b_box = tap_ring(draw, inner_box, "n")
+            draw.box("NWell", *_edges(inner_box.enlarged(TAP_WIDTH + WELL_ENC_TIE, TAP_WIDTH + WELL_ENC_TIE)))
+        else:
+            draw.box("NWell", *_edges(activ.enlarged(WELL_ENC_PACT, WELL_ENC_PACT) + psd))
+    elif tie:
         b_box = tap_ring(draw, core.enlarged(TIE_CLEARANCE, TIE_CLEARANCE), "p")
 
-    for text, box in (("S", s_box), ("D", d_box), ("G", g_box), ("B", b_box)):
+    ports = [("S", s_box), ("D", d_box), ("G", g_box)] + ([("B", b_box)] if tie else [])
+    for text, box in ports:
         draw.port("Metal1", text, box)
     return draw.cell
 

@@ -1,8 +1,7 @@
-"""Cross-checks on the built primitive GDS files (run after `make primitives`; a missing file fails)."""
 import klayout.db as db
 import pytest
 
-from layout.primitive_set import PRIMITIVES
+from layout.primitive_set import primitives
 from layout.rules import tap_ring
 
 pytestmark = pytest.mark.built
@@ -10,7 +9,7 @@ pytestmark = pytest.mark.built
 RINGS = {"ptap_ring_5x5": ("p", "SUB"), "ntap_ring_5x5": ("n", "WELL")}
 
 
-@pytest.mark.parametrize("name", sorted(PRIMITIVES))
+@pytest.mark.parametrize("name", sorted(primitives()))
 def test_gds_holds_its_cell_on_top(built, name):
     layout = db.Layout()
     layout.read(str(built(f"build/gds/{name}.gds")))

@@ -126,7 +126,7 @@ def test_via_stack_draws_every_level():
 
 
 def test_primitive_set_stops_with_exit_2_and_one_line(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(primitive_set, "PRIMITIVES", {"bad": (p.nmos, dict(w_um=0.1, l_um=0.13))})
+    monkeypatch.setattr(primitive_set, "primitives", lambda: {"bad": (p.nmos, dict(w_um=0.1, l_um=0.13))})
     assert primitive_set.main([str(tmp_path)]) == 2
     error = capsys.readouterr().err.strip()
     assert error.count("\n") == 0 and "w_um" in error and "0.15 um" in error

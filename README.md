@@ -22,8 +22,9 @@ On a machine with the tools below, two commands do all the work:
 | predict | `anthill-sizer predict --check`, the look-up held to ngspice `.op` at the holdout points |
 | size | `anthill-sizer size specs/tia.yaml` into `build/rebuilt/designs/tia/sized.yaml` |
 | views | `anthill-sizer views designs/tia/sized.yaml` into `build/rebuilt/xschem/` and `build/rebuilt/netlist/`, and the electrode include into `build/rebuilt/benches/` |
-| primitives | `build/gds/CELL.gds` for each primitive |
-| signoff | `signoff run -v` of `signoff/primitives.toml`, `signoff/tia.toml` and `signoff/vga.toml`, each whole |
+| gds | `build/gds/tia.gds`, the TIA's layout, drawn by `layout/tia.py` from `designs/tia/sized.yaml` |
+| primitives | `build/gds/CELL.gds` for each primitive: the fixed edge set, two tap rings and each parameter set the TIA uses |
+| signoff | `signoff run -v` of `signoff/tia.toml` (the TIA and the primitive cells) and `signoff/vga.toml`, each whole |
 | bench corners | `anthill-sizer corners signoff/tia.toml`, every binding row with samples at ss and ff on the schematic, which signoff's spec check runs at tt's samples alone |
 | crosscheck | `pytest -m built`, the tests that read built files; a missing input fails them |
 
@@ -81,9 +82,11 @@ names the file and the key.
                                 generated electrode include, and elapsed.py, which prints a run's wall time
     layout/tech.py              IHP SG13G2 layer numbers and rule values, each named by its rule and section
     layout/primitives.py        klayout.db drawing of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, tap rings, vias
-    layout/primitive_set.py     the primitive set that signoff/primitives.toml signs off
+    layout/primitive_set.py     the primitive set that signoff/tia.toml signs off beside the TIA
+    layout/tia.py               the TIA's layout from the sized file: arrays with dummies, rings, channel routing
     layout/rules/tap_ring.py    own check that a tap ring is closed, contacted and labelled
     netlist/primitives/         one-device SPICE schematic of each primitive, written apart from the layout
+                                (tia_*.spice generated from the sized file)
     signoff/                    configurations, the locked *.limits.toml copies, and pending
     docs/tables.md              the gm/ID tables and how well they predict
     docs/sizer.md               the TIA, how it is sized, and its predicted figures

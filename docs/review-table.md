@@ -13,12 +13,22 @@ fixed. A finding whose part is not built yet stays open, and its part's row in `
 | DR3 | sign-off budgets stated on 8 cores overrun CI's 60 min on 2 cores | every budget on 2 cores; each stage prints its own time | `make test` prints `== stage NAME: N s on C cores` for every stage; `.ci/run` prints the install stage and the whole | closed |
 | DR4 | `make test` ran pytest before the builds; cross-checks met missing inputs or skipped | order: unit tests, builds, each `signoff run`, cross-checks, `cat signoff/pending` | `make test` in that order; tests marked `built` fail on a missing input (`tests/conftest.py`, fixture `built`); `.ci/run` on a clean clone | closed |
 | DR5 | GBW sized for bandwidth alone leaves supply ripple at −20 to −22 dB | the ripple row is a sizing constraint, GBW about 31 MHz at ss | the sizer's GBW need and its constraint \|T(100 kHz)\| ≥ 100 at ss (`design.loop_gain_100k` in `specs/tia.yaml`); its predicted ripple against an ngspice run of the netlist at tt, ss and ff within 25% (`tests/test_sized_tia.py`); `benches/psr.sp` in `signoff run signoff/tia.toml` at tt's 40 samples and in `make bench-corners` at ss and ff | closed |
-| DR6 | a lone MOS primitive breaks latch-up rules LU.a and LU.b | every MOS primitive carries its own tie ring, labelled as its bulk port B | `signoff run signoff/primitives.toml`: drc PASS on nmos_w0p15_l0p13, nmos_w10_l1_ng4, pmos_w0p15_l0p13, pmos_w10_l1_ng4 | closed |
+| DR6 | a lone MOS primitive breaks latch-up rules LU.a and LU.b | every MOS primitive carries its own tie ring, labelled as its bulk port B | signoff's drc on every MOS primitive cell, now in `signoff/tia.toml` beside the TIA: nmos_w0p15_l0p13, nmos_w10_l1_ng4, pmos_w0p15_l0p13, pmos_w10_l1_ng4 and each TIA parameter set | closed |
 | DR7 | xschem's absolute `sch_path` line makes the netlist differ between clones | rewrite it relative to the repository | the netlist built in two folders, compared byte for byte, from the example (`tests/test_views.py`) and from the committed sized file (`tests/test_sized_tia.py`); signoff's `rebuilt` check on `netlist/tia.spice` | closed |
 | DR8 | `vdsat` is no PSP parameter; every table run fails | save `vdss` | `tests/test_op_quantities.py`: every table quantity from one `.op` of each device, and `vdsat` refused | closed |
 | DR9 | the swap_gm_gds fault's old tables count as fresh | a freshness key over models, kit, grid and writer sources; only `tables` builds | the `[[fault]]` swap_gm_gds in `signoff/tia.toml` (its build removes the tables first); `tests/test_tables.py::test_stale_table_fails` and `test_key_follows_the_writer_sources`; `tests/test_cli.py::test_stale_table_stops_predict` | closed |
 | DR10 | `ph()` wraps −190° to +170°; a removed Cc passes the phase-margin row | `cph()` over 1 Hz to 10 GHz; arg T at 1 Hz held within 10° of its expected value | `benches/loop.sp`; `tests/test_loop_probe.py`: ideal loops of −10°, 54° and 56° read back within 1° (−10.12°, 53.97°, 55.94°), an inverted loop and loops at ±11° at 1 Hz fail while ±9° pass; the `[[fault]]` no_compensation_cap, caught at −21.5° | closed |
 | DR11 | the aggressor transient from power-up costs about 9 min a corner | start from `.op`, 2 us, save V(OUT) and V(VDD) only | `benches/aggressor.sp` prints `aggressor_seconds` for each corner through `benches/elapsed.py` (47 s at ff in `signoff sim signoff/tia.toml aggressor --corner ff --schematic --samples 0`); `tests/test_elapsed.py` | closed |
+
+## Review of the layout plan
+
+| id | finding, in short | fix | test or run that keeps it fixed | status |
+|---|---|---|---|---|
+| DR12 | a layout fault's patch would be judged on the copied, unpatched GDS | `build/gds/tia.gds` is its own make target with `layout/tia.py`, `layout/primitives.py`, `layout/tech.py` and the sized file as prerequisites; each layout fault builds with `make gds` | the `[[fault]]` shorted_feedback_rppd (`build = "make gds"`, `fails = "lvs"`) | closed |
+| DR13 | a block-wide ring would pass a guard-ring rule with the pair's own ring deleted | the rule demands the innermost ring around the pair | the guard-ring rule and its fault come with issue 11 | open: issue 11 |
+| DR14 | end dummies and dummy strips with terminals on different nets stay in LVS as extra devices | every dummy has all its terminals on one net: MOS dummies' gate, source and drain on the bulk net, both heads of each rppd dummy strip on VSS | signoff's lvs on `tia` ("19 devices and 6 ports match"); `tests/test_tia_layout.py::test_routing_joins_each_net_and_keeps_nets_apart` | closed |
+| DR15 | the layout and the netlist could put a MIM's plates on opposite nets | `sized.yaml` names each cap_cmim's top-plate net; `anthill_sizer/views` and `layout/tia.py` both read it | `tests/test_tia_layout.py::test_netlist_and_layout_put_each_mim_top_plate_on_its_top_net` and `test_swapped_plates_are_told_apart`; `tests/test_views.py` on the netlist's plate order | closed |
+| DR16 | the quarter-width and no-Cc faults need a GDS rebuild; a layout that assumes Cc, or a finger below Act.a, crashes | both faults build `make netlist gds`; `layout/tia.py` draws exactly the devices the sized file lists; the quartered finger is 1.25 um, above Act.a | `tests/test_tia_layout.py::test_each_patch_took` and the drawing of each patched sized file | closed |
 
 ## Second review (issue 7)
 

@@ -1,0 +1,40 @@
+# TIA layout
+
+`make gds` draws `build/gds/tia.gds` with `python -m layout.tia designs/tia/sized.yaml build/gds/tia.gds`.
+The script reads the sized file alone and draws exactly the devices it lists, so a resize or a fault's
+patched sized file reaches the GDS through make. Every device is one of the project's primitives in
+`layout/primitives.py`. No kit PCell is used.
+
+## Floorplan
+
+Devices stand on two shelves, one above and one below a routing channel. They are drawn in these groups:
+
+| group | how it is drawn |
+|---|---|
+| input pair M1, M2 | one row of halves in the order A B B A, with a dummy finger at each end, inside one closed ptap ring |
+| mirror M3, M4 | the same array inside an ntap ring, with the dummies on VDD |
+| second stage M6 | between two dummy fingers, inside an ntap ring |
+| Rf | meandered rppd between two straight dummy strips one segment pitch away, inside a ptap ring |
+| every other device | its primitive with its own tie ring; a device of m copies is drawn m times |
+| CC, CF | cap_cmim on the upper shelf; each top plate on the net that the sized file names |
+
+Every dummy has all its terminals on its bulk net (VSS for NMOS and for the rppd strips, VDD for PMOS), so
+that LVS drops it (DR14). Matched pairs are found as two MOS devices of one cell with one role, model and
+size.
+
+## Routing
+
+Each Metal1 port rises on Metal2 through Via1 to one Metal3 track of its net in the channel, joined by
+Via2. Each riser's place is chosen clear of every other riser. A MIM's top plate reaches its track through
+a stack up to TopMetal1, and its bottom plate through a stack up to Metal5. VSS runs round the block on
+Metal4 and VDD outside it on Metal5, each tied to its track at both ends. VREF, IN, OUT and FB are Metal3
+pins at the left edge. VSS is labelled on its Metal4 ring and VDD on its Metal5 ring.
+
+## Sign-off
+
+`signoff run signoff/tia.toml` checks `tia` beside the primitive cells, with `parasitics = "rc"`. The run
+of the working tree at 21:00 on 2 cores printed the following:
+- drc: 24 of 24 cells pass, `tia` with no violation.
+- lvs: `tia: 19 devices and 6 ports match`.
+- pex: `tia: 1068 fF and 844 resistors of wiring`.
+- Area: 18,842 um², against the stretch limit of 20,000 um².
