@@ -62,7 +62,7 @@ def command_views(args) -> int:
 
 
 def command_corners(args) -> int:
-    return corners.check(Path(args.config), Path(args.limits), Path(args.pending))
+    return corners.check(Path(args.config), Path(args.limits), Path(args.pending), schematic=args.schematic)
 
 
 def command_electrode(args) -> int:
@@ -101,10 +101,11 @@ def parser() -> argparse.ArgumentParser:
     views.add_argument("--out", default=".", help="folder that gets xschem/ and netlist/")
     views.add_argument("--render", metavar="FOLDER", help="also draw every schematic as SVG there")
 
-    benches = commands.add_parser("corners", help="every binding row with samples at ss and ff, on the schematic")
+    benches = commands.add_parser("corners", help="every binding row with samples at ss and ff")
     benches.add_argument("config", help="the signoff configuration, as signoff/tia.toml")
     benches.add_argument("--limits", default="signoff/tia.limits.toml")
     benches.add_argument("--pending", default="signoff/pending", help="the list that holds known misses")
+    benches.add_argument("--schematic", action="store_true", help="on the schematic, not the extracted netlist")
 
     cases = commands.add_parser("electrode", help="the electrode model against ngspice .ac")
     cases.add_argument("--cases", default=str(electrode.CASES))

@@ -67,8 +67,10 @@ def parse(text: str, bench: str, corner: str, vdd=None) -> dict:
     return figures
 
 
-def simulate(config: Path, bench: str, corner: str, vdd=None) -> str:
+def simulate(config: Path, bench: str, corner: str, vdd=None, schematic: bool = False) -> str:
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"]
+    if schematic:
+        command.append("--schematic")
     if vdd is not None:
         command += ["--at", f"vdd={vdd:g}"]
     try:
@@ -105,14 +107,15 @@ def judge(rows: list, corner: str, results: dict, listed: set = frozenset()) -> 
 
 
 def check(config: Path, limits: Path, pending: Path = Path("signoff/pending"), corners=CORNERS,
-          run=simulate) -> int:
+          run=simulate, schematic: bool = False) -> int:
     rows = sampled_rows(limits)
     listed = listed_misses(pending)
     failed, misses = False, 0
     for corner in corners:
         results = {}
         for bench, vdd in dict.fromkeys((row.bench, row.vdd) for row in rows):
-            results[(bench, vdd)] = parse(run(config, bench, corner, vdd), bench, corner, vdd)
+            printed = run(config, bench, corner, vdd, schematic) if schematic else run(config, bench, corner, vdd)
+            results[(bench, vdd)] = parse(printed, bench, corner, vdd)
         for line in judge(rows, corner, results, listed):
             print(line)
             failed = failed or line.startswith("fail")

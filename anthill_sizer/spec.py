@@ -76,6 +76,7 @@ class Spec:
     loop_gain_min: float
     loop_gain_corner: str
     margins: dict = field(default_factory=dict)
+    wiring: dict = field(default_factory=dict)
 
 
 class Reader:
@@ -169,7 +170,7 @@ def load(path) -> Spec:
         rows[name] = row(reader, f"rows.{name}", str(name), reader.table(given, f"rows.{name}"))
 
     design = reader.table(reader.take(data, "", "design"), "design")
-    reader.known(design, "design", ("feedback_resistor", "candidates", "loop_gain_100k", "margins"))
+    reader.known(design, "design", ("feedback_resistor", "candidates", "loop_gain_100k", "margins", "wiring"))
     feedback = reader.quantity(reader.take(design, "design", "feedback_resistor"), "design.feedback_resistor",
                                "Ohm")
     candidates = reader.take(design, "design", "candidates")
@@ -197,10 +198,17 @@ def load(path) -> Spec:
             reader.fail(key, f"a margin under the row's max, {limit.maximum:g} {limit.unit}", text)
         margins[name] = margin
 
+    wiring = {}
+    for net, text in reader.table(design.get("wiring", {}), "design.wiring").items():
+        farad = reader.quantity(text, f"design.wiring.{net}", "F", positive=False)
+        if farad < 0:
+            reader.fail(f"design.wiring.{net}", "a capacitance of zero or more", text)
+        wiring[str(net)] = farad
+
     return Spec(path=path, block=block, kit=kit_name, electrode_cases=cases, electrode=case, stability=stability,
                 load_f=load_f, vref_ratio=float(vref), corners=corners, size_at=tuple(size_at), rows=rows,
                 feedback_ohm=feedback, candidates=candidates, loop_gain_min=float(loop_min),
-                loop_gain_corner=loop_corner, margins=margins)
+                loop_gain_corner=loop_corner, margins=margins, wiring=wiring)
 
 
 def row(reader: Reader, key: str, name: str, given: dict) -> Row:

@@ -24,6 +24,7 @@ FLANKED = ("second stage", "feedback resistor")
 
 VIA = nm(rule("Vn.a"))
 VIA_ENDCAP = nm(rule("Vn.c1"))
+VIA_SPACE = nm(rule("Vn.b1"))
 RISER = VIA + 2 * VIA_ENDCAP                 # Metal2 that holds a via with its end cap on every side
 RISER_PITCH = 600
 TRACK = 500
@@ -250,6 +251,7 @@ class Router:
         self.tracks = {net: CHANNEL_MARGIN + TRACK // 2 + index * TRACK_PITCH for index, net in enumerate(nets)}
         self.height = 2 * CHANNEL_MARGIN + (len(nets) - 1) * TRACK_PITCH + TRACK
         self.taken = []
+        self.vias = {}
         self.reach = {net: [] for net in nets}
 
     def spot(self, low: int, high: int, taken: list):
@@ -306,9 +308,14 @@ class Router:
             if box.width() < RISER:
                 self.draw.box("Metal1", x - half, box.bottom, x + half, box.top)
             track = self.tracks[net]
-            self.draw.box("Via1", x - via, y - via, x + via, y + via)
             self.draw.box("Metal2", x - half, min(y, track) - half, x + half, max(y, track) + half)
-            self.draw.box("Via2", x - via, track - via, x + via, track + via)
+            # Two risers of one net closer than a via's spacing share the other's vias through the Metal2
+            # joined above, so the second pair of vias is left out.
+            for layer, level in (("Via1", y), ("Via2", track)):
+                placed = self.vias.setdefault((layer, level), [])
+                if all(abs(x - other) >= VIA + VIA_SPACE for other in placed):
+                    self.draw.box(layer, x - via, level - via, x + via, level + via)
+                    placed.append(x)
             self.reach[net].append(x)
 
     def stack(self, net: str, x: int, top: str):

@@ -149,6 +149,9 @@ def test_missing_top_level_key(tmp_path, capsys, key):
     (("design", "loop_gain_100k", "min"), 0, "design.loop_gain_100k.min", ["above zero"]),
     (("design", "loop_gain_100k", "min"), "100", "design.loop_gain_100k.min", ["above zero"]),
     (("design", "loop_gain_100k", "corner"), "sf", "design.loop_gain_100k.corner", ["one of"]),
+    (("design", "wiring"), {"IN": "-1 fF"}, "design.wiring.IN", ["zero or more"]),
+    (("design", "wiring"), {"IN": "89 fOhm"}, "design.wiring.IN", ["unit F"]),
+    (("design", "wiring"), ["IN"], "design.wiring", ["mapping"]),
 ], ids=lambda item: "missing" if item is MISSING else None)
 def test_bad_input_stops_size(tmp_path, capsys, where, value, key, words):
     refused(capsys, tmp_path, edited(tmp_path, where, value), key, words)

@@ -34,13 +34,13 @@ FIGURES = {"supply_current": "idd_ua", "transimpedance": "zt_10k_kohm", "bandwid
 CC_PF = (0.4, 0.5, 0.75)
 PAIR_GM_ID = (18.0, 21.0)
 PAIR_L_UM = (2.0, 4.0)
-MIRROR = ((10.0, 4.0), (12.0, 4.0))
+MIRROR = ((10.0, 4.0), (12.0, 4.0), (12.0, 2.0), (14.0, 2.0))
 SECOND_L_UM = (0.5, 1.0)
-OUT_RATIO = (1.5, 2.0, 3.0)
+OUT_RATIO = (1.5, 2.0, 3.0, 4.0)
 GBW_FACTOR = (1.0, 1.3, 1.6, 2.0)
 SINK = ((14.0, 10.0),)
-CF_PF = (0.8, 1.0, 0.6)
-RZ_FACTOR = (8.0, 10.0, 6.0, 5.0)
+CF_PF = (0.8, 1.0, 0.6, 1.2)
+RZ_FACTOR = (8.0, 10.0, 6.0, 5.0, 12.0)
 # rows that neither Cf nor RZ moves much: once one fails, the rest of a candidate's Cf and RZ are skipped
 CORE_ROWS = ("supply_current", "input_noise", "supply_ripple", "loop_gain_100k")
 # corners most likely to fail go first, so a poor candidate costs one corner
@@ -108,7 +108,7 @@ def flat(name: str, net: str) -> str:
 
 
 def build_network(design: Design, corner: Corner, values: dict, ops: dict, source: electrode.Electrode,
-                  load_f: float) -> network.Network:
+                  load_f: float, wiring: dict = None) -> network.Network:
     """The TIA's small-signal network at one corner: the electrode from E into IN driven by source VS, the
     supply as source VDD, VREF quiet, and Tian's probe VP from OUT to FB."""
     circuit = network.Network(grounds=("VSS", "VREF"))
@@ -119,6 +119,9 @@ def build_network(design: Design, corner: Corner, values: dict, ops: dict, sourc
     circuit.conductance("EM", "IN", 1 / source.rl_ohm)
     circuit.capacitance("EM", "IN", source.cl_f)
     circuit.capacitance("OUT", "VSS", load_f)
+    # wiring to substrate, as the last extraction of the layout found it
+    for net, farad in (wiring or {}).items():
+        circuit.capacitance(net, "VSS", farad)
 
     for name, part in design.parts.items():
         if isinstance(part, Mos):
@@ -179,8 +182,8 @@ def operating_point(design: Design, corner: Corner, vdd: float, vref: float, val
                 nodes=dict(amplifier["nodes"], NBIAS=nbias, PBIAS=pbias, NR=nr, ST=st))
 
 
-def phase_margin(design, corner, values, ops, source, load_f) -> tuple:
-    circuit = build_network(design, corner, values, ops, source, load_f)
+def phase_margin(design, corner, values, ops, source, load_f, wiring=None) -> tuple:
+    circuit = build_network(design, corner, values, ops, source, load_f, wiring)
     gain = network.loop_gain(circuit, LOOP_HZ, "VP", "FB")
     start = math.degrees(np.angle(gain[0]))
     if abs(start) > LOOP_PHASE_AT_1HZ_DEG:
@@ -195,7 +198,7 @@ def phase_margin(design, corner, values, ops, source, load_f) -> tuple:
 def figures(design: Design, corner: Corner, spec, sources: dict, values: dict, ops: dict, supply: float) -> dict:
     """The predicted figures of one corner, in each row's unit."""
     main = sources[spec.electrode]
-    circuit = build_network(design, corner, values, ops, main, spec.load_f)
+    circuit = build_network(design, corner, values, ops, main, spec.load_f, spec.wiring)
     drive = circuit.solve(ZT_HZ, drives={"VS": 1.0})
     zt = np.abs(drive.v("OUT") / drive.i("VS"))
     bandwidth = network.falls_below(ZT_HZ, zt, zt[0] / math.sqrt(2))
@@ -203,8 +206,8 @@ def figures(design: Design, corner: Corner, spec, sources: dict, values: dict, o
     gain = np.abs(drive.v("OUT")[at_noise] / drive.v("IN")[at_noise])
     noise = math.sqrt(circuit.output_noise([NOISE_HZ], "OUT")[0]) / zt[at_noise]
     ripple = circuit.solve([RIPPLE_HZ], drives={"VDD": 1.0}).v("OUT")[0]
-    margin, crossing, loop = phase_margin(design, corner, values, ops, main, spec.load_f)
-    margin_e2, _, _ = phase_margin(design, corner, values, ops, sources[spec.stability], spec.load_f)
+    margin, crossing, loop = phase_margin(design, corner, values, ops, main, spec.load_f, spec.wiring)
+    margin_e2, _, _ = phase_margin(design, corner, values, ops, sources[spec.stability], spec.load_f, spec.wiring)
     return {
         "idd_ua": supply * 1e6,
         "zt_10k_kohm": zt[0] / 1e3,
@@ -226,7 +229,7 @@ NOISE_GROUPS = {"RF": ("RF thermal",), "pair thermal": ("M1 thermal", "M2 therma
 
 def noise_budget(design: Design, corner: Corner, spec, sources: dict, values: dict, ops: dict) -> dict:
     """Input-referred noise at 100 kHz in pA/rtHz by source group; the groups add as powers to the total."""
-    circuit = build_network(design, corner, values, ops, sources[spec.electrode], spec.load_f)
+    circuit = build_network(design, corner, values, ops, sources[spec.electrode], spec.load_f, spec.wiring)
     drive = circuit.solve([NOISE_HZ], drives={"VS": 1.0})
     zt = abs(drive.v("OUT")[0] / drive.i("VS")[0])
     parts = {label: value[0] for label, value in circuit.noise_parts([NOISE_HZ], "OUT").items()}
