@@ -25,7 +25,7 @@ On a machine with the tools below, two commands do all the work:
 | gds | `build/gds/tia.gds`, the TIA's layout, drawn by `layout/tia.py` from `designs/tia/sized.yaml` |
 | primitives | `build/gds/CELL.gds` for each primitive: the fixed edge set, two tap rings and each parameter set the TIA uses |
 | signoff | `signoff run -v` of `signoff/tia.toml` (the TIA and the primitive cells) and `signoff/vga.toml`, each whole |
-| bench corners | `anthill-sizer corners signoff/tia.toml`, every binding row with samples at ss and ff on the schematic, which signoff's spec check runs at tt's samples alone |
+| bench corners | `anthill-sizer corners signoff/tia.toml`, every binding row with samples at ss and ff on the extracted netlist, which signoff's spec check runs at tt's samples alone |
 | crosscheck | `pytest -m built`, the tests that read built files; a missing input fails them |
 
 It ends by printing `signoff/pending`, the one list of what is unmet.
@@ -43,7 +43,7 @@ folder, and runs `make test`.
     anthill-sizer views designs/tia/sized.yaml # xschem/ and netlist/tia.spice from the sized file (--out ROOT)
     anthill-sizer electrode                    # the electrode cases' Y(s), zeros and poles against ngspice .ac
     anthill-sizer electrode --spice FILE       # the cases as SPICE subcircuits, as benches/electrodes.inc
-    anthill-sizer corners signoff/tia.toml     # the sampled binding rows at ss and ff through signoff sim
+    anthill-sizer corners signoff/tia.toml     # the sampled binding rows at ss and ff through signoff sim (--schematic)
     make designs                               # remakes the committed sized file, views and electrode include
     make netlist                               # redraws the views from designs/tia/sized.yaml alone
 
@@ -78,7 +78,7 @@ names the file and the key.
     specs/tia.yaml              the TIA's specification for the sizer
     designs/tia/sized.yaml      the sized TIA (generated)
     xschem/, netlist/tia.spice  its schematics and netlist (generated)
-    benches/                    the TIA's ngspice benches (dc, ac, noise, loop, psr, swing, aggressor), the
+    benches/                    the TIA's ngspice benches (dc, ac, noise, loop, psr, swing, aggressor, powerup), the
                                 generated electrode include, and elapsed.py, which prints a run's wall time
     layout/tech.py              IHP SG13G2 layer numbers and rule values, each named by its rule and section
     layout/primitives.py        klayout.db drawing of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, tap rings, vias
@@ -90,6 +90,7 @@ names the file and the key.
     signoff/                    configurations, the locked *.limits.toml copies, and pending
     docs/tables.md              the gm/ID tables and how well they predict
     docs/sizer.md               the TIA, how it is sized, and its predicted figures
+    docs/layout.md              the TIA's layout: floorplan, routing, sign-off
     docs/tia-study.md           the TIA's design study: noise, ripple, headroom, phase margin, compensation
     docs/review-table.md        each design-review finding with the test or run that keeps it fixed
     tests/                      pytest; tests marked `built` read what the builds made

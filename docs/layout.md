@@ -32,9 +32,9 @@ pins at the left edge. VSS is labelled on its Metal4 ring and VDD on its Metal5 
 
 ## Sign-off
 
-`signoff run signoff/tia.toml` checks `tia` beside the primitive cells, with `parasitics = "rc"`. The run
-of the working tree at 21:00 on 2 cores printed the following:
-- drc: 24 of 24 cells pass, `tia` with no violation.
+`signoff run signoff/tia.toml` checks `tia` beside the primitive cells, with `parasitics = "rc"`. The
+`signoff tia` stage of the clean-clone `.ci/run` of commit 29c22a2 printed:
+- drc: 23 of 23 cells pass, `tia` with no violation.
 - lvs: `tia: 19 devices and 6 ports match`.
-- pex: `tia: 1068 fF and 844 resistors of wiring`.
-- Area: 18,842 um², against the stretch limit of 20,000 um².
+- pex: `tia: 1054 fF and 854 resistors of wiring`.
+- Area: 18,390 um², under the stretch limit of 20,000 um².

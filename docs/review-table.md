@@ -37,7 +37,7 @@ is built yet. Each held for the plan as written: no planned bench or row covers 
 
 | id | finding, in short | rule for the part | test or run that will keep it fixed | status |
 |---|---|---|---|---|
-| R2.1 | every TIA bench starts from `.op`, so a beta-multiplier bias that stays at zero current after power-up passes sign-off | the TIA reaches its design current after every power-up | a transient bench on the extracted netlist from all nodes at 0 V, with a fast and a slow VDD ramp at tt, ss and ff; it fails unless supply current and V(OUT) settle to their `.op` values | open: not built yet (`tia:spec` in `signoff/pending`) |
+| R2.1 | every TIA bench starts from `.op`, so a beta-multiplier bias that stays at zero current after power-up passes sign-off | the TIA reaches its design current after every power-up | `benches/powerup.sp` on the extracted netlist at tt, ss and ff, with ramps of 1 us and 100 us from every node at 0 V, and four rows of the project's own in `signoff/tia.toml` (current within 5%, V(OUT) within 10 mV); a scratch copy with MS3 removed and NBIAS held low fails three of them (`docs/tia-study.md`) | closed |
 | R2.2 | the VGA's ripple row needs about 80 MHz of GBW at code 3 (β = 1/8); code 0 (β = 1) then crosses higher with little phase margin, and no VGA row measures stability | the VGA is stable at all four codes | a loop-gain bench at codes 0 to 3 and every corner, at least 55° each; the sizer meets it, switching the compensation with the code if needed | open: not built yet (`vga:spec`) |
 | R2.3 | at code 0 both inputs of the non-inverting VGA follow the TIA's 0.8 Vpp swing (0.14 V to 0.94 V at ss); an NMOS pair turns off near the bottom, a PMOS pair's tail collapses near VREF | the VGA's input stage takes the TIA's full swing | a complementary input pair; a transient bench at code 0 with 0.8 Vpp at 10 kHz around VREF at every corner that checks gain and clipping | open: not built yet (`vga:spec`) |
 
@@ -67,4 +67,12 @@ is built yet. Each held for the plan as written: no planned bench or row covers 
 | B5.2 | the quarter-width pair stays under the noise limit at tt (0.923 pA/rtHz worst of 40 samples) and crosses it at ss only | none: the design is not weakened; the own check of B5.1 catches it at ss | the faults quarter_width_input_pair (not caught) and quarter_width_input_pair_at_corners | open |
 | B5.3 | a current step on IN gives V(OUT) no overshoot, because Rf and Cf filter the closed-loop response, so it cannot confirm the phase margin | the step is injected in series between OUT and FB, where the probe sits | `tests/test_loop_probe.py`: 4.28% overshoot reads as 65.6° against the bench's 67.6° at tt; the current step stays as `misses:loop_step:current_step` | open for the current step |
 | B5.4 | with E2 as source the phase margin is 41 to 44° on the schematic (stretch row, 55°); the sizer predicts 45 to 50° | none yet: no candidate within the count meets it with the binding rows | the loop bench's `pm_e2_deg`, printed as a stretch row | open |
+
+## Found after extraction (issues 9 and 10)
+
+| id | finding, in short | fix | test or run that keeps it fixed | status |
+|---|---|---|---|---|
+| X10.1 | the layout's 1068 fF of wiring took the phase margin at ff from 61.8° predicted to 53.5° after extraction; signoff's spec check, which runs the row at tt's samples alone, saw 58.3° and passed | the sizer takes each net's wiring capacitance from the last extraction (`design.wiring`), and its grid gained a mirror at L 2 um, a wider Cf and RZ; the re-sized layout measures 62.3° at ff after extraction | `make bench-corners` on the extracted netlist at ss and ff; the sizer's prediction of 61.7° against it | closed |
+| X10.2 | two risers of one net closer than a via's spacing put their Via2s 0.165 um apart (V2.b) | the second pair of vias is left out; the Metal2 that joins the risers carries the net | signoff's drc on `tia` | closed |
+| X10.3 | without MS3 the reference still starts from 0 V in simulation, so removing the start-up alone does not show that the power-up rows catch a dead bias | a scratch copy also holds NBIAS low through 2 MOhm; the rows then fail, and pass again with MS3 back | the power-up rows at every corner | closed |
 

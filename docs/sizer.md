@@ -72,7 +72,9 @@ The figures come from a small-signal network of the whole TIA with the electrode
 gm, gmb, gds, capacitances and noise at its operating point, and solved by nodal analysis. Besides the
 reciprocal capacitances, each MOS carries the transcapacitances from its gate to its drain (cdg) and source
 (csg) that PSP reports. In saturation cdg far exceeds cgd, and without them the network read the phase
-margin 5 to 7 degrees above ngspice.
+margin 5 to 7 degrees above ngspice. Each net also carries the wiring capacitance to substrate that
+`design.wiring` gives, back-annotated from signoff's extraction of the last layout. Without it the
+network predicted 61.8 degrees at ff, where the extracted layout measured 53.5.
 
 | figure | how it is found |
 |---|---|
@@ -84,54 +86,66 @@ margin 5 to 7 degrees above ngspice.
 | GBW | the op-amp's own \|A(100 kHz)\| times 100 kHz, where A is V(OUT) over V(IN) |
 
 Candidates are walked in the order of their estimated current and evaluated at ss, ff and tt in that order.
-For each set of devices the sizer tries Cf of 0.8, 1.0 and 0.6 pF and RZ of 8, 10, 6 and 5 over gm6, and keeps
-the first candidate that meets every binding row with its margin at every corner. Among the Cf and RZ
-choices of that set of devices, one that also meets the stretch row phase_margin_e2 is preferred. The count
-of candidates looked at is bounded by `design.candidates`. A candidate that misses the noise row drops every
-candidate with the same pair, mirror and current, and one that misses a row that Cf and RZ barely move
-(current, noise, ripple or loop gain) skips its remaining Cf and RZ. When the count runs out, the command
-stops with exit code 2 and names the row that came closest and the best figure it reached.
+For each set of devices the sizer tries Cf of 0.8, 1.0, 0.6 and 1.2 pF and RZ of 8, 10, 6, 5 and 12 over gm6,
+and keeps the first candidate that meets every binding row with its margin at every corner. Among the Cf
+and RZ choices of that set of devices, one that also meets the stretch row phase_margin_e2 is preferred.
+The count of candidates looked at is bounded by `design.candidates`. A candidate that misses the noise row
+drops every candidate with the same pair, mirror and current. One that misses a row that Cf and RZ barely
+move (current, noise, ripple or loop gain) skips its remaining Cf and RZ. When the count runs out, the
+command stops with exit code 2 and names the row that came closest and the best figure it reached.
+
+The wiring capacitance is found by iteration:
+1. The TIA is sized and laid out.
+2. `signoff run` extracts the layout, and the per-net capacitance of `build/signoff/tia/netlists/tia.spice`
+   goes into `design.wiring`.
+3. The TIA is sized again.
+
+For the committed design, the second sizing chose the same devices as the first, so the iteration had
+converged.
 
 ## Results
 
-The committed `designs/tia/sized.yaml` was written by `make designs` after 129 of 600 candidates, in
-17.9 s on one core. Its predicted figures:
+The committed `designs/tia/sized.yaml` was written by `make designs` after 342 of 1500 candidates, in
+23.3 s on one core. Its predicted figures include the back-annotated wiring:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| supply_current (uA, at 1.2 V) | max 60 | 43.35 | 52.59 | 39.32 |
-| transimpedance (kOhm) | 80 to 120 | 99.82 | 111.9 | 89.04 |
-| bandwidth (MHz) | min 1 | 2.061 | 1.665 | 2.578 |
-| input_noise (pA/rtHz) | max 1 | 0.6715 | 0.8016 | 0.5773 |
-| phase_margin (deg) | min 55 | 66.34 | 70.51 | 61.83 |
-| supply_ripple (dB) | max −40 | −50.28 | −47.22 | −54.38 |
-| phase_margin_e2 (deg) | min 55 | 48.17 | 50.36 | 45.22 |
-| loop gain at 100 kHz | min 100 at ss | 147.7 | 100.5 | 217.6 |
-| GBW (MHz) | | 38.53 | 28.5 | 52.24 |
+| supply_current (uA, at 1.2 V) | max 60 | 42.45 | 51.6 | 38.47 |
+| transimpedance (kOhm) | 80 to 120 | 99.83 | 112 | 89.04 |
+| bandwidth (MHz) | min 1 | 2.839 | 2.289 | 3.562 |
+| input_noise (pA/rtHz) | max 1 | 0.6821 | 0.8179 | 0.5855 |
+| phase_margin (deg) | min 55 | 67.84 | 73.74 | 61.71 |
+| supply_ripple (dB) | max −40 | −51.94 | −48.47 | −56.76 |
+| phase_margin_e2 (deg) | min 55 | 24.9 | 27.63 | 21.49 |
+| loop gain at 100 kHz | min 100 at ss | 150.3 | 103.2 | 219.8 |
+| GBW (MHz) | | 39.35 | 29.42 | 52.89 |
 
 The stretch row phase_margin_e2 is not met. With E2 the electrode loads IN with only 0.1 pF, so the feedback
 factor and the loop's crossing frequency are higher than with E1. No candidate within the count that met
-every binding row also met it, and the sizer then keeps the first that meets the binding rows alone.
-
-The noise budget in the same file shows the mirror's thermal noise as large as the pair's (0.449 and
-0.415 pA/rtHz at ss), about Rf's 0.443 pA/rtHz. The mirror runs at gm/ID 12 and L 4 um for that reason.
+every binding row also met it. The sizer then keeps the first candidate that meets the binding rows alone,
+and here that candidate gives up more of E2's margin than the design of the previous sizing did.
 
 `tests/test_sized_tia.py` simulates the committed netlist with ngspice at each corner with E1 as the
-source (`tests/cases/tia_second_simulation.sp`) and holds each of the five figures below within 25% of the
-prediction, dB figures compared as magnitudes. Its run on the committed files gave:
+source (`tests/cases/tia_second_simulation.sp`). It holds each of the five figures below within 25% of the
+prediction, with dB figures compared as magnitudes. The schematic has no wiring, which accounts for most of
+the small differences in bandwidth. Its run on the committed files gave:
 
 | figure | tt predicted / simulated | ss | ff |
 |---|---|---|---|
-| Zt at 10 kHz (kOhm) | 99.82 / 99.82 | 111.9 / 111.9 | 89.04 / 89.04 |
-| bandwidth (MHz) | 2.061 / 2.064 | 1.665 / 1.668 | 2.578 / 2.581 |
-| input noise (pA/rtHz) | 0.6715 / 0.6712 | 0.8016 / 0.8016 | 0.5773 / 0.5767 |
-| ripple (dB) | −50.28 / −50.12 | −47.22 / −46.98 | −54.38 / −54.18 |
-| supply current (uA) | 43.35 / 43.37 | 52.59 / 52.63 | 39.32 / 39.37 |
+| Zt at 10 kHz (kOhm) | 99.83 / 99.83 | 112 / 112 | 89.04 / 89.04 |
+| bandwidth (MHz) | 2.839 / 2.799 | 2.289 / 2.261 | 3.562 / 3.506 |
+| input noise (pA/rtHz) | 0.6821 / 0.6816 | 0.8179 / 0.8178 | 0.5855 / 0.5848 |
+| ripple (dB) | −51.94 / −52.06 | −48.47 / −48.47 | −56.76 / −56.87 |
+| supply current (uA) | 42.45 / 42.47 | 51.6 / 51.64 | 38.47 / 38.51 |
 
-The ripple differs most, by 2.7% in magnitude at ss. The loop bench measures the phase margin on the same
-netlist at 67.6, 71.7 and 63.1 degrees at tt, ss and ff (`signoff sim signoff/tia.toml loop --schematic
---samples 0` at each corner), against the predicted 66.3, 70.5 and 61.8. With E2 it measures 43.4, 44.3 and
-41.0 degrees against the predicted 48.2, 50.4 and 45.2, so the prediction with E2 is the weaker one.
+The phase margin is measured by the loop bench (`signoff sim signoff/tia.toml loop --samples 0` at each
+corner):
+
+| phase margin (deg) | tt | ss | ff |
+|---|---|---|---|
+| predicted, with wiring | 67.8 | 73.7 | 61.7 |
+| extracted layout | 67.7 (worst of 40 samples) | 74.2 | 62.3 |
+| schematic, with no wiring | 75.6 (worst of 40 samples) | 81.1 | 70.4 |
 
 ## Electrode model
 
