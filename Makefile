@@ -64,7 +64,7 @@ designs: tables
 netlist:
 	$(SIZER) views designs/tia/sized.yaml
 
-# the kit's .spiceinit beside the benches, for running a deck by hand; a copy, never committed
+# the kit's .spiceinit beside the benches, so that a deck runs outside signoff; git ignores the copy
 benches/.spiceinit: $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit
 	cp $< $@
 
