@@ -461,6 +461,16 @@ def draw(sized_path) -> db.Layout:
     return layout
 
 
+def ring_box(layout: db.Layout, name: str) -> db.Box:
+    """The Activ box of the ring cell `name` as placed in the top cell, in nm."""
+    ring = layout.cell(name)
+    placed = [instance for instance in layout.cell(TOP).each_inst()
+              if ring and instance.cell_index == ring.cell_index()]
+    if len(placed) != 1:
+        raise LayoutError(f"{name}: placed {len(placed)} times in {TOP}; expected once")
+    return ring.bbox_per_layer(layout.layer(*LAYERS["Activ"])).transformed(placed[0].trans)
+
+
 def write(layout: db.Layout, target: Path):
     target.parent.mkdir(parents=True, exist_ok=True)
     partial = target.with_name(f".{target.stem}.partial.gds")

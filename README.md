@@ -23,6 +23,7 @@ On a machine with the tools below, two commands do all the work:
 | size | `anthill-sizer size specs/tia.yaml` into `build/rebuilt/designs/tia/sized.yaml` |
 | views | `anthill-sizer views designs/tia/sized.yaml` into `build/rebuilt/xschem/` and `build/rebuilt/netlist/`, and the electrode include into `build/rebuilt/benches/` |
 | gds | `build/gds/tia.gds`, the TIA's layout, drawn by `layout/tia.py` from `designs/tia/sized.yaml` |
+| lef | `build/lef/tia.lef`, the TIA's abstract, by Magic's `lef write` (`layout/lef.tcl`); the committed copy is `lef/tia.lef` |
 | primitives | `build/gds/CELL.gds` for each primitive: the fixed edge set, two tap rings and each parameter set the TIA uses |
 | signoff | `signoff run -v` of `signoff/tia.toml` (the TIA and the primitive cells) and `signoff/vga.toml`, each whole |
 | bench corners | `anthill-sizer corners signoff/tia.toml`, every binding row with samples at ss and ff on the extracted netlist, which signoff's spec check runs at tt's samples alone |
@@ -44,7 +45,7 @@ folder, and runs `make test`.
     anthill-sizer electrode                    # the electrode cases' Y(s), zeros and poles against ngspice .ac
     anthill-sizer electrode --spice FILE       # the cases as SPICE subcircuits, as benches/electrodes.inc
     anthill-sizer corners signoff/tia.toml     # the sampled binding rows at ss and ff through signoff sim (--schematic)
-    make designs                               # remakes the committed sized file, views and electrode include
+    make designs                               # remakes the committed sized file, views, electrode include and LEF
     make netlist                               # redraws the views from designs/tia/sized.yaml alone
 
 `python -m anthill_sizer` is the same command. The Makefile uses that form, so that a fault's copy of the
@@ -84,7 +85,10 @@ names the file and the key.
     layout/primitives.py        klayout.db drawing of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, tap rings, vias
     layout/primitive_set.py     the primitive set that signoff/tia.toml signs off beside the TIA
     layout/tia.py               the TIA's layout from the sized file: arrays with dummies, rings, channel routing
+    layout/lef.tcl              Magic script that writes a cell's LEF from its GDS
+    lef/tia.lef                 the TIA's LEF (generated)
     layout/rules/tap_ring.py    own check that a tap ring is closed, contacted and labelled
+    layout/rules/guard_ring.py  own rule: the innermost closed tap ring round the input pair (make check-guard-ring)
     netlist/primitives/         one-device SPICE schematic of each primitive, written apart from the layout
                                 (tia_*.spice generated from the sized file)
     signoff/                    configurations, the locked *.limits.toml copies, and pending

@@ -38,3 +38,21 @@ pins at the left edge. VSS is labelled on its Metal4 ring and VDD on its Metal5 
 - lvs: `tia: 19 devices and 6 ports match`.
 - pex: `tia: 1054 fF and 854 resistors of wiring`.
 - Area: 18,390 um², under the stretch limit of 20,000 um².
+
+## LEF
+
+`make lef` writes `build/lef/tia.lef` with Magic's `lef write -hide` (`layout/lef.tcl`). Every labelled pin
+becomes a port on its own metal, and all other metal becomes obstruction. The committed copy `lef/tia.lef`
+is held equal to it by signoff's `rebuilt` check, and signoff's `lef` check holds it to the layout: its size,
+6 pins, and no metal outside a PIN or OBS.
+
+## Guard-ring rule
+
+`make check-guard-ring` runs `layout/rules/guard_ring.py` on `build/gds/tia.gds`. The script traces the
+drawn connectivity and finds the input pair as the transistors whose gates reach the IN and VREF labels. It
+then demands the innermost tap ring around both, holding nothing but the pair and its dummies: Activ closed
+all round, contacted on every side, ptap under pSD (ntap in NWell for a PMOS pair), and its Metal1 on the
+supply the pair's bulk needs. It prints one line with the ring's net and box, or the first reason why no ring
+qualifies. It exits 0 on a pass, 1 on a violation, and 2 when it cannot judge, which covers a missing or
+unreadable GDS and a missing IN or VREF label or gate.
+

@@ -25,7 +25,7 @@ fixed. A finding whose part is not built yet stays open, and its part's row in `
 | id | finding, in short | fix | test or run that keeps it fixed | status |
 |---|---|---|---|---|
 | DR12 | a layout fault's patch would be judged on the copied, unpatched GDS | `build/gds/tia.gds` is its own make target with `layout/tia.py`, `layout/primitives.py`, `layout/tech.py` and the sized file as prerequisites; each layout fault builds with `make gds` | the `[[fault]]` shorted_feedback_rppd (`build = "make gds"`, `fails = "lvs"`) | closed |
-| DR13 | a block-wide ring would pass a guard-ring rule with the pair's own ring deleted | the rule demands the innermost ring around the pair | the guard-ring rule and its fault come with issue 11 | open: issue 11 |
+| DR13 | a block-wide ring would pass a guard-ring rule with the pair's own ring deleted | the rule demands the innermost ring around the pair, holding nothing but the pair and its dummies | `layout/rules/guard_ring.py` (`make check-guard-ring`); `tests/test_guard_ring.py`: the pair's ring inside a block ring passes and fails with the inner ring deleted, gaps in Activ, Metal1 and contacts fail, a ring around one device or on the wrong supply fails; the `[[fault]]` no_guard_ring | closed |
 | DR14 | end dummies and dummy strips with terminals on different nets stay in LVS as extra devices | every dummy has all its terminals on one net: MOS dummies' gate, source and drain on the bulk net, both heads of each rppd dummy strip on VSS | signoff's lvs on `tia` ("19 devices and 6 ports match"); `tests/test_tia_layout.py::test_routing_joins_each_net_and_keeps_nets_apart` | closed |
 | DR15 | the layout and the netlist could put a MIM's plates on opposite nets | `sized.yaml` names each cap_cmim's top-plate net; `anthill_sizer/views` and `layout/tia.py` both read it | `tests/test_tia_layout.py::test_netlist_and_layout_put_each_mim_top_plate_on_its_top_net` and `test_swapped_plates_are_told_apart`; `tests/test_views.py` on the netlist's plate order | closed |
 | DR16 | the quarter-width and no-Cc faults need a GDS rebuild; a layout that assumes Cc, or a finger below Act.a, crashes | both faults build `make netlist gds`; `layout/tia.py` draws exactly the devices the sized file lists; the quartered finger is 1.25 um, above Act.a | `tests/test_tia_layout.py::test_each_patch_took` and the drawing of each patched sized file | closed |
