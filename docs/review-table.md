@@ -65,7 +65,7 @@ is built yet. Each held for the plan as written: no planned bench or row covers 
 |---|---|---|---|---|
 | B5.1 | on the schematic, signoff's spec check runs a row that has samples at tt's 40 samples alone: no binding row is simulated at ss or ff | `anthill-sizer corners signoff/tia.toml` (`make bench-corners`, a stage of `make test`) runs every sampled row's bench at ss and ff through `signoff sim` and fails on a miss | `tests/test_corners.py`; the fault quarter_width_input_pair_at_corners | open: `tia:faults:quarter_width_input_pair` |
 | B5.2 | the quarter-width pair stays under the noise limit at tt (0.923 pA/rtHz worst of 40 samples) and crosses it at ss only | none: the design is not weakened; the own check of B5.1 catches it at ss | the faults quarter_width_input_pair (not caught) and quarter_width_input_pair_at_corners | open |
-| B5.3 | a current step on IN gives V(OUT) no overshoot, because Rf and Cf filter the closed-loop response, so it cannot confirm the phase margin | the step is injected in series between OUT and FB, where the probe sits | `tests/test_loop_probe.py`: 4.28% overshoot reads as 65.6° against the bench's 67.6° at tt; the current step stays as `misses:loop_step:current_step` | open for the current step |
+| B5.3 | a current step on IN gives V(OUT) no overshoot, because Rf and Cf filter the closed-loop response, so it cannot confirm the phase margin | the step is injected in series between OUT and FB, where the probe sits | `tests/test_loop_probe.py`: on the committed schematic at tt, 3.73% overshoot reads as 66.3° against the bench's 75.9°; the current step stays as `misses:loop_step:current_step` | open for the current step |
 | B5.4 | with E2 as source the phase margin is 41 to 44° on the schematic (stretch row, 55°); the sizer predicts 45 to 50° | none yet: no candidate within the count meets it with the binding rows | the loop bench's `pm_e2_deg`, printed as a stretch row | open |
 
 ## Found after extraction (issues 9 and 10)

@@ -154,8 +154,9 @@ The loop bench (`benches/loop.sp`) measures the margin with Tian's probe between
 phase with `cph()` from 1 Hz to 10 GHz and refuses a run whose arg T at 1 Hz is more than 10° from 0 (DR10).
 The worst corner is ff, where gm rises and the crossing moves up. With the compensation cap removed, the bench
 reads −20.9° after extraction (fault `no_compensation_cap`, commit 91e48c9). A closed-loop step injected
-where the probe sits gives a second reading: on the schematic of commit 6694041 it overshot 4.28%, which
-reads as 65.6° against the bench's 67.6° (`tests/test_loop_probe.py`).
+where the probe sits gives a second reading (`tests/test_loop_probe.py`, on the committed schematic at tt):
+it overshoots 3.73%, which reads as 66.3° for a second-order loop against the bench's 75.9°, 13% apart
+and inside the test's 25%.
 
 E2 loads IN with only 0.1 pF, against 2 pF for E1, so the feedback factor at high frequency rises and the
 loop crosses higher. The margin with E2 is a stretch row and is not met (review table B5.4).
