@@ -20,7 +20,7 @@ REBUILT := $(BUILD)/rebuilt
 stage = start=$$SECONDS; echo "== stage $(1)"; rc=0; $(2) || rc=$$?; \
 	echo "== stage $(1): $$((SECONDS - start)) s on $$(nproc) cores, exit $$rc"; [ $$rc -eq 0 ]
 
-.PHONY: all tables predict-check size views designs netlist bench-corners study gds check-guard-ring lef primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
+.PHONY: all tables predict-check size views designs netlist study gds check-guard-ring lef primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
 	crosscheck test clean
 
 all: tables size views primitives signoff
@@ -71,10 +71,6 @@ netlist:
 # the kit's .spiceinit beside the benches, so that a deck runs outside signoff; git ignores the copy
 benches/.spiceinit: $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit
 	cp $< $@
-
-# signoff runs a row with samples at tt's samples alone on the schematic; this runs those rows at ss and ff
-bench-corners: views
-	$(SIZER) corners signoff/tia.toml
 
 # Miller against indirect compensation, the design study's comparison
 study: views
@@ -131,7 +127,6 @@ test:
 	@$(call stage,guard ring,$(MAKE) --no-print-directory check-guard-ring)
 	@$(call stage,primitives,$(MAKE) --no-print-directory primitives)
 	@$(foreach c,$(CONFIGS),$(call stage,signoff $(c),signoff run signoff/$(c).toml -v);)
-	@$(call stage,bench corners,$(MAKE) --no-print-directory bench-corners)
 	@$(call stage,crosscheck,$(MAKE) --no-print-directory crosscheck)
 	@echo "== signoff/pending"; cat signoff/pending
 

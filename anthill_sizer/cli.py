@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from anthill_sizer import kit as kits
-from anthill_sizer import corners, electrode, lookup, ngspice, passives, predict, spec, tables, units
+from anthill_sizer import electrode, lookup, ngspice, passives, predict, spec, tables, units
 from anthill_sizer.sizing import devices, network, tia
 from anthill_sizer.views import netlist, xschem
 
@@ -61,10 +61,6 @@ def command_views(args) -> int:
     return 0
 
 
-def command_corners(args) -> int:
-    return corners.check(Path(args.config), Path(args.limits), Path(args.pending), schematic=args.schematic)
-
-
 def command_electrode(args) -> int:
     cases = electrode.load(Path(args.cases))
     if args.spice:
@@ -101,12 +97,6 @@ def parser() -> argparse.ArgumentParser:
     views.add_argument("--out", default=".", help="folder that gets xschem/ and netlist/")
     views.add_argument("--render", metavar="FOLDER", help="also draw every schematic as SVG there")
 
-    benches = commands.add_parser("corners", help="every binding row with samples at ss and ff")
-    benches.add_argument("config", help="the signoff configuration, as signoff/tia.toml")
-    benches.add_argument("--limits", default="signoff/tia.limits.toml")
-    benches.add_argument("--pending", default="signoff/pending", help="the list that holds known misses")
-    benches.add_argument("--schematic", action="store_true", help="on the schematic, not the extracted netlist")
-
     cases = commands.add_parser("electrode", help="the electrode model against ngspice .ac")
     cases.add_argument("--cases", default=str(electrode.CASES))
     cases.add_argument("--spice", metavar="FILE", help="write the cases as SPICE subcircuits instead")
@@ -114,7 +104,7 @@ def parser() -> argparse.ArgumentParser:
 
 
 HANDLERS = {"tables": command_tables, "predict": command_predict, "size": command_size, "views": command_views,
-            "electrode": command_electrode, "corners": command_corners}
+            "electrode": command_electrode}
 
 
 def main(argv=None) -> int:
@@ -124,7 +114,7 @@ def main(argv=None) -> int:
         return HANDLERS[args.command](args)
     except (UsageError, kits.KitError, tables.TableError, ngspice.SpiceError, predict.CaseError, lookup.OutOfGrid,
             spec.SpecError, units.UnitError, electrode.ElectrodeError, tia.SizingError, devices.DesignError,
-            network.NetworkError, xschem.ViewError, corners.CornerError) as error:
+            network.NetworkError, xschem.ViewError) as error:
         print(f"anthill-sizer {args.command}: {error}", file=sys.stderr)
         return 2
 

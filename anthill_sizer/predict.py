@@ -162,7 +162,8 @@ def check(kit_name: str, root: Path, cases: Path, pending: Path, executor=None) 
     unknown = sorted(known - {point["name"] for point in points})
     rows = score(kit_name, root, points, executor)
 
-    print(f"{'point':<22} {'dev':<4} {'corner':<6} {'gm':>7} {'gds':>7} {'cgg':>7}  verdict")
+    width = max(len("point"), *(len(point["name"]) for point in points))
+    print(f"{'point':<{width}} {'dev':<4} {'corner':<6} {'gm':>7} {'gds':>7} {'cgg':>7}  verdict")
     failures = [f"pending lists misses:predict:{name}, which is no point of {cases}" for name in unknown]
     for row in rows:
         point, errors = row["point"], row["errors"]
@@ -178,7 +179,7 @@ def check(kit_name: str, root: Path, cases: Path, pending: Path, executor=None) 
             failures.append(f"{point['name']}: passes; remove misses:predict:{point['name']} from {pending}")
         else:
             verdict = "pass"
-        print(f"{point['name']:<22} {point['device']:<4} {point['corner']:<6} "
+        print(f"{point['name']:<{width}} {point['device']:<4} {point['corner']:<6} "
               + " ".join(percent(errors[name]) for name in CHECKED) + f"  {verdict}")
 
     for name in CHECKED:

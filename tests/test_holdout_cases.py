@@ -40,6 +40,13 @@ def test_some_finger_widths_between_grid_widths():
                for point in POINTS)
 
 
+def test_narrow_fingers_at_short_length():
+    narrow = [point["name"] for point in POINTS
+              if 0.15 < finger_width(point) < 0.3 and not on_grid(finger_width(point), tables.WIDTHS_UM)
+              and point["l_um"] <= 0.25]
+    assert len(narrow) >= 11, f"only {len(narrow)} points between 0.15 and 0.3 um fingers at L up to 0.25 um"
+
+
 def test_fingers_1_4_and_10_occur():
     assert {1, 4, 10} <= {point["ng"] for point in POINTS}
 

@@ -7,7 +7,7 @@ import pytest
 import yaml
 
 from anthill_sizer import cli, lookup, spec, tables
-from anthill_sizer.sizing import devices, network, tia
+from anthill_sizer.sizing import devices, network, opamp, tia
 from anthill_sizer.sizing.devices import DesignError, Mos
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -165,6 +165,23 @@ def test_root_without_a_sign_change_raises():
 def test_root_out_of_steps_raises():
     with pytest.raises(DesignError, match="in 3 steps"):
         devices.root(lambda x: x**3 - 2, 0.0, 2.0, 1e-12, count=3)
+
+
+# finger widths
+def test_drawn_finger_widths_lie_on_the_table_grid():
+    assert set(opamp.FINGER_WIDTHS_UM) <= set(tables.WIDTHS_UM)
+    assert opamp.FINGER_WIDTHS_UM == tuple(sorted(opamp.FINGER_WIDTHS_UM))
+
+
+@pytest.mark.parametrize("width, expected", [(0.3, (0.15, 2)), (0.4, (0.15, 3)), (0.8, (0.3, 3)), (1.0, (0.5, 2)),
+                                             (11.0, (5.0, 2))])
+def test_fingers_take_only_drawn_widths(width, expected):
+    assert opamp.fingers(width) == expected
+
+
+def test_fingers_past_the_count_raise():
+    with pytest.raises(DesignError, match="more than"):
+        opamp.fingers(5.0 * (opamp.FINGERS_MAX + 1))
 
 
 AXIS_ENDS = [("vgs", devices.VGS_MAX), ("vds", devices.VDS_MAX), ("vsb", devices.VSB_MAX)]

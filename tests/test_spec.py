@@ -57,8 +57,10 @@ def refused(capsys, tmp_path, path, key, words=()) -> None:
 
 # the locked table
 
+# The sizer sizes at the corners; each binding row's _mismatch twin is the same row over tt's samples,
+# which only signoff runs, so the specification holds the row once.
 def test_rows_equal_the_locked_table(loaded, limits):
-    locked = {row["name"]: row for row in limits["spec"]}
+    locked = {row["name"]: row for row in limits["spec"] if not row["name"].endswith("_mismatch")}
     assert loaded.kit == limits["kit"]
     assert set(loaded.rows) == set(locked)
     for name, row in loaded.rows.items():
@@ -67,6 +69,18 @@ def test_rows_equal_the_locked_table(loaded, limits):
         assert row.minimum == expected.get("min"), name
         assert row.maximum == expected.get("max"), name
         assert row.stretch == expected.get("stretch", False), name
+
+
+def test_each_mismatch_row_twins_a_binding_row(limits):
+    rows = {row["name"]: row for row in limits["spec"]}
+    twins = [row for row in limits["spec"] if row["name"].endswith("_mismatch")]
+    binding = [row for row in limits["spec"] if not row.get("stretch") and not row["name"].endswith("_mismatch")]
+    assert {row["name"] for row in twins} == {row["name"] + "_mismatch" for row in binding}
+    for row in twins:
+        base = rows[row["name"].removesuffix("_mismatch")]
+        assert row.get("samples") == 40 and not base.get("samples"), row["name"]
+        for key in ("figure", "min", "max", "unit", "cell", "at"):
+            assert row.get(key) == base.get(key), f"{row['name']}: {key}"
 
 
 def test_corners_equal_the_locked_table(loaded, limits):

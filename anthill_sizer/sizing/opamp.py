@@ -1,10 +1,12 @@
 from dataclasses import dataclass
 
-from anthill_sizer import tables
 from anthill_sizer.sizing import bias, devices
 from anthill_sizer.sizing.devices import Capacitor, DesignError, Mos
 
 FINGERS_MAX = 64
+# the finger widths that devices are drawn with, a part of the table's grid; the narrow columns in
+# between serve the look-up only
+FINGER_WIDTHS_UM = (0.15, 0.3, 0.5, 1.0, 2.0, 5.0)
 PAIR_FINGER_MIN_UM = 1.0
 SATURATION_MARGIN_V = 0.0
 
@@ -23,14 +25,14 @@ class Choice:
     sink_l_um: float
 
 
-def fingers(width_um: float, minimum_finger_um: float = tables.WIDTHS_UM[0], even: bool = False) -> tuple:
+def fingers(width_um: float, minimum_finger_um: float = FINGER_WIDTHS_UM[0], even: bool = False) -> tuple:
     """A grid finger width and a finger count for a total width: the widest finger that still gives two
     fingers (one for a narrow device), never below minimum_finger_um."""
-    for finger in sorted(tables.WIDTHS_UM, reverse=True):
+    for finger in sorted(FINGER_WIDTHS_UM, reverse=True):
         if finger < minimum_finger_um:
             continue
         count = width_um / finger
-        if count >= 2 or finger == max(tables.WIDTHS_UM[0], minimum_finger_um):
+        if count >= 2 or finger == max(FINGER_WIDTHS_UM[0], minimum_finger_um):
             count = max(2 if even else 1, 2 * round(count / 2) if even else round(count))
             if count > FINGERS_MAX:
                 raise DesignError(f"{width_um:.3g} um needs more than {FINGERS_MAX} fingers")

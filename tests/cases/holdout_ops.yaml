@@ -419,3 +419,113 @@ points:
     vds: 0.4408
     vsb: 0.4245
     why: found by predict --draw 1500 --seed 7; a 0.21 um finger near threshold with body bias at minimum length, the same coarse corner of the width axis
+  - name: nmos_ff_draw_narrow
+    device: nmos
+    corner: ff
+    w_um: 0.2201
+    l_um: 0.14391
+    ng: 1
+    m: 1
+    vgs: 0.3063
+    vds: 0.9391
+    vsb: 0.0137
+    why: found by predict --draw 40 --seed 777123, gm 19.1% and gds 15.7% off on the six-width grid; a 0.22 um finger near threshold at minimum length
+  - name: nmos_tt_narrow_minimum
+    device: nmos
+    corner: tt
+    w_um: 0.16
+    l_um: 0.135
+    ng: 1
+    m: 1
+    vgs: 0.612
+    vds: 0.83
+    vsb: 0.0
+    why: one grid step above the minimum finger at near-minimum length in strong inversion, where gm per finger falls fastest with width
+  - name: pmos_ss_narrow_weak
+    device: pmos
+    corner: ss
+    w_um: 0.74
+    l_um: 0.165
+    ng: 4
+    m: 1
+    vgs: 0.318
+    vds: 0.57
+    vsb: 0.12
+    why: 0.185 um fingers near threshold at the slow corner, with the source a little above the well
+  - name: nmos_ss_narrow_triode
+    device: nmos
+    corner: ss
+    w_um: 0.46
+    l_um: 0.19
+    ng: 2
+    m: 1
+    vgs: 1.06
+    vds: 0.085
+    vsb: 0.21
+    why: a small switch of two 0.23 um fingers in triode with its source lifted, as a VGA tap switch drawn at minimum size
+  - name: pmos_ff_narrow_saturated
+    device: pmos
+    corner: ff
+    w_um: 2.7
+    l_um: 0.24
+    ng: 10
+    m: 1
+    vgs: 0.71
+    vds: 1.13
+    vsb: 0.0
+    why: ten 0.27 um fingers in strong inversion at a large VDS, cold, where the narrow-width effect meets velocity saturation
+  - name: nmos_tt_narrow_body
+    device: nmos
+    corner: tt
+    w_um: 0.26
+    l_um: 0.2
+    ng: 1
+    m: 1
+    vgs: 0.455
+    vds: 0.33
+    vsb: 0.36
+    why: a 0.26 um finger in moderate inversion with body bias, between the 0.2 and 0.3 um columns
+  - name: pmos_tt_narrow_cascode
+    device: pmos
+    corner: tt
+    w_um: 0.62
+    l_um: 0.25
+    ng: 4
+    m: 1
+    vgs: 0.52
+    vds: 0.215
+    vsb: 0.58
+    why: 0.155 um fingers with little VDS and a large source-to-well voltage, as a cascode stacked high in the well
+  - name: nmos_ss_narrow_deep
+    device: nmos
+    corner: ss
+    w_um: 1.9
+    l_um: 0.14
+    ng: 10
+    m: 1
+    vgs: 0.87
+    vds: 1.27
+    vsb: 0.0
+    why: ten 0.19 um fingers in strong inversion near the top of VDS, hot, where gds is largest and falls with width
+  - name: pmos_ff_narrow_minimum
+    device: pmos
+    corner: ff
+    w_um: 0.165
+    l_um: 0.137
+    ng: 1
+    m: 1
+    vgs: 0.405
+    vds: 0.61
+    vsb: 0.27
+    why: a lone 0.165 um finger at near-minimum length, cold, between the 0.15 and 0.17 um columns
+  - name: nmos_ff_narrow_high_body
+    device: nmos
+    corner: ff
+    w_um: 1.12
+    l_um: 0.16
+    ng: 4
+    m: 1
+    vgs: 0.378
+    vds: 0.49
+    vsb: 0.71
+    why: 0.28 um fingers near threshold with the source 0.71 V above the substrate, as the input pair's source sits at ff

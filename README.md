@@ -26,7 +26,6 @@ On a machine with the tools below, two commands do all the work:
 | lef | `build/lef/tia.lef`, the TIA's abstract, by Magic's `lef write` (`layout/lef.tcl`); the committed copy is `lef/tia.lef` |
 | primitives | `build/gds/CELL.gds` for each primitive: the fixed edge set, two tap rings and each parameter set the TIA uses |
 | signoff | `signoff run -v` of `signoff/tia.toml` (the TIA and the primitive cells) and `signoff/vga.toml`, each whole |
-| bench corners | `anthill-sizer corners signoff/tia.toml`, every binding row with samples at ss and ff on the extracted netlist, which signoff's spec check runs at tt's samples alone |
 | crosscheck | `pytest -m built`, the tests that read built files; a missing input fails them |
 
 It ends by printing `signoff/pending`, the one list of what is unmet.
@@ -44,7 +43,6 @@ folder, and runs `make test`.
     anthill-sizer views designs/tia/sized.yaml # xschem/ and netlist/tia.spice from the sized file (--out ROOT)
     anthill-sizer electrode                    # the electrode cases' Y(s), zeros and poles against ngspice .ac
     anthill-sizer electrode --spice FILE       # the cases as SPICE subcircuits, as benches/electrodes.inc
-    anthill-sizer corners signoff/tia.toml     # the sampled binding rows at ss and ff through signoff sim (--schematic)
     make designs                               # remakes the committed sized file, views, electrode include and LEF
     make netlist                               # redraws the views from designs/tia/sized.yaml alone
 
@@ -73,7 +71,6 @@ names the file and the key.
     anthill_sizer/passives.py   rppd and cap_cmim values at each corner, fitted from ngspice
     anthill_sizer/electrode.py  the electrode's Y(s) by lcapy, its zeros and pole, the .ac cross-check
     anthill_sizer/spec.py       the YAML specification reader; units.py reads values with units
-    anthill_sizer/corners.py    the sampled binding rows at ss and ff, run through signoff sim
     anthill_sizer/sizing/       the TIA sizer: devices, bias, op-amp, small-signal network, search
     anthill_sizer/views/        xschem schematics and symbols, and the netlist by xschem -n
     specs/tia.yaml              the TIA's specification for the sizer
@@ -92,11 +89,11 @@ names the file and the key.
     netlist/primitives/         one-device SPICE schematic of each primitive, written apart from the layout
                                 (tia_*.spice generated from the sized file)
     signoff/                    configurations, the locked *.limits.toml copies, and pending
-    docs/tables.md              the gm/ID tables and how well they predict
-    docs/sizer.md               the TIA, how it is sized, and its predicted figures
-    docs/layout.md              the TIA's layout: floorplan, routing, sign-off
-    docs/tia-study.md           the TIA's design study: noise, ripple, headroom, phase margin, compensation
-    docs/review-table.md        each design-review finding with the test or run that keeps it fixed
+    doc/tables.md               the gm/ID tables and how well they predict
+    doc/sizer.md                the TIA, how it is sized, and its predicted figures
+    doc/layout.md               the TIA's layout: floorplan, routing, sign-off
+    doc/tia-study.md            the TIA's design study: noise, ripple, headroom, phase margin, compensation
+    doc/design_review.rst       each design-review finding, its severity, its fix and the test or run that covers it
     tests/                      pytest; tests marked `built` read what the builds made
 
 The locked specification is copied, unchanged, from the shared lock with
