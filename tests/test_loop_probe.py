@@ -17,6 +17,7 @@ STEPS = {"loop_step": CASES / "tia_loop_step.sp", "current_step": CASES / "tia_c
 PENDING = ROOT / "signoff" / "pending"
 KIT = "ihp-sg13g2"
 LOAD_F = 1e-12
+SWEEP = np.logspace(0, 10, 200001)
 TOLERANCE = 0.25
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^(\w+)\s+=\s+({NUMBER})\s*$", re.MULTILINE)
@@ -41,6 +42,29 @@ def log(root: Path) -> str:
 
 def figures(text: str) -> dict:
     return {name: float(value) for name, value in PRINTED.findall(text)}
+
+
+def numbered(printed: dict, stem: str, unit: str) -> list:
+    """The figures stem1_unit, stem2_unit and on, in order. A gap in the numbers fails."""
+    pattern = re.compile(rf"{stem}(\d+)_{unit}")
+    numbers = sorted(int(match[1]) for match in map(pattern.fullmatch, printed) if match)
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise ValueError(f"{stem}N_{unit}: expected numbers 1 to {len(numbers)}, got {numbers}")
+    return [printed[f"{stem}{number}_{unit}"] for number in numbers]
+
+
+def mixed_deck(e1: Path, e2: Path, folder: Path) -> str:
+    """The bench with the E2 instance on another case, renamed tia_e2, since an ideal tia cannot tell E1 from E2."""
+    text = e2.read_text()
+    if text.count(".subckt tia ") != 1:
+        raise ValueError(f"{e2.name}: expected one .subckt tia")
+    renamed = folder / f"{e2.stem}_e2.sp"
+    renamed.write_text(text.replace(".subckt tia ", ".subckt tia_e2 "))
+    deck = loop_deck(e1, [f".include {renamed}"])
+    instance = "xe2 vdd 0 vref in2 out2 fb2 tia\n"
+    if deck.count(instance) != 1:
+        raise ValueError(f"{BENCH.name}: expected one line {instance.strip()!r}")
+    return deck.replace(instance, "xe2 vdd 0 vref in2 out2 fb2 tia_e2\n")
 
 
 def run_bench(deck: str, root: Path) -> dict:
@@ -76,12 +100,37 @@ def loop_gain(case: dict, frequency) -> np.ndarray:
     nodes, gain = case["esense"]
     sign = {("vref", "fb"): 1.0, ("fb", "vref"): -1.0}[nodes[2:]]
     gain = sign * gain * np.ones_like(s)
+    for name, (_, value) in case.items():
+        if name.startswith("ebuffer") or name == "eout":
+            gain = gain * value
     if "chigh" in case:
         high = case["chigh"][1] * case["rhigh"][1]
         gain = gain * s * high / (1 + s * high)
     stage = 1
     while f"r{stage}" in case:
         gain = gain / (1 + s * case[f"r{stage}"][1] * case[f"c{stage}"][1])
+        stage += 1
+
+    # lead networks of rlead parallel to clead, into rshunt
+    stage = 1
+    while f"rlead{stage}" in case:
+        series, shunt, capacitance = (case[f"{kind}{stage}"][1] for kind in ("rlead", "rshunt", "clead"))
+        parallel = series * shunt / (series + shunt)
+        gain = gain * shunt / (series + shunt) * (1 + s * series * capacitance) / (1 + s * parallel * capacitance)
+        stage += 1
+
+    # lag networks of rlag into rzero and clag in series
+    stage = 1
+    while f"rlag{stage}" in case:
+        series, zero, capacitance = (case[f"{kind}{stage}"][1] for kind in ("rlag", "rzero", "clag"))
+        gain = gain * (1 + s * zero * capacitance) / (1 + s * (series + zero) * capacitance)
+        stage += 1
+
+    # all-pass sections, twice the low pass of rallpass and callpass less the input
+    stage = 1
+    while f"rallpass{stage}" in case:
+        low = 1 / (1 + s * case[f"rallpass{stage}"][1] * case[f"callpass{stage}"][1])
+        gain = gain * (case[f"eallpass{stage}"][1] * low + case[f"edirect{stage}"][1])
         stage += 1
 
     # rl at FB and the bench's load on OUT, driven through rout
@@ -93,16 +142,38 @@ def start_deg(case: dict) -> float:
     return float(np.degrees(np.angle(loop_gain(case, 1.0))))
 
 
-def margin_deg(case: dict) -> float:
-    """180 deg plus the continuous arg T where |T| first falls through 1."""
-    frequency = np.logspace(0, 10, 200001)
-    gain = loop_gain(case, frequency)
+def response(case: dict):
+    """|T|, 20 log10 |T| and the continuous arg T in deg over the bench's sweep, finely sampled."""
+    gain = loop_gain(case, SWEEP)
     magnitude = np.abs(gain)
-    index = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][0]
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    level = np.log(magnitude[index:index + 2])
-    fraction = level[0] / (level[0] - level[1])
-    return float(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))
+    return magnitude, 20 * np.log10(magnitude), np.degrees(np.unwrap(np.angle(gain)))
+
+
+def falls(case: dict) -> list:
+    """(frequency, 180 deg plus arg T) at every fall of |T| through 1, interpolated in log |T|."""
+    magnitude, _, phase = response(case)
+    found = []
+    for index in np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]:
+        level = np.log(magnitude[index:index + 2])
+        fraction = level[0] / (level[0] - level[1])
+        frequency = SWEEP[index] * (SWEEP[index + 1] / SWEEP[index]) ** fraction
+        found.append((float(frequency), float(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))))
+    return found
+
+
+def margin_deg(case: dict) -> float:
+    """The least phase margin over every fall of |T| through 1."""
+    return min(margin for _, margin in falls(case))
+
+
+def gain_margins_db(case: dict) -> list:
+    """-20 log10 |T| wherever arg T crosses -180 deg going down, interpolated in arg T."""
+    _, level, phase = response(case)
+    found = []
+    for index in np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]:
+        fraction = (phase[index] + 180) / (phase[index] - phase[index + 1])
+        found.append(float(-(level[index] + fraction * (level[index + 1] - level[index]))))
+    return found
 
 
 def overshoot(values) -> float:
@@ -158,14 +229,136 @@ def test_garbled_element_value_fails(tmp_path):
         elements(case)
 
 
+def test_numbered_figures_come_in_order():
+    printed = {"pm_fall2_deg": 40.0, "pm_fall1_deg": 70.0, "pm_e2_fall1_deg": 10.0, "pm_deg": 40.0}
+    assert numbered(printed, "pm_fall", "deg") == [70.0, 40.0]
+    assert numbered(printed, "pm_e2_fall", "deg") == [10.0]
+    assert numbered(printed, "gain_margin_cross", "db") == []
+
+
+def test_gap_in_numbered_figures_fails():
+    with pytest.raises(ValueError, match=r"expected numbers 1 to 2, got \[1, 3\]"):
+        numbered({"pm_fall1_deg": 70.0, "pm_fall3_deg": 40.0}, "pm_fall", "deg")
+
+
+def test_mixed_deck_puts_e2_on_its_own_case(tmp_path):
+    deck = mixed_deck(CASES / "loop_pm_54.sp", CASES / "loop_lag_11.sp", tmp_path)
+    assert "xe1 vdd 0 vref in1 out1 fb1 tia\n" in deck and "xe2 vdd 0 vref in2 out2 fb2 tia_e2\n" in deck
+    assert ".subckt tia_e2 " in (tmp_path / "loop_lag_11_e2.sp").read_text()
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text("* no subcircuit\n")
+    with pytest.raises(ValueError, match="expected one .subckt tia"):
+        mixed_deck(CASES / "loop_pm_54.sp", garbled, tmp_path)
+
+
 @pytest.mark.parametrize("name, expected", [("loop_pm_m10", -10.0), ("loop_pm_54", 54.0), ("loop_pm_56", 56.0)])
 def test_bench_reads_a_known_margin(tmp_path, name, expected):
     case = elements(CASES / f"{name}.sp")
-    analytic = margin_deg(case)
+    [(frequency, analytic)] = falls(case)
     assert analytic == pytest.approx(expected, abs=0.01)
     printed = run_bench(loop_deck(CASES / f"{name}.sp"), tmp_path)
-    for figure in ("pm_deg", "pm_e2_deg"):
+    for tag in ("", "_e2"):
+        figure = f"pm{tag}_deg"
         assert printed[figure] == pytest.approx(analytic, abs=1.0), f"{figure} {printed[figure]:.2f}, analytic {analytic:.2f}"
+        assert numbered(printed, f"pm{tag}_fall", "deg") == [printed[figure]]
+        assert printed[f"ugf{tag}_mhz"] == pytest.approx(frequency / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("name, least", [("loop_falls_least_first", 0), ("loop_falls_least_second", 1)])
+def test_every_fall_through_1_is_read_and_the_least_printed(tmp_path, name, least):
+    case = elements(CASES / f"{name}.sp")
+    analytic = [margin for _, margin in falls(case)]
+    assert len(analytic) == 2 and analytic[least] < analytic[1 - least] - 10
+    printed = run_bench(loop_deck(CASES / f"{name}.sp"), tmp_path)
+    for tag in ("", "_e2"):
+        every = numbered(printed, f"pm{tag}_fall", "deg")
+        assert every == pytest.approx(analytic, abs=1.0), f"pm{tag}_fallN_deg {every}, analytic {analytic}"
+        assert printed[f"pm{tag}_deg"] == pytest.approx(analytic[least], abs=1.0)
+        assert printed[f"ugf{tag}_mhz"] == pytest.approx(falls(case)[0][0] / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("name, expected", [("loop_gm_5p5", 5.5), ("loop_gm_6p5", 6.5)])
+def test_gain_margin_either_side_of_6_db(tmp_path, name, expected):
+    analytic = gain_margins_db(elements(CASES / f"{name}.sp"))
+    assert analytic == pytest.approx([expected], abs=0.01)
+    printed = run_bench(loop_deck(CASES / f"{name}.sp"), tmp_path)
+    for tag in ("", "_e2"):
+        assert numbered(printed, f"gain_margin{tag}_cross", "db") == pytest.approx(analytic, abs=0.2)
+        figure = printed[f"gain_margin{tag}_db"]
+        assert figure == pytest.approx(expected, abs=0.2)
+        assert (figure < 6) == (expected < 6), f"gain_margin{tag}_db {figure:.3f} against 6 dB, analytic {expected}"
+
+
+@pytest.mark.parametrize("name, least", [("loop_crossings_least_first", 0), ("loop_crossings_least_second", 1)])
+def test_every_crossing_of_minus_180_is_read_and_the_least_printed(tmp_path, name, least):
+    analytic = gain_margins_db(elements(CASES / f"{name}.sp"))
+    assert len(analytic) == 2 and analytic[least] < analytic[1 - least] - 3
+    printed = run_bench(loop_deck(CASES / f"{name}.sp"), tmp_path)
+    for tag in ("", "_e2"):
+        every = numbered(printed, f"gain_margin{tag}_cross", "db")
+        assert every == pytest.approx(analytic, abs=0.2), f"gain_margin{tag}_crossN_db {every}, analytic {analytic}"
+        assert printed[f"gain_margin{tag}_db"] == pytest.approx(analytic[least], abs=0.2)
+
+
+@pytest.mark.parametrize("name, bottom, crossings", [("loop_dip_181", -181.0, 1), ("loop_dip_179", -179.0, 0)])
+def test_gain_margin_only_where_arg_t_passes_minus_180(tmp_path, name, bottom, crossings):
+    case = elements(CASES / f"{name}.sp")
+    assert response(case)[2].min() == pytest.approx(bottom, abs=0.01)
+    assert len(gain_margins_db(case)) == crossings
+    printed = run_bench(loop_deck(CASES / f"{name}.sp"), tmp_path)
+    text = log(tmp_path)
+    for tag, electrode in (("", "E1"), ("_e2", "E2")):
+        assert len(numbered(printed, f"gain_margin{tag}_cross", "db")) == crossings
+        assert (f"gain_margin{tag}_db" in printed) == (crossings > 0)
+        assert (f"{electrode} has no gain margin" in text) == (crossings == 0)
+        assert f"pm{tag}_deg" in printed
+
+
+def test_loop_gain_just_over_1_gives_a_margin(tmp_path):
+    case = elements(CASES / "loop_gain_1p02.sp")
+    assert abs(loop_gain(case, 1.0)) == pytest.approx(1.02, abs=0.001)
+    analytic = [margin for _, margin in falls(case)]
+    printed = run_bench(loop_deck(CASES / "loop_gain_1p02.sp"), tmp_path)
+    for tag in ("", "_e2"):
+        assert numbered(printed, f"pm{tag}_fall", "deg") == pytest.approx(analytic, abs=1.0)
+
+
+def test_loop_gain_just_under_1_voids_the_run(tmp_path):
+    case = elements(CASES / "loop_gain_0p98.sp")
+    assert abs(loop_gain(case, 1.0)) == pytest.approx(0.98, abs=0.001)
+    assert falls(case) == []
+    with pytest.raises(ngspice.SpiceError, match="exit 1"):
+        run_bench(loop_deck(CASES / "loop_gain_0p98.sp"), tmp_path)
+    text = log(tmp_path)
+    assert "E1 has no phase margin" in text and "E2 has no phase margin" in text
+    assert not [name for name in figures(text) if name.startswith(("pm", "ugf"))]
+
+
+# E2 on a case of its own, beside E1 on the 54 deg loop
+@pytest.mark.parametrize("broken, note", [("loop_lag_11", "E2 prints no figures"),
+                                          ("loop_inverted", "E2 prints no figures"),
+                                          ("loop_gain_0p98", "E2 has no phase margin")])
+def test_failed_e2_case_leaves_e1_standing(tmp_path, broken, note):
+    printed = run_bench(mixed_deck(CASES / "loop_pm_54.sp", CASES / f"{broken}.sp", tmp_path), tmp_path / "run")
+    text = log(tmp_path / "run")
+    assert note in text
+    assert printed["pm_deg"] == pytest.approx(54.0, abs=1.0)
+    assert {"pm_fall1_deg", "ugf_mhz", "gain_margin_db"} <= set(printed)
+    assert not [name for name in printed if "_e2" in name]
+    assert not [line for line in text.splitlines() if "error" in line.lower()]
+
+
+@pytest.mark.parametrize("broken, note", [("loop_lag_11", "E1 prints no figures"),
+                                          ("loop_inverted", "E1 prints no figures"),
+                                          ("loop_gain_0p98", "E1 has no phase margin")])
+def test_failed_e1_case_voids_the_run(tmp_path, broken, note):
+    with pytest.raises(ngspice.SpiceError, match="exit 1"):
+        run_bench(mixed_deck(CASES / f"{broken}.sp", CASES / "loop_pm_54.sp", tmp_path), tmp_path / "run")
+    text = log(tmp_path / "run")
+    printed = figures(text)
+    assert note in text
+    assert not {"pm_deg", "pm_fall1_deg", "ugf_mhz"} & set(printed)
+    assert printed["pm_e2_deg"] == pytest.approx(54.0, abs=1.0)
 
 
 def test_inverted_loop_fails_the_start_check(tmp_path):

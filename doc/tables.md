@@ -9,7 +9,7 @@ multiplier, because finger width changes gm/W far more than a width scale would 
 
 | axis | values |
 |---|---|
-| finger width | 0.15, 0.3, 0.5, 1, 2, 5 um |
+| finger width | 0.15, 0.17, 0.2, 0.3, 0.4, 0.5, 1, 2, 5 um |
 | L | 0.13, 0.15, 0.18, 0.22, 0.28, 0.35, 0.5, 0.7, 1, 2, 4, 10 um |
 | VSB | 0 to 0.8 V in 0.2 V steps |
 | VDS | 0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35 V |
@@ -18,7 +18,11 @@ multiplier, because finger width changes gm/W far more than a width scale would 
 
 Voltages and currents are magnitudes for either polarity. One ngspice run covers one device, corner and
 finger width: the twelve lengths are twelve instances on shared sources, and the control script loops
-VSB and VDS around a VGS sweep. The 36 runs share the cores through a `concurrent.futures` executor.
+VSB and VDS around a VGS sweep. The 54 runs share the cores through a `concurrent.futures` executor.
+
+The sizer draws fingers of 0.15, 0.3, 0.5, 1, 2 and 5 um only (`FINGER_WIDTHS_UM` in
+`anthill_sizer/sizing/opamp.py`). The columns at 0.17, 0.2 and 0.4 um serve the look-up of fingers in
+between, and the committed sized file did not change when they were added.
 
 | quantity | from PSP's operating point |
 |---|---|
@@ -52,31 +56,56 @@ gives the VGS, finger count and width that carry a current at a gm/ID. `scaled` 
 
 ## Accuracy
 
-`anthill-sizer predict --check` compares predicted gm, gds and cgg with ngspice `.op` at the 38 points of
-`tests/cases/holdout_ops.yaml`, each off the grid in L, VGS and VDS with a reason given. The limit is 15%.
-A miss that `signoff/pending` lists as `misses:predict:NAME` is printed and passes. The command fails on any
-other miss and on a listed miss that now passes. `--draw N --seed S` scores random points and gates nothing.
+`anthill-sizer predict --check` compares predicted gm, gds and cgg with ngspice `.op` at the 48 points of
+`tests/cases/holdout_ops.yaml`, each off the grid in L, VGS and VDS with a reason given. Twelve of them
+have fingers between 0.15 and 0.3 um at L up to 0.25 um. The limit is 15%. A miss that `signoff/pending`
+lists as `misses:predict:NAME` is printed and passes. The command fails on any other miss and on a listed
+miss that now passes. `--draw N --seed S` scores random points and gates nothing.
 
-Figures from commit bf50db2 on 2026-12-20:
-
-| run | gm median, worst | gds median, worst | cgg median, worst |
+| run, at commit 5e9800a | gm median, worst | gds median, worst | cgg median, worst |
 |---|---|---|---|
-| `predict --check`, 38 points | 0.2%, 23.3% | 0.2%, 23.9% | 0.1%, 1.4% |
-| `predict --check`, the 36 points that pass | 0.2%, 2.4% | 0.2%, 2.4% | 0.1%, 1.4% |
-| `predict --draw 1500 --seed 7` | 0.1%, 23.3% (3 over 15%) | 0.3%, 23.9% (4 over 15%) | 0.0%, 2.3% |
+| `predict --check`, 48 points | 0.2%, 3.4% | 0.2%, 3.7% | 0.1%, 1.4% |
+| `predict --draw 40 --seed 777123` | 0.1%, 2.8% | 0.2%, 4.0% | 0.0%, 0.4% |
+| `predict --draw 1500 --seed 7` | 0.1%, 2.3% | 0.2%, 11.0% | 0.0%, 1.3% |
 
-Every draw point over 15% has fingers narrower than 0.3 um at L below 0.2 um. There gm/W of one finger
-falls about 17% between 0.15 and 0.16 um, so the 0.15 um column misleads the interpolation toward 0.3 um.
-The two holdout points taken from that draw stay in the list as known misses. The planned sizer picks
-finger widths on the grid, where no interpolation across width takes place.
+No point of the three runs is over 15%. The worst gm and gds of the check are at `pmos_ff_narrow_minimum`,
+a lone 0.165 um finger at L 0.137 um. The worst gds of the large draw is an NMOS at ss with 0.61 um fingers
+at L 5.85 um and VDS 0.345 V, close to saturation, where gds changes fastest with VDS.
+
+### Narrow fingers
+
+On the six-width grid (0.15, 0.3, 0.5, 1, 2, 5 um) of commit 1546307, `predict --draw 1500 --seed 7` read
+gm up to 23.3% and gds up to 23.9% off, and `predict --draw 40 --seed 777123` found an NMOS at ff with a
+0.22 um finger at L 0.144 um that was 19.1% off in gm and 15.7% in gds. Every point over 15% had fingers
+between 0.15 and 0.3 um at short L.
+
+The cause is the narrow-width effect of the PSP models. At L 0.13 um and tt, gm/W of one finger at VGS
+0.5 V and VDS 0.6 V falls from 146 uS/um at 0.15 um to 85 uS/um at 0.2 um and 69 uS/um at 0.3 um, so gm
+per finger passes through a minimum near 0.2 um. A cubic through the 0.15 and 0.3 um columns cannot follow
+that. An ngspice sweep of one finger from 0.15 to 0.5 um in 10 nm steps, at L 0.13 to 0.5 um, six
+biases, both devices and the three corners, was interpolated through candidate column sets in the same
+way as the look-up. The 0.15 and 0.3 um columns alone missed it by up to 46% (PMOS gds at ff, L 0.13 um,
+0.19 um). With 0.17, 0.2 and 0.4 um added, the worst was 4.3%.
+
+The plan keeps narrow columns to short L, to hold the build time. The three columns are swept at every L
+instead, because the saving is small: one run of a narrow width took 4.45 s with the twelve lengths and
+3.26 s with the seven lengths up to 0.5 um (NMOS at tt, 0.17 um, one core each), about 11 s of the whole
+build on two workers. A narrow block at short L would also give the look-up a step in value at the block's
+edge in L, as large as the six-width grid's error there (about 9% at L 0.5 um in the sweep above).
 
 The table's ft at W 1 um, L 0.5 um, VGS 0.6 V and VDS 0.6 V at tt is 6.23 GHz for the NMOS and 1.40 GHz
 for the PMOS. An `.ac` run of the same finger gives 6.80 GHz and 1.51 GHz, the frequency where |id/ig| = 1
 (`tests/test_built_tables.py`, limit 20%).
 
-## Build time
+## Build time and size
 
-All six tables took 71 s (127 s of CPU) with `ANTHILL_WORKERS=2` on two cores of this machine
-(`taskset -c 0,1`, commit bf50db2). The same 36 decks run bare with `ngspice -b`, two at a time on the same
-cores, took 55.7 s, so the build costs 1.28 times the simulation. The rest is reading the raw files,
-assembling the arrays and compressing 76 MB of tables.
+Both builds ran as `taskset -c 0,1 env ANTHILL_WORKERS=2 make tables` on two cores of this machine.
+
+| grid | commit | runs | build time | size of the six tables and the passives |
+|---|---|---|---|---|
+| six finger widths | 1546307 | 36 | 105 s | 89.0 MB |
+| nine finger widths | 5e9800a | 54 | 140 s | 133.4 MB |
+
+The build stays inside its budget of 3 min on two cores and under the 150 MB ceiling that `tables.build`
+enforces. Its peak memory was 717 MB. Note that the swap_gm_gds fault rebuilds the tables in its copy, so
+signoff's faults check pays the build time again.
