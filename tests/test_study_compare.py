@@ -81,7 +81,8 @@ def test_deck_opens_with_title_supply_models_and_cells():
     assert lines[1] == ".param vdd=1.08"
     assert [line.split()[-1] for line in lines[2:5]] == ["mos_ss", "res_wcs", "cap_wcs"]
     assert lines[5:7] == [".temp 125", f".include {netlist}"]
-    assert lines[lines.index(".endc") - 1] == compare.LOOP_GAIN
+    extra = compare.LOOP_GAIN.splitlines()
+    assert lines[lines.index(".endc") - len(extra):lines.index(".endc")] == extra
     assert not any("$ROOT" in line for line in lines)
 
 

@@ -34,7 +34,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^(\w+)\s+=\s+({NUMBER})\s*$", re.MULTILINE)
 WANTED = {"psr": ("ripple_100k_db",), "loop": ("pm_deg", "pm_e2_deg", "ugf_mhz", "loop_gain_100k"),
           "dc": ("idd_ua", "vos_mv"), "noise": ("in_100k_pa",)}
-LOOP_GAIN = "meas ac loop_gain_100k find gain1 at=100k"
+LOOP_GAIN = "let gain1 = mag(t1)\nmeas ac loop_gain_100k find gain1 at=100k"
 
 
 class StudyError(ValueError):
