@@ -13,9 +13,9 @@ FORMAT = "anthill-sizer gm/ID table 1"
 ROOT = Path("build/tables")
 
 # grid
-# 0.17, 0.2 and 0.4 um follow the steep fall of gm per finger just above the minimum width at short L,
+# 0.17 and 0.2 um follow the steep fall of gm per finger just above the minimum width at short L,
 # which the 0.15 and 0.3 um columns alone put up to 46% off
-WIDTHS_UM = (0.15, 0.17, 0.2, 0.3, 0.4, 0.5, 1.0, 2.0, 5.0)
+WIDTHS_UM = (0.15, 0.17, 0.2, 0.3, 0.5, 1.0, 2.0, 5.0)
 LENGTHS_UM = (0.13, 0.15, 0.18, 0.22, 0.28, 0.35, 0.5, 0.7, 1.0, 2.0, 4.0, 10.0)
 VGS_STEP = 0.025
 VGS = tuple(round(VGS_STEP * index, 4) for index in range(55))

@@ -40,7 +40,7 @@ def test_grid_ends():
     assert tables.VDS[0] == 0 and tables.VDS[-1] == 1.35 and len(tables.VDS) == 16
     assert sum(1 for value in tables.VDS if value <= 0.2) > sum(1 for value in tables.VDS if 0.2 < value <= 0.4)
     assert tables.VSB == (0.0, 0.2, 0.4, 0.6, 0.8)
-    assert tables.WIDTHS_UM == (0.15, 0.17, 0.2, 0.3, 0.4, 0.5, 1.0, 2.0, 5.0)
+    assert tables.WIDTHS_UM == (0.15, 0.17, 0.2, 0.3, 0.5, 1.0, 2.0, 5.0)
     assert tables.LENGTHS_UM[0] == 0.13 and tables.LENGTHS_UM[-1] == 10 and len(tables.LENGTHS_UM) == 12
     for axis in tables.grid().values():
         assert list(axis) == sorted(set(axis))
