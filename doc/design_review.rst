@@ -1,0 +1,290 @@
+Design review
+=============
+
+Each finding of the design reviews, and each finding made while building, has one row below: the case
+that failed, its severity, the fix or the reason for none, and the test or run that covers it. Findings
+DR1 to DR22 come from the reviews of the plan. The others were found while building the tables (T),
+the sizer (S), the benches (B), the layout after extraction (X) and in the second review (R2). A finding
+whose part is not built yet stays open, and its row in ``signoff/pending`` names it.
+
+Severity
+--------
+
+critical
+   A check passes a design that breaks a limit, or a planted fault goes uncaught.
+major
+   A figure is wrong or not measured, or a build or CI fails or overruns its budget.
+minor
+   A figure moves for a reason that the design did not intend, while it stays inside its limit.
+
+Runs
+----
+
+Every figure is the committed design's. It comes from one of these runs:
+
+CI run
+   The clean-clone ``.ci/run`` of commit 6e7d544 on 2 cores: its ``predict --check``, pytest and
+   ``signoff run signoff/tia.toml -v`` stages, on the netlist that Magic extracts with
+   ``parasitics = "rc"``.
+schematic run
+   ``signoff sim signoff/tia.toml dc ac noise psr loop --schematic`` at commit 6e7d544.
+sized file
+   ``designs/tia/sized.yaml``, which signoff's ``rebuilt`` check holds equal to a fresh sizing in the
+   CI run.
+study runs
+   The scratch runs that ``doc/tia-study.md`` lists, with their commits.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+   * - DR1
+     - Tables of one finger width, scaled by W, mis-predict devices of many fingers.
+     - major
+     - Finger width is a table axis, and quantities are per finger.
+     - ``predict --check`` at commit 14129d9: 48 holdout points, some between grid widths and at 1, 4 and
+       10 fingers, worst 3.4% in gm, 3.7% in gds and 1.4% in cgg.
+   * - DR2
+     - The VSB, VGS and VDS axes end short of the ff corner and of the VGA's switches.
+     - major
+     - VGS and VDS run from 0 to 1.35 V, VSB from 0 to 0.8 V.
+     - ``tests/test_tables.py::test_grid_ends``; look-ups just inside and outside each axis end in
+       ``tests/test_lookup.py``; the sizer runs at ff in every ``make size`` and puts TAIL at 0.389 V
+       there (sized file).
+   * - DR3
+     - Budgets stated on 8 cores overrun CI's 60 min on 2 cores.
+     - major
+     - Every budget is on 2 cores, and each stage prints its time.
+     - The stage times of the CI run.
+   * - DR4
+     - ``make test`` ran pytest before the builds, so cross-checks met missing inputs.
+     - major
+     - Unit tests, builds, each signoff run, then the cross-checks; a missing input fails.
+     - The order of ``make test``; the fixture ``built`` in ``tests/conftest.py``; the CI run.
+   * - DR5
+     - A GBW sized for the bandwidth alone leaves the ripple near −20 dB.
+     - major
+     - The ripple row is a sizing constraint, \|T(100 kHz)\| ≥ 100 at ss.
+     - The sized file predicts \|T(100 kHz)\| = 103.2 at ss; ``benches/psr.sp`` in the CI run, worst
+       −55.17 dB at ss; ``tests/test_sized_tia.py`` holds the predicted ripple to ngspice (−48.47 dB
+       against −48.47 dB at ss).
+   * - DR6
+     - A lone MOS primitive breaks the latch-up rules LU.a and LU.b.
+     - major
+     - Each MOS primitive carries its own tie ring, labelled as its bulk port.
+     - signoff's drc in the CI run: every primitive cell with no violation.
+   * - DR7
+     - xschem's absolute ``sch_path`` makes the netlist differ between clones.
+     - major
+     - The path is rewritten relative to the repository.
+     - The netlist built in two folders, compared byte for byte (``tests/test_views.py``,
+       ``tests/test_sized_tia.py``); signoff's rebuilt check in the CI run.
+   * - DR8
+     - ``vdsat`` is no PSP parameter, so every table run fails.
+     - major
+     - The tables save ``vdss``.
+     - ``tests/test_op_quantities.py``.
+   * - DR9
+     - The swap_gm_gds fault's old tables count as fresh, so the fault is never planted.
+     - critical
+     - A freshness key over models, kit, grid and writer sources; the fault's build removes the tables.
+     - The fault swap_gm_gds, caught in the CI run ("prediction invariant: FAIL"); the stale-table tests
+       in ``tests/test_tables.py`` and ``tests/test_cli.py``.
+   * - DR10
+     - ``ph()`` wraps −190° to +170°, so a removed Cc passes the phase-margin row.
+     - critical
+     - ``cph()`` from 1 Hz to 10 GHz, and arg T at 1 Hz within 10° of 0.
+     - ``tests/test_loop_probe.py``: ideal loops of −10°, 54° and 56° read back within 1°, loops at ±11°
+       fail and at ±9° pass; the fault no_compensation_cap in the CI run, caught at −25.17° at ff.
+   * - DR11
+     - The aggressor transient from power-up costs about 9 min a corner.
+     - major
+     - The transient starts from ``.op``, lasts 2 us and saves V(OUT) and V(VDD) only.
+     - ``aggressor_seconds`` in the CI run: 144.3, 141.7 and 132.1 s at tt, ss and ff; ``tests/test_elapsed.py``.
+   * - DR12
+     - A layout fault's patch would be judged on the copied, unpatched GDS.
+     - critical
+     - ``build/gds/tia.gds`` is a make target of its own, and each layout fault builds ``make gds``.
+     - The fault shorted_feedback_rppd, caught by lvs in the CI run.
+   * - DR13
+     - A block-wide ring passes a guard-ring rule with the pair's own ring deleted.
+     - critical
+     - The rule demands the innermost ring around the pair, holding only the pair and its dummies.
+     - ``tests/test_guard_ring.py``; the fault no_guard_ring, caught in the CI run.
+   * - DR14
+     - Dummies with terminals on different nets stay in LVS as extra devices.
+     - major
+     - Every dummy has all its terminals on one net.
+     - signoff's lvs in the CI run: "tia: 19 devices and 6 ports match".
+   * - DR15
+     - The layout and the netlist could put a MIM's plates on opposite nets.
+     - major
+     - ``sized.yaml`` names each cap_cmim's top-plate net, and both views read it.
+     - ``tests/test_tia_layout.py`` and ``tests/test_views.py`` on the plate order, both ways.
+   * - DR16
+     - The quarter-width and no-Cc faults need a GDS rebuild, and a layout that assumes Cc crashes.
+     - critical
+     - Both faults build ``make netlist gds``; ``layout/tia.py`` draws exactly the devices listed; the
+       quartered finger is 1.25 um, above Act.a.
+     - ``tests/test_tia_layout.py`` draws each patched sized file; both faults caught in the CI run.
+   * - DR17
+     - Binding rows with samples were judged at tt alone, so no binding row was gated at ss or ff and the
+       quarter-width pair, which fails only at ss, went uncaught.
+     - critical
+     - The lock writes each binding row at every corner and again as its ``_mismatch`` twin over tt's
+       40 samples. The own corner check and its fault were removed.
+     - signoff's spec check in the CI run judges each binding row at tt, ss and ff and each twin over 40
+       samples; the fault quarter_width_input_pair is caught by spec:input_noise at 1.154 pA/rtHz at ss.
+   * - DR18
+     - A loop bench split in two leaves phase_margin_e2 unmeasured; one start check for both cases lets a
+       failed E2 case void the binding E1 margin.
+     - major
+     - E1 and E2 stay in one bench, each with its own start check; a failed E2 case leaves only its own
+       figures unprinted.
+     - ``tests/test_loop_probe.py``: a failed E2 case leaves E1's figures, a failed E1 case fails the
+       run; the CI run prints both phase_margin and phase_margin_e2 with values.
+   * - DR19
+     - A model with Rf and Cf between OUT and IN leaves FB on the probe alone, and a VGA ladder inside the
+       cell leaves no node for the probe.
+     - major
+     - The model puts Rf and Cf between FB and IN; the VGA's ladder top is a port.
+     - Open: not built (``brief:tia_veriloga``, ``vga:spec``).
+   * - DR20
+     - A VGA without a layout can never pass the release bar.
+     - major
+     - The VGA's layout follows its schematic directly.
+     - Open: not built (``vga:spec``).
+   * - DR21
+     - Tables at every crossing with narrow widths grow to 176 runs, about 350 s and 370 MB.
+     - major
+     - Process and temperature pairs only where a kept row needs them. The narrow finger columns at 0.17
+       and 0.2 um are swept at every L, because sweeping them at short L alone saves about 7 s.
+     - ``anthill-sizer tables`` on two cores at commit 14129d9: 48 runs in 135 to 155 s, 118.6 MB
+       (``doc/tables.md``). No crossing pair is built yet.
+   * - DR22
+     - A comparison that runs DRC and LVS on the kit's PCells itself duplicates signoff.
+     - minor
+     - The comparison writes a scratch configuration and runs ``signoff extract`` and
+       ``signoff run --only drc,lvs``.
+     - Open: not built (``brief:pcell_comparison``).
+   * - R2.1
+     - Every bench starts from ``.op``, so a bias that stays off after power-up passes sign-off.
+     - critical
+     - The TIA must reach its design current after every power-up.
+     - ``benches/powerup.sp`` in the CI run, current ratio within 0.99999 to 1.00001 at every corner; in
+       the study runs a copy without MS3 fails all four power-up rows at ff.
+   * - R2.2
+     - The VGA's ripple row needs about 80 MHz of GBW at code 3, and code 0 then crosses higher with no row
+       on stability.
+     - major
+     - The VGA must be stable at all four codes.
+     - Open: not built (``vga:spec``).
+   * - R2.3
+     - At code 0 both inputs of the VGA follow the TIA's 0.8 Vpp swing, beyond one pair's range.
+     - major
+     - A complementary input pair.
+     - Open: not built (``vga:spec``).
+   * - T3.1
+     - PSP's capacitances are intrinsic, so ft from the table read high.
+     - major
+     - cgg, cgs, cgd and cdd add the overlaps, cdd also the drain junction.
+     - ``tests/test_built_tables.py::test_ft_against_the_unity_current_gain``, within 20%.
+   * - T3.2
+     - Overlap capacitance grows as a·ng + b, so ng times one finger reads high at many fingers.
+     - major
+     - A two-finger instance gives the fixed part, added once per device.
+     - The holdout points at 4 and 10 fingers in ``predict --check``;
+       ``tests/test_tables.py::test_assemble_refuses_overlaps_that_change_with_length``.
+   * - T3.3
+     - gm per finger falls steeply just above the minimum width at short L, so fingers between the 0.15
+       and 0.3 um columns were predicted up to 23.9% off.
+     - major
+     - Columns at 0.17 and 0.2 um. The sizer still draws fingers on the six widths of before.
+     - ``predict --check`` at commit 14129d9: the 12 narrow holdout points within 3.7%;
+       ``tests/test_sizing.py::test_drawn_finger_widths_lie_on_the_table_grid``.
+   * - S4.1
+     - A start-up whose sense device sat in weak inversion left MS3 pulling PBIAS at ff.
+     - major
+     - MS2 mirrors MB1 eight times; the sizer refuses a start-up that leaks over 1% of the reference.
+     - The sized file puts ST at 2 to 7 mV at every corner; the power-up rows in the CI run.
+   * - S4.2
+     - The LV NMOS gives little gm/gds even at L 10 um, so the DC gain limits \|A(100 kHz)\| at ss.
+     - minor
+     - The sink, tail and reference at L 10 um and the pair at L 4 um; the loop gain at 100 kHz is a
+       sizing constraint.
+     - ``design.loop_gain_100k`` in the sizer's row check; 103.2 at ss (sized file).
+   * - S4.3
+     - DR5 assumes VDD reaches OUT at 0 dB before the loop; the schematic's −48.47 dB at ss with
+       \|T\| = 103.2 puts that coupling near −8 dB.
+     - minor
+     - None needed: the sizer predicts the ripple itself and keeps DR5's constraint.
+     - ``benches/psr.sp`` at every corner in the CI run and the schematic run.
+   * - S4.4
+     - The PMOS mirror's noise at 100 kHz is as large as the input pair's.
+     - minor
+     - None beyond the noise row: the mirror runs at L 2 um for the phase margin after extraction, and
+       the sized file gives the noise budget by source (mirror 0.441 pA/rtHz thermal and 0.336 flicker
+       against the pair's 0.375 thermal at ss).
+     - The noise row at every corner in the CI run, worst 0.8213 pA/rtHz at ss.
+   * - S4.5
+     - A network with only reciprocal capacitances read the phase margin 5 to 7° high.
+     - major
+     - The tables store cdg and csg, and the network adds each MOS's transcapacitances.
+     - The sized file's 67.8°, 73.7° and 61.7° at tt, ss and ff against 68.3°, 74.2° and 62.3° in the
+       CI run.
+   * - B5.1
+     - On the schematic, signoff ran rows with samples at tt alone.
+     - critical
+     - Closed by DR17.
+     - As DR17.
+   * - B5.2
+     - The quarter-width pair stays under the noise limit at tt and crosses it at ss only.
+     - critical
+     - Closed by DR17; the design was not weakened.
+     - As DR17.
+   * - B5.3
+     - A current step on IN gives V(OUT) no overshoot, because Rf and Cf filter the closed-loop response.
+     - minor
+     - The step is injected where the probe sits.
+     - ``tests/test_loop_probe.py``: 3.73% overshoot on the schematic at tt reads 66.3° against the
+       bench's 75.9°. Open for the current step (``misses:loop_step:current_step``).
+   * - B5.4
+     - With E2 the phase margin misses its stretch row.
+     - major
+     - None yet: no candidate within the sizer's count meets it with the binding rows.
+     - Open (``misses:stretch:tia:phase_margin_e2``): 26.6° to 29.9° in the schematic run, 23.3° to 27.9° in the CI
+       run.
+   * - X10.1
+     - Wiring capacitance costs the phase margin 7 to 8° after extraction, more than the sizer's
+       schematic model showed.
+     - critical
+     - The sizer takes each net's wiring from the last extraction (``design.wiring``).
+     - The sized file's 61.7° at ff against 62.3° in the CI run and 70.4° in the schematic run.
+   * - X10.2
+     - Two risers of one net closer than a via's spacing break V2.b.
+     - major
+     - The second pair of vias is left out.
+     - signoff's drc on ``tia`` in the CI run.
+   * - X10.3
+     - Without MS3 the reference still starts at tt and ss, so removing the start-up alone does not show
+       that the power-up rows catch a dead bias.
+     - minor
+     - None needed: the copy without MS3 fails every power-up row at ff, and a copy with NBIAS also held
+       low through 2 MOhm fails at tt and ff.
+     - The study runs at commit 4d05a3e.
+   * - X15.1
+     - The ripple reads 6.7 to 13.1 dB better after extraction. The IN track lies between the N1 and N2
+       tracks, and its 19.51 fF and 13.57 fF couplings to them cancel part of the ripple. The study's
+       earlier cause, wiring on N2 and OUT, did not hold.
+     - minor
+     - None needed: without the two couplings the extracted TIA reads −47.95 dB at ss, inside the limit.
+       The cancellation widens the mismatch spread to 2.54 dB at tt.
+     - The study runs on copies of the psr decks; the ripple row and its twin in the CI run.

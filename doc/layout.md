@@ -30,10 +30,16 @@ a stack up to TopMetal1, and its bottom plate through a stack up to Metal5. VSS 
 Metal4 and VDD outside it on Metal5, each tied to its track at both ends. VREF, IN, OUT and FB are Metal3
 pins at the left edge. VSS is labelled on its Metal4 ring and VDD on its Metal5 ring.
 
+The track order follows the order in which the devices reach the channel, and it puts the IN track between
+the N1 and N2 tracks. Magic extracts 19.51 fF from IN to N1 and 13.57 fF from IN to N2. Both nodes follow
+VDD, and these couplings cancel part of the supply ripple at OUT, so the extracted TIA reads 6.7 to 13.1 dB
+less ripple at 100 kHz than the schematic (`doc/tia-study.md`, *Supply ripple after extraction*). The
+ripple row holds without them.
+
 ## Sign-off
 
 `signoff run signoff/tia.toml` checks `tia` beside the primitive cells, with `parasitics = "rc"`. The
-`signoff tia` stage of the clean-clone `.ci/run` of commit 29c22a2 printed:
+`signoff tia` stage of the clean-clone `.ci/run` of commit 6e7d544 printed:
 - drc: 23 of 23 cells pass, `tia` with no violation.
 - lvs: `tia: 19 devices and 6 ports match`.
 - pex: `tia: 1054 fF and 854 resistors of wiring`.

@@ -138,14 +138,15 @@ the small differences in bandwidth. Its run on the committed files gave:
 | ripple (dB) | −51.94 / −52.06 | −48.47 / −48.47 | −56.76 / −56.87 |
 | supply current (uA) | 42.45 / 42.47 | 51.6 / 51.64 | 38.47 / 38.51 |
 
-The phase margin is measured by the loop bench (`signoff sim signoff/tia.toml loop --samples 0` at each
-corner):
+The phase margin is measured by the loop bench, on the extracted layout in the `signoff tia` stage of the
+clean-clone `.ci/run` of commit 6e7d544, and on the schematic by `signoff sim signoff/tia.toml loop
+--schematic` at the same commit:
 
-| phase margin (deg) | tt | ss | ff |
-|---|---|---|---|
-| predicted, with wiring | 67.8 | 73.7 | 61.7 |
-| extracted layout | 67.7 (worst of 40 samples) | 74.2 | 62.3 |
-| schematic, with no wiring | 75.6 (worst of 40 samples) | 81.1 | 70.4 |
+| phase margin (deg) | tt | ss | ff | worst of 40 samples at tt |
+|---|---|---|---|---|
+| predicted, with wiring | 67.8 | 73.7 | 61.7 | |
+| extracted layout | 68.3 | 74.2 | 62.3 | 67.7 |
+| schematic, with no wiring | 75.9 | 81.1 | 70.4 | 75.6 |
 
 ## Electrode model
 

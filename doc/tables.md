@@ -9,7 +9,7 @@ multiplier, because finger width changes gm/W far more than a width scale would 
 
 | axis | values |
 |---|---|
-| finger width | 0.15, 0.17, 0.2, 0.3, 0.4, 0.5, 1, 2, 5 um |
+| finger width | 0.15, 0.17, 0.2, 0.3, 0.5, 1, 2, 5 um |
 | L | 0.13, 0.15, 0.18, 0.22, 0.28, 0.35, 0.5, 0.7, 1, 2, 4, 10 um |
 | VSB | 0 to 0.8 V in 0.2 V steps |
 | VDS | 0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35 V |
@@ -18,10 +18,10 @@ multiplier, because finger width changes gm/W far more than a width scale would 
 
 Voltages and currents are magnitudes for either polarity. One ngspice run covers one device, corner and
 finger width: the twelve lengths are twelve instances on shared sources, and the control script loops
-VSB and VDS around a VGS sweep. The 54 runs share the cores through a `concurrent.futures` executor.
+VSB and VDS around a VGS sweep. The 48 runs share the cores through a `concurrent.futures` executor.
 
 The sizer draws fingers of 0.15, 0.3, 0.5, 1, 2 and 5 um only (`FINGER_WIDTHS_UM` in
-`anthill_sizer/sizing/opamp.py`). The columns at 0.17, 0.2 and 0.4 um serve the look-up of fingers in
+`anthill_sizer/sizing/opamp.py`). The columns at 0.17 and 0.2 um serve the look-up of fingers in
 between, and the committed sized file did not change when they were added.
 
 | quantity | from PSP's operating point |
@@ -62,15 +62,19 @@ have fingers between 0.15 and 0.3 um at L up to 0.25 um. The limit is 15%. A mis
 lists as `misses:predict:NAME` is printed and passes. The command fails on any other miss and on a listed
 miss that now passes. `--draw N --seed S` scores random points and gates nothing.
 
-| run, at commit 5e9800a | gm median, worst | gds median, worst | cgg median, worst |
+| run, at commit 14129d9 | gm median, worst | gds median, worst | cgg median, worst |
 |---|---|---|---|
-| `predict --check`, 48 points | 0.2%, 3.4% | 0.2%, 3.7% | 0.1%, 1.4% |
-| `predict --draw 40 --seed 777123` | 0.1%, 2.8% | 0.2%, 4.0% | 0.0%, 0.4% |
-| `predict --draw 1500 --seed 7` | 0.1%, 2.3% | 0.2%, 11.0% | 0.0%, 1.3% |
+| `predict --check`, 48 points | 0.2%, 3.4% | 0.3%, 3.7% | 0.0%, 1.4% |
+| `predict --draw 40 --seed 777123` | 0.1%, 2.6% | 0.2%, 4.0% | 0.0%, 0.4% |
+| `predict --draw 1500 --seed 7` | 0.1%, 2.3% | 0.2%, 10.9% | 0.0%, 1.2% |
 
 No point of the three runs is over 15%. The worst gm and gds of the check are at `pmos_ff_narrow_minimum`,
 a lone 0.165 um finger at L 0.137 um. The worst gds of the large draw is an NMOS at ss with 0.61 um fingers
 at L 5.85 um and VDS 0.345 V, close to saturation, where gds changes fastest with VDS.
+
+The table's ft at W 1 um, L 0.5 um, VGS 0.6 V and VDS 0.6 V at tt is 6.23 GHz for the NMOS and 1.40 GHz
+for the PMOS. An `.ac` run of the same finger gives 6.80 GHz and 1.51 GHz, the frequency where |id/ig| = 1
+(`tests/test_built_tables.py`, limit 20%).
 
 ### Narrow fingers
 
@@ -85,27 +89,28 @@ per finger passes through a minimum near 0.2 um. A cubic through the 0.15 and 0.
 that. An ngspice sweep of one finger from 0.15 to 0.5 um in 10 nm steps, at L 0.13 to 0.5 um, six
 biases, both devices and the three corners, was interpolated through candidate column sets in the same
 way as the look-up. The 0.15 and 0.3 um columns alone missed it by up to 46% (PMOS gds at ff, L 0.13 um,
-0.19 um). With 0.17, 0.2 and 0.4 um added, the worst was 4.3%.
+0.19 um). With 0.17 and 0.2 um added, the worst was 4.3% below 0.3 um and 6.7% between 0.3 and 0.5 um
+(NMOS gds at ss, L 0.13 um, 0.42 um). A column at 0.4 um took that to 3.9%, but the holdout points and
+both draws gave worst figures within 0.2 points of each other with and without it, and it cost six runs,
+so it was dropped.
 
-The plan keeps narrow columns to short L, to hold the build time. The three columns are swept at every L
+The plan keeps narrow columns to short L, to hold the build time. The two columns are swept at every L
 instead, because the saving is small: one run of a narrow width took 4.45 s with the twelve lengths and
-3.26 s with the seven lengths up to 0.5 um (NMOS at tt, 0.17 um, one core each), about 11 s of the whole
+3.26 s with the seven lengths up to 0.5 um (NMOS at tt, 0.17 um, one core each), about 7 s of the whole
 build on two workers. A narrow block at short L would also give the look-up a step in value at the block's
 edge in L, as large as the six-width grid's error there (about 9% at L 0.5 um in the sweep above).
 
-The table's ft at W 1 um, L 0.5 um, VGS 0.6 V and VDS 0.6 V at tt is 6.23 GHz for the NMOS and 1.40 GHz
-for the PMOS. An `.ac` run of the same finger gives 6.80 GHz and 1.51 GHz, the frequency where |id/ig| = 1
-(`tests/test_built_tables.py`, limit 20%).
-
 ## Build time and size
 
-Both builds ran as `taskset -c 0,1 env ANTHILL_WORKERS=2 make tables` on two cores of this machine.
+Each build ran as `taskset -c 0,1 env ANTHILL_WORKERS=2 anthill-sizer tables` on two cores of this
+machine. The same build varies by about 15% from run to run on this machine, and more while other jobs run.
 
 | grid | commit | runs | build time | size of the six tables and the passives |
 |---|---|---|---|---|
 | six finger widths | 1546307 | 36 | 105 s | 89.0 MB |
-| nine finger widths | 5e9800a | 54 | 140 s | 133.4 MB |
+| eight finger widths | 14129d9 | 48 | 135 to 155 s, of which 118 s simulation | 118.6 MB |
 
 The build stays inside its budget of 3 min on two cores and under the 150 MB ceiling that `tables.build`
-enforces. Its peak memory was 717 MB. Note that the swap_gm_gds fault rebuilds the tables in its copy, so
-signoff's faults check pays the build time again.
+enforces. Its peak memory was 614 MB. A grid with a ninth column at 0.4 um took 140 to 163 s and 133.4 MB,
+and 186 s in the tables stage of a CI run while other jobs shared the machine. Note that the swap_gm_gds
+fault rebuilds the tables in its copy, so signoff's faults check pays the build time again.

@@ -1,29 +1,28 @@
 # TIA design study
 
 This study explains how the sized TIA of `designs/tia/sized.yaml` meets its rows, what extraction moves and
-where the margins lie. `docs/sizer.md` describes the circuit and the sizer, and `docs/layout.md` the
-layout. Figures come from these runs, all at commit 29c22a2:
+where the margins lie. `doc/sizer.md` describes the circuit and the sizer, and `doc/layout.md` the
+layout. Figures come from these runs:
 
 | name | what was run | what it gives |
 |---|---|---|
-| *predicted* | the committed sized file, written by `make designs` | the sizer's figures |
-| *schematic* | `signoff sim signoff/tia.toml BENCH --corner tt --schematic` for each sampled row's bench | tt, 40 mismatch samples |
-| | `anthill-sizer corners signoff/tia.toml --schematic` | ss and ff |
-| *extracted* | the `signoff tia` stage of a clean-clone `.ci/run` on 2 cores | tt's 40 samples, and the stretch rows and power-up rows at every corner, on the netlist that Magic extracts with `parasitics = "rc"` |
-| | its `bench corners` stage | ss and ff on the same extraction |
+| *predicted* | the committed sized file, written by `make designs` and held equal to a fresh sizing by signoff's `rebuilt` check | the sizer's figures |
+| *schematic* | `signoff sim signoff/tia.toml dc ac noise psr loop --schematic` at commit 6e7d544 | each binding row at tt, ss and ff, and its twin over tt's 40 mismatch samples |
+| *extracted* | the `signoff tia` stage of the clean-clone `.ci/run` of commit 6e7d544 on 2 cores | every row at tt, ss and ff and over tt's 40 samples, on the netlist that Magic extracts with `parasitics = "rc"` |
 
 ## Rows on the schematic and after extraction
 
-The worst figure over corners and samples:
+Each binding row is judged at the three corners and, as its `_mismatch` twin, in each of 40 mismatch
+samples at tt. The table gives each corner's figure and the worst of the 40 samples:
 
-| row | limit | schematic: tt 40 samples / ss / ff | extracted: tt 40 samples / ss / ff |
+| row | limit | schematic: tt / ss / ff / 40 samples | extracted: tt / ss / ff / 40 samples |
 |---|---|---|---|
-| supply current at 1.2 V (uA) | max 60 | 45.36 / 51.64 / 38.52 | 46.61 / 51.01 / 37.90 |
-| transimpedance at 10 kHz (kOhm) | 80 to 120 | 99.44 / 111.97 / 89.05 | 99.49 / 112.03 / 89.11 |
-| bandwidth (MHz) | min 1 | 2.783 / 2.261 / 3.507 | 2.819 / 2.293 / 3.562 |
-| input noise at 100 kHz (pA/rtHz) | max 1 | 0.6971 / 0.8178 / 0.5848 | 0.6931 / 0.8213 / 0.5879 |
-| phase margin (deg) | min 55 | 75.55 / 81.12 / 70.42 | 67.66 / 74.24 / 62.26 |
-| supply ripple at 100 kHz (dB) | max −40 | −50.63 / −48.47 / −56.87 | −61.74 / −55.17 / −68.22 |
+| supply current at 1.2 V (uA) | max 60 | 42.47 / 51.64 / 38.52 / 45.36 | 41.88 / 51.01 / 37.90 / 46.61 |
+| transimpedance at 10 kHz (kOhm) | 80 to 120 | 99.83 / 111.97 / 89.05 / 99.44 | 99.89 / 112.03 / 89.10 / 99.49 |
+| bandwidth (MHz) | min 1 | 2.799 / 2.261 / 3.507 / 2.783 | 2.840 / 2.293 / 3.562 / 2.819 |
+| input noise at 100 kHz (pA/rtHz) | max 1 | 0.6816 / 0.8178 / 0.5848 / 0.6971 | 0.6849 / 0.8213 / 0.5879 / 0.6931 |
+| phase margin (deg) | min 55 | 75.94 / 81.14 / 70.42 / 75.57 | 68.34 / 74.24 / 62.28 / 67.70 |
+| supply ripple at 100 kHz (dB) | max −40 | −52.06 / −48.47 / −56.87 / −50.63 | −65.16 / −55.17 / −68.22 / −61.74 |
 
 Every binding row is met after extraction at every corner and in every sample. The stretch rows after
 extraction:
@@ -33,14 +32,14 @@ extraction:
 | offset sigma | 3 mV | 0.469 mV over 40 samples |
 | output swing | at least 0.8 V | 0.974 V at ss, its worst corner |
 | area | at most 20,000 um² | 18,390 um² |
-| digital disturbance | at most 1 mV | 0.053 mV at ff, its worst corner; the transient took 79.9, 81.7 and 80.9 s at tt, ss and ff |
-| phase margin with E2 | at least 55° | 23.3° at ff, 27.8° at ss, 26.0° at tt: not met |
+| digital disturbance | at most 1 mV | 0.053 mV at ff, its worst corner; the transient took 144.3, 141.7 and 132.1 s at tt, ss and ff |
+| phase margin with E2 | at least 55° | 23.3° at ff, 27.9° at ss, 26.1° at tt: not met |
 
-The layout adds 1054 fF of wiring capacitance (signoff's `tia.wiring_fF`). The largest shares sit
-on NBIAS (556 fF), TAIL (112 fF), IN (99 fF), OUT (94 fF), N1 and N2 (70 fF each), summed from signoff's
-extracted netlist. Extraction lowers the phase margin by 7 to 8° at every corner. It lifts the supply rejection by 7 to 11 dB,
-because the wiring on N2 and OUT shunts the supply's path through M6. The other binding rows move by less
-than 3%.
+The layout adds 1054 fF of wiring capacitance (signoff's `tia.wiring_fF`). The largest shares
+sit on NBIAS (556 fF), TAIL (112 fF), IN (99 fF), OUT (94 fF), N1 and N2 (70 fF each), summed from signoff's
+extracted netlist. Extraction lowers the phase margin by 7 to 8° at every corner. It improves the supply
+ripple by 7 to 13 dB, for the reason given under *Supply ripple after extraction*. The other binding rows
+move by less than 3%.
 
 ## Phase margin after extraction: the attempts
 
@@ -48,8 +47,9 @@ The phase-margin row is the one that extraction threatened:
 
 1. **Sizing without the wiring.** The design sized before the layout existed had a predicted margin of
    61.8° at ff. Its extracted layout (commit 91e48c9) measured 53.5° at ff, below the 55° limit.
-   The miss was found by the corner check at ff. signoff's own run saw only tt's samples, whose worst was
-   58.3°.
+   The miss was found by the project's own corner check at ff, because signoff then judged the row at tt's
+   samples alone, whose worst was 58.3°. Since the lock writes each binding row at every corner (design
+   review DR17), signoff judges ff itself, and the corner check was removed.
 2. **Sizing with the wiring.** The extracted per-net capacitance of that layout went into `design.wiring`,
    and the sizer's grid gained a mirror at L 2 um, a fourth second-stage ratio, Cf up to 1.2 pF and RZ up to
    12/gm6. The network with that wiring predicted 53.8° at ff for the old design, close to the 53.5°
@@ -65,23 +65,33 @@ smaller Cf (0.6 pF) and RZ = 8/gm6, and its margin with E2 falls from 34–38° 
 `benches/powerup.sp` ramps VDD from 0 V with every node at 0 V (`uic`), in 1 us and in 100 us. VREF and the
 electrode's far end follow VDD/2. It compares the supply current and V(OUT) 50 us after each ramp ends
 with the operating point of a copy on a steady supply. Four rows of the project's own configuration in
-`signoff/tia.toml` hold the current within 5% and V(OUT) within 10 mV at every corner.
+`signoff/tia.toml` hold the current within 5% and V(OUT) within 10 mV at every corner. After extraction
+(the *extracted* run):
 
 | corner | current ratio, 1 us ramp | 100 us ramp | V(OUT) difference (mV), 1 us ramp | 100 us ramp |
 |---|---|---|---|---|
 | tt | 1.00001 | 1.00000 | −0.0001 | 0.0000 |
-| ss | 0.99999 | 1.00000 | −0.0004 | 0.0000 |
-| ff | 0.99998 | 1.00000 | 0.0001 | 0.0000 |
+| ss | 1.00000 | 1.00000 | −0.0004 | 0.0000 |
+| ff | 1.00001 | 1.00000 | 0.0000 | 0.0000 |
 
-Two scratch copies of the schematic netlist show that the bench sees a bias that stays at zero. Both were
-made outside the repository, with `signoff sim signoff/tia.toml powerup --corner tt --samples 0 --schematic`
-at commit 91e48c9:
-- **MS3 removed.** The start-up device MS3 was deleted from `netlist/tia.spice`. The bias still came up,
-  with a current ratio of 0.99989 for the fast ramp and 1.0 for the slow one. Leakage from MB3 is enough to
-  start this reference from 0 V.
-- **MS3 removed and NBIAS held low.** A 2 MOhm resistor was added from NBIAS to VSS. The bias stayed at
-  zero: the current ratio was 0.00098 and 0.00096, and V(OUT) was 101.8 mV off, so three of the four rows
-  failed. With MS3 back in the same copy, the bias came up, at a ratio of 0.99999.
+Scratch copies of the schematic netlist show what the start-up does and that the bench sees a bias that
+stays at zero. They were made outside the repository at commit 4d05a3e and run with
+`signoff sim signoff/tia.toml powerup --corner CORNER --samples 0 --schematic`. The figures are the current
+ratios after the 1 us and 100 us ramps and V(OUT) after the 1 us ramp:
+
+| copy of `tia_bias` | tt | ss | ff |
+|---|---|---|---|
+| unchanged | 1.0000, 1.0000, −0.00001 mV | 1.0000, 1.0000, −0.0001 mV | 1.0000, 1.0000, 0.0001 mV |
+| MS3 deleted | 0.99994, 1.0000, −0.20 mV | 1.0000, 1.0000, −0.0007 mV | 0.00072, 0.928, 208.9 mV |
+| MS3 deleted, 2 MOhm from NBIAS to VSS | 0.00108, 0.00107, 64.7 mV | 1.0000, 1.0000, −0.0006 mV | 0.00090, 0.00021, 279.7 mV |
+| MS3 kept, 2 MOhm from NBIAS to VSS | 1.0000, 1.0000, −0.00001 mV | 1.0000, 1.0000, −0.0001 mV | 1.0000, 1.0000, 0.0001 mV |
+
+Without MS3 the reference starts from 0 V by leakage at tt and ss, but not at ff (−40 °C), where all four
+power-up rows fail. The 2 MOhm load stands in for a leak that holds NBIAS low. It keeps the bias off at tt
+and ff, while at 125 °C the leakage still starts it. With MS3 in place the bias comes up at every corner,
+load or not. In every failing copy the operating point of the steady copy was on (31 to 41 uA), so the rows
+caught a bias stuck off after power-up, not a circuit without an operating point. The 2 MOhm load lowers
+that operating point by about a quarter (42.5 to 32.4 uA at tt).
 
 ## Noise budget at 100 kHz
 
@@ -116,18 +126,63 @@ as a constraint (`design.loop_gain_100k`).
 
 | corner | \|T(100 kHz)\|, predicted | GBW as \|A(100 kHz)\|·100 kHz (MHz), predicted | ripple predicted (dB) | ripple, schematic (dB) | ripple, extracted (dB) |
 |---|---|---|---|---|---|
-| tt | 150.3 | 39.35 | −51.94 | −52.06 (nominal) | −61.74 (worst of 40 samples) |
+| tt | 150.3 | 39.35 | −51.94 | −52.06 | −65.16 |
 | ss | 103.2 | 29.42 | −48.47 | −48.47 | −55.17 |
 | ff | 219.8 | 52.89 | −56.76 | −56.87 | −68.22 |
 
 At ss the ripple on the schematic is 8.1 dB below what |1 + T| alone gives (−40.3 dB). The open-loop
-coupling from VDD to OUT is therefore near −8 dB, not 0 dB (review table S4.3). The loop-gain constraint,
+coupling from VDD to OUT is therefore near −8 dB, not 0 dB (design review S4.3). The loop-gain constraint,
 not the bandwidth row, sets the op-amp's GBW. The GBW need from ripple is 38.5 MHz
 (`search.gbw_need_mhz`), against the few MHz that a 1 MHz bandwidth asks for.
 
-The DC gain limits |A(100 kHz)| at ss as much as the GBW does. The LV NMOS reaches gm/gds of only 25 to 55
-even at L 10 um (review table S4.2), so the sink M7, the tail M5 and the reference run at L 10 um, and the
-pair at L 4 um.
+The DC gain limits |A(100 kHz)| at ss as much as the GBW does. The LV NMOS reaches little gm/gds even at
+L 10 um (design review S4.2), so the sink M7, the tail M5 and the reference run at L 10 um, and the pair at
+L 4 um.
+
+## Supply ripple after extraction
+
+The extracted TIA reads 6.7 dB (ss) to 13.1 dB (tt) less ripple at 100 kHz than the schematic. The cause is
+wiring capacitance between the summing node IN and the first-stage nodes N1 and N2, not capacitance on N2
+or OUT. The router gives every net one Metal3 track in the channel, and the IN track lies between the N1
+and N2 tracks. Magic extracts 19.51 fF from IN to N1 and 13.57 fF from IN to N2.
+
+N1 is the gate of the diode-connected mirror and N2 is held by the loop, so both follow VDD
+(v(N1)/v(VDD) = 0.987 and v(N2)/v(VDD) = 0.999 at ss). A coupling C from those nodes draws a current
+jωC·v(VDD) into IN, and the feedback network turns it into an output of about jωC·Zt·v(VDD), with Zt about
+−111 kOhm at ss. For the 33.1 fF of the two couplings that is −0.10·10⁻³ − j2.30·10⁻³ per volt of ripple.
+The ripple that reaches OUT through the op-amp on the schematic is −0.39·10⁻³ + j3.75·10⁻³, nearly opposite
+in phase, so the two paths partly cancel. Their sum, 1.53·10⁻³, is close to the 1.48·10⁻³ (−56.57 dB) that
+the schematic with the two couplings added simulates. Nothing in the supply path itself improved.
+
+The runs below were made on copies of signoff's psr decks of the extracted netlist (the extraction of the
+committed layout, as in the *extracted* run) and of the schematic, edited outside the repository:
+
+| netlist | tt (dB) | ss (dB) | ff (dB) |
+|---|---|---|---|
+| schematic | −52.06 | −48.47 | −56.87 |
+| extracted | −65.16 | −55.17 | −68.22 |
+| extracted, every parasitic capacitor removed | −52.63 | −48.88 | −57.77 |
+| extracted, every wire resistor shorted | −66.71 | −55.75 | −66.80 |
+| extracted without the IN to N1 and IN to N2 capacitors | −51.60 | −47.95 | −56.52 |
+| schematic with 19.51 fF from IN to N1 and 13.57 fF from IN to N2 | −68.00 | −56.57 | −65.99 |
+| schematic with every extracted capacitor, summed by net pair | −63.02 | −54.39 | −71.82 |
+| the same without IN to N1 and IN to N2 | −51.09 | −47.58 | −55.73 |
+| schematic with each net's whole capacitance to VSS | −51.52 | −47.97 | −56.23 |
+
+Removing the two couplings from the extracted netlist takes away the whole gain, and adding them to the
+schematic gives most of it back. The last row is the sizer's model of the wiring (`design.wiring`), which
+lumps each net to VSS and so cannot see the effect. Two smaller parts make up the rest. The extracted
+netlist holds M1 as twelve one-finger devices, whose gate-to-drain overlap from IN to N1 adds up to 27.9 fF
+in the PSP model against 23.9 fF for the schematic's twelve-finger device, worth about 0.7 dB at ss. The
+wire resistance of VSS and TAIL moves the figure by up to 0.9 dB. The VDD wiring, the well ties, the dummies,
+the rppd parameters and the MIM plate order each move it by less than 0.15 dB.
+
+The cancellation holds over a band only, because the two paths rise with frequency at different rates. The
+extracted netlist gains 0.8 to 3.4 dB over the schematic at 10 kHz, 6.7 to 13.1 dB at 100 kHz and under
+1 dB at 1 MHz. It also makes the figure sensitive to mismatch: the standard deviation over the 40 samples at
+tt is 0.60 dB on the schematic and 2.54 dB extracted. The row does not rely on it. Without the two
+couplings the extracted TIA reads −47.95 dB at ss, 7.95 dB inside the limit. A layout that moves the IN
+track away from N1 and N2 would lose the gain and the spread together.
 
 ## Input common-mode headroom at ss
 
@@ -150,16 +205,30 @@ The op-amp is compensated by CC = 0.5 pF (18.2 um square cap_cmim) from N2 to OU
 stage's pole. CF = 0.6 pF across Rf adds the feedback zero and sets the bandwidth, 2.84 MHz at tt and
 2.29 MHz at ss (predicted).
 
-The loop bench (`benches/loop.sp`) measures the margin with Tian's probe between OUT and FB. It reads the
-phase with `cph()` from 1 Hz to 10 GHz and refuses a run whose arg T at 1 Hz is more than 10° from 0 (DR10).
-The worst corner is ff, where gm rises and the crossing moves up. With the compensation cap removed, the bench
-reads −20.9° after extraction (fault `no_compensation_cap`, commit 91e48c9). A closed-loop step injected
-where the probe sits gives a second reading (`tests/test_loop_probe.py`, on the committed schematic at tt):
-it overshoots 3.73%, which reads as 66.3° for a second-order loop against the bench's 75.9°, 13% apart
-and inside the test's 25%.
+The loop bench (`benches/loop.sp`) measures the loop gain with Tian's probe between OUT and FB, once with E1
+and once with E2, in one run. It reads the phase with `cph()` from 1 Hz to 10 GHz. Each case has its own
+start check, which refuses the case when arg T at 1 Hz is more than 10° from 0 (design review DR10). A
+failed E2 case leaves only its own figures unprinted, while a failed E1 case fails the run, because
+phase_margin binds (DR18). Each case prints the phase margin at every fall of |T| through 1 and the least
+of them, and the gain margin wherever arg T falls through −180° and the least of those.
+
+| case, netlist | tt | ss | ff |
+|---|---|---|---|
+| E1, schematic: phase margin, gain margin, crossing | 75.9°, 13.4 dB, 13.1 MHz | 81.1°, 12.8 dB, 10.8 MHz | 70.4°, 13.3 dB, 15.8 MHz |
+| E1, extracted | 68.3°, 13.0 dB, 11.9 MHz | 74.2°, 12.6 dB, 9.95 MHz | 62.3°, 12.9 dB, 14.3 MHz |
+| E2, schematic | 29.0°, 5.5 dB, 35.0 MHz | 29.9°, 5.2 dB, 30.8 MHz | 26.6°, 5.4 dB, 40.1 MHz |
+| E2, extracted | 26.1°, 5.4 dB, 27.7 MHz | 27.9°, 5.2 dB, 24.3 MHz | 23.3°, 5.2 dB, 31.7 MHz |
+
+|T| falls through 1 once and arg T crosses −180° once in every case. The worst corner is ff, where gm rises
+and the crossing moves up. With the compensation cap removed, the bench reads −25.2° at ff after
+extraction (fault `no_compensation_cap` in the *extracted* run). A closed-loop step injected where the
+probe sits gives a second reading (`tests/test_loop_probe.py`, on the committed schematic at tt): it
+overshoots 3.73%, which reads as 66.3° for a second-order loop against the bench's 75.9°, 13% apart and
+inside the test's 25%.
 
 E2 loads IN with only 0.1 pF, against 2 pF for E1, so the feedback factor at high frequency rises and the
-loop crosses higher. The margin with E2 is a stretch row and is not met (review table B5.4).
+loop crosses near 35 MHz instead of 13 MHz. The margin with E2 is a stretch row and is not met
+(design review B5.4).
 
 ## Miller against indirect compensation
 
