@@ -23,7 +23,7 @@ Runs
 Every figure is the committed design's. It comes from one of these runs:
 
 CI run
-   The clean-clone ``.ci/run`` of commit 6e7d544 on 2 cores: its ``predict --check``, pytest and
+   The clean-clone ``.ci/run`` of commit 5efadd7 on 2 cores: its ``predict --check``, pytest and
    ``signoff run signoff/tia.toml -v`` stages, on the netlist that Magic extracts with
    ``parasitics = "rc"``.
 schematic run
@@ -108,7 +108,7 @@ Findings
      - The aggressor transient from power-up costs about 9 min a corner.
      - major
      - The transient starts from ``.op``, lasts 2 us and saves V(OUT) and V(VDD) only.
-     - ``aggressor_seconds`` in the CI run: 144.3, 141.7 and 132.1 s at tt, ss and ff; ``tests/test_elapsed.py``.
+     - ``aggressor_seconds`` in the CI run: 146.6, 157.0 and 147.1 s at tt, ss and ff; ``tests/test_elapsed.py``.
    * - DR12
      - A layout fault's patch would be judged on the copied, unpatched GDS.
      - critical
@@ -167,8 +167,8 @@ Findings
      - major
      - Process and temperature pairs only where a kept row needs them. The narrow finger columns at 0.17
        and 0.2 um are swept at every L, because sweeping them at short L alone saves about 7 s.
-     - ``anthill-sizer tables`` on two cores at commit 14129d9: 48 runs in 135 to 155 s, 118.6 MB
-       (``doc/tables.md``). No crossing pair is built yet.
+     - The tables stage of the CI run: 48 runs in 145 s, 118.6 MB; ``doc/tables.md`` gives 135 to 155 s
+       over other runs. No crossing pair is built yet.
    * - DR22
      - A comparison that runs DRC and LVS on the kit's PCells itself duplicates signoff.
      - minor

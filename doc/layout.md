@@ -39,7 +39,7 @@ ripple row holds without them.
 ## Sign-off
 
 `signoff run signoff/tia.toml` checks `tia` beside the primitive cells, with `parasitics = "rc"`. The
-`signoff tia` stage of the clean-clone `.ci/run` of commit 6e7d544 printed:
+`signoff tia` stage of the clean-clone `.ci/run` of commit 5efadd7 printed:
 - drc: 23 of 23 cells pass, `tia` with no violation.
 - lvs: `tia: 19 devices and 6 ports match`.
 - pex: `tia: 1054 fF and 854 resistors of wiring`.

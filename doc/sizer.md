@@ -139,8 +139,8 @@ the small differences in bandwidth. Its run on the committed files gave:
 | supply current (uA) | 42.45 / 42.47 | 51.6 / 51.64 | 38.47 / 38.51 |
 
 The phase margin is measured by the loop bench, on the extracted layout in the `signoff tia` stage of the
-clean-clone `.ci/run` of commit 6e7d544, and on the schematic by `signoff sim signoff/tia.toml loop
---schematic` at the same commit:
+clean-clone `.ci/run` of commit 5efadd7, and on the schematic by `signoff sim signoff/tia.toml loop
+--schematic` at commit 6e7d544:
 
 | phase margin (deg) | tt | ss | ff | worst of 40 samples at tt |
 |---|---|---|---|---|

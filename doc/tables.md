@@ -108,7 +108,7 @@ machine. The same build varies by about 15% from run to run on this machine, and
 | grid | commit | runs | build time | size of the six tables and the passives |
 |---|---|---|---|---|
 | six finger widths | 1546307 | 36 | 105 s | 89.0 MB |
-| eight finger widths | 14129d9 | 48 | 135 to 155 s, of which 118 s simulation | 118.6 MB |
+| eight finger widths | 14129d9 | 48 | 135 to 155 s, of which 118 s simulation; 145 s in the CI of commit 5efadd7 | 118.6 MB |
 
 The build stays inside its budget of 3 min on two cores and under the 150 MB ceiling that `tables.build`
 enforces. Its peak memory was 614 MB. A grid with a ninth column at 0.4 um took 140 to 163 s and 133.4 MB,

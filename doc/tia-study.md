@@ -8,7 +8,7 @@ layout. Figures come from these runs:
 |---|---|---|
 | *predicted* | the committed sized file, written by `make designs` and held equal to a fresh sizing by signoff's `rebuilt` check | the sizer's figures |
 | *schematic* | `signoff sim signoff/tia.toml dc ac noise psr loop --schematic` at commit 6e7d544 | each binding row at tt, ss and ff, and its twin over tt's 40 mismatch samples |
-| *extracted* | the `signoff tia` stage of the clean-clone `.ci/run` of commit 6e7d544 on 2 cores | every row at tt, ss and ff and over tt's 40 samples, on the netlist that Magic extracts with `parasitics = "rc"` |
+| *extracted* | the `signoff tia` stage of the clean-clone `.ci/run` of commit 5efadd7 on 2 cores | every row at tt, ss and ff and over tt's 40 samples, on the netlist that Magic extracts with `parasitics = "rc"` |
 
 ## Rows on the schematic and after extraction
 
@@ -32,7 +32,7 @@ extraction:
 | offset sigma | 3 mV | 0.469 mV over 40 samples |
 | output swing | at least 0.8 V | 0.974 V at ss, its worst corner |
 | area | at most 20,000 um² | 18,390 um² |
-| digital disturbance | at most 1 mV | 0.053 mV at ff, its worst corner; the transient took 144.3, 141.7 and 132.1 s at tt, ss and ff |
+| digital disturbance | at most 1 mV | 0.053 mV at ff, its worst corner; the transient took 146.6, 157.0 and 147.1 s at tt, ss and ff |
 | phase margin with E2 | at least 55° | 23.3° at ff, 27.9° at ss, 26.1° at tt: not met |
 
 The layout adds 1054 fF of wiring capacitance (signoff's `tia.wiring_fF`). The largest shares
@@ -154,8 +154,9 @@ The ripple that reaches OUT through the op-amp on the schematic is −0.39·10�
 in phase, so the two paths partly cancel. Their sum, 1.53·10⁻³, is close to the 1.48·10⁻³ (−56.57 dB) that
 the schematic with the two couplings added simulates. Nothing in the supply path itself improved.
 
-The runs below were made on copies of signoff's psr decks of the extracted netlist (the extraction of the
-committed layout, as in the *extracted* run) and of the schematic, edited outside the repository:
+The runs below were made outside the repository on copies of the psr decks that signoff wrote for the
+extracted netlist and the schematic at commit 1546307, whose layout and netlists are those of the committed
+design:
 
 | netlist | tt (dB) | ss (dB) | ff (dB) |
 |---|---|---|---|
