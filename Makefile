@@ -1,7 +1,11 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON ?= $(VENV)/bin/python
+PYTHON_BASE ?= $(firstword $(shell command -v python3.11 python3))
+# the venv is built only when PYTHON is its own; a PYTHON given on the command line is used as it is
+VENV_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
 CONFIGS := tia vga
 PRIMITIVE_SOURCES := layout/primitive_set.py layout/primitives.py layout/tech.py anthill_sizer/kit.py \
 	designs/tia/sized.yaml
@@ -20,15 +24,26 @@ REBUILT := $(BUILD)/rebuilt
 stage = start=$$SECONDS; echo "== stage $(1)"; rc=0; $(2) || rc=$$?; \
 	echo "== stage $(1): $$((SECONDS - start)) s on $$(nproc) cores, exit $$rc"; [ $$rc -eq 0 ]
 
-.PHONY: all tables predict-check size views designs netlist study gds check-guard-ring lef primitives signoff $(addprefix signoff-,$(CONFIGS)) unit \
-	crosscheck test clean
+.PHONY: all venv tables predict-check size views designs netlist study gds check-guard-ring lef primitives signoff \
+	unit crosscheck test clean
 
 all: tables size views primitives signoff
+
+# project venv with the package and its test extras, remade whenever pyproject.toml is newer
+venv: $(VENV_READY)
+
+$(VENV)/.installed: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON_BASE) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' \
+		|| { echo "make: Python 3.11 is needed; $(PYTHON_BASE) is $$($(PYTHON_BASE) --version 2>&1)" >&2; exit 1; }
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
 
 # the sizer runs as a module so that a fault's copy of the project runs its own sources
 tables: $(TABLES)
 
-$(TABLES) &: $(TABLE_SOURCES)
+$(TABLES) &: $(TABLE_SOURCES) | $(VENV_READY)
 	$(SIZER) tables
 
 predict-check: tables
@@ -37,19 +52,19 @@ predict-check: tables
 # fresh copies of the committed generated files, which signoff's rebuilt check holds equal
 size: $(REBUILT)/designs/tia/sized.yaml
 
-$(REBUILT)/designs/tia/sized.yaml: specs/tia.yaml $(TABLES) $(SIZING_SOURCES)
+$(REBUILT)/designs/tia/sized.yaml: specs/tia.yaml $(TABLES) $(SIZING_SOURCES) | $(VENV_READY)
 	$(SIZER) size specs/tia.yaml -o $@
 
 views: $(REBUILT)/netlist/tia.spice $(REBUILT)/benches/electrodes.inc $(REBUILT)/netlist/primitives/.tia \
 	benches/.spiceinit
 
-$(REBUILT)/netlist/tia.spice: designs/tia/sized.yaml $(VIEW_SOURCES)
+$(REBUILT)/netlist/tia.spice: designs/tia/sized.yaml $(VIEW_SOURCES) | $(VENV_READY)
 	$(SIZER) views designs/tia/sized.yaml --out $(REBUILT)
 
-$(REBUILT)/benches/electrodes.inc: tests/cases/electrodes.yaml anthill_sizer/electrode.py
+$(REBUILT)/benches/electrodes.inc: tests/cases/electrodes.yaml anthill_sizer/electrode.py | $(VENV_READY)
 	$(SIZER) electrode --spice $@
 
-$(REBUILT)/netlist/primitives/.tia: designs/tia/sized.yaml layout/primitive_set.py
+$(REBUILT)/netlist/primitives/.tia: designs/tia/sized.yaml layout/primitive_set.py | $(VENV_READY)
 	rm -f $(REBUILT)/netlist/primitives/tia_*.spice
 	$(PYTHON) -m layout.primitive_set --schematics $(REBUILT)/netlist/primitives
 	touch $@
@@ -65,7 +80,7 @@ designs: tables
 	$(MAKE) --no-print-directory lef
 	mkdir -p lef && cp $(BUILD)/lef/tia.lef lef/tia.lef
 
-netlist:
+netlist: | $(VENV_READY)
 	$(SIZER) views designs/tia/sized.yaml
 
 # the kit's .spiceinit beside the benches, so that a deck runs outside signoff; git ignores the copy
@@ -79,11 +94,11 @@ study: views
 # the TIA's layout; a layout fault's build remakes it (DR12)
 gds: $(BUILD)/gds/tia.gds
 
-$(BUILD)/gds/tia.gds: layout/tia.py layout/primitives.py layout/tech.py designs/tia/sized.yaml
+$(BUILD)/gds/tia.gds: layout/tia.py layout/primitives.py layout/tech.py designs/tia/sized.yaml | $(VENV_READY)
 	$(PYTHON) -m layout.tia designs/tia/sized.yaml $@
 
 # the input pair's own tap ring
-check-guard-ring: $(BUILD)/gds/tia.gds
+check-guard-ring: $(BUILD)/gds/tia.gds | $(VENV_READY)
 	$(PYTHON) -m layout.rules.guard_ring $(BUILD)/gds/tia.gds
 
 # the TIA's LEF by Magic; its first line says it is generated, and the committed copy is lef/tia.lef
@@ -98,25 +113,29 @@ $(BUILD)/lef/tia.lef: $(BUILD)/gds/tia.gds layout/lef.tcl
 
 primitives: $(BUILD)/gds/.primitives
 
-$(BUILD)/gds/.primitives: $(PRIMITIVE_SOURCES)
+$(BUILD)/gds/.primitives: $(PRIMITIVE_SOURCES) | $(VENV_READY)
 	$(PYTHON) -m layout.primitive_set $(BUILD)/gds
 	touch $@
 
-signoff: $(addprefix signoff-,$(CONFIGS))
+# each configuration whole, its output in build/signoff/CONFIG.txt; every one runs even after a failure,
+# and make fails when any did
+signoff_run = signoff run signoff/$(1).toml > $(BUILD)/signoff/$(1).txt 2>&1 || status=1; \
+	echo "$(1): $$(tail -n 1 $(BUILD)/signoff/$(1).txt)   (log $(BUILD)/signoff/$(1).txt)";
 
-signoff-tia: tables size views gds lef primitives
-signoff-%:
-	signoff run signoff/$*.toml
+signoff: tables size views gds lef primitives
+	@mkdir -p $(BUILD)/signoff
+	@status=0; $(foreach config,$(CONFIGS),$(call signoff_run,$(config))) exit $$status
 
-unit:
+unit: | $(VENV_READY)
 	$(PYTHON) -m pytest -q -m "not built"
 
-crosscheck:
+crosscheck: | $(VENV_READY)
 	$(PYTHON) -m pytest -q -m built
 
 # order of DR4: unit tests that read no built file, the builds, each signoff run whole, the cross-checks
 # that read built files, then what is unmet
 test:
+	@$(call stage,venv,$(MAKE) --no-print-directory venv)
 	@$(call stage,unit,$(MAKE) --no-print-directory unit)
 	@$(call stage,tables,$(MAKE) --no-print-directory tables)
 	@$(call stage,predict,$(MAKE) --no-print-directory predict-check)
