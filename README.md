@@ -8,15 +8,27 @@ over corners and mismatch, is clean in DRC and LVS, and still works after extrac
 
 ## Set-up and use
 
-On a machine with the tools below, two commands do all the work:
+On a machine with the tools listed below, two commands are the whole set-up and use:
 
     make          # builds what exists and signs it off
     make test     # the test command, and CI's whole run
 
-`make test` runs its stages in this order, and each prints its own time:
+`make` creates the project's virtual environment `build/venv` with the package and its test extras when it
+is missing or older than `pyproject.toml`. It then builds the tables, the sizing, the views, the primitives,
+the GDS and the LEF, and runs `signoff run` on every configuration in `signoff/`. The output of each run goes
+to `build/signoff/CONFIG.txt`, and `make` prints the verdict line of each, as in:
+
+    tia: SIGNOFF PASS tia: 8 passed; not applicable: goals   (log build/signoff/tia.txt)
+    vga: SIGNOFF OPEN vga (not signed off): 1 passed; open: spec; ...   (log build/signoff/vga.txt)
+
+Every configuration is run even after one fails, and `make` fails when any verdict is FAIL or ERROR.
+`PYTHON=...` on the command line replaces the project's environment with another interpreter.
+
+`make test` uses the same environment and runs its stages in this order, each printing its own time:
 
 | stage | what it does |
 |---|---|
+| venv | the project's environment, made as for `make` |
 | unit | `pytest -m "not built"`, the tests that read no built file |
 | tables | `anthill-sizer tables`, the gm/ID tables and the passives table in `build/tables/ihp-sg13g2/` |
 | predict | `anthill-sizer predict --check`, the look-up held to ngspice `.op` at the holdout points |
@@ -24,15 +36,21 @@ On a machine with the tools below, two commands do all the work:
 | views | `anthill-sizer views designs/tia/sized.yaml` into `build/rebuilt/xschem/` and `build/rebuilt/netlist/`, and the electrode include into `build/rebuilt/benches/` |
 | gds | `build/gds/tia.gds`, the TIA's layout, drawn by `layout/tia.py` from `designs/tia/sized.yaml` |
 | lef | `build/lef/tia.lef`, the TIA's abstract, by Magic's `lef write` (`layout/lef.tcl`); the committed copy is `lef/tia.lef` |
+| guard ring | `make check-guard-ring`, the own rule on the input pair's tap ring |
 | primitives | `build/gds/CELL.gds` for each primitive: the fixed edge set, two tap rings and each parameter set the TIA uses |
 | signoff | `signoff run -v` of `signoff/tia.toml` (the TIA and the primitive cells) and `signoff/vga.toml`, each whole |
 | crosscheck | `pytest -m built`, the tests that read built files; a missing input fails them |
 
 It ends by printing `signoff/pending`, the one list of what is unmet.
 
-`.ci/run` is CI. It installs the Debian packages it needs, makes a fresh virtual environment with the
-package and its test extras (`pip install -e '.[test]'`), gives an empty or unwritable HOME a fresh
-folder, and runs `make test`.
+On a fresh clone of commit 875b5b7 in a new folder, on 2 cores with nothing installed by hand, `make` took
+734 s and ended with the two verdict lines above. `make test` then took 789 s, of which the TIA's signoff run
+took 748 s, and passed. Most of `make`'s time is the same signoff run, so `make test` after `make` repeats it.
+
+`.ci/run` is CI. It installs the Debian packages it needs, gives an empty or unwritable HOME a fresh folder,
+checks that the machine's own tools and the kit are present, and runs `make test`. On a clean clone of commit
+875b5b7 on 2 cores it took 711 s: 56 s for the environment, 88 s for the tables and 494 s for the TIA's
+signoff run.
 
 ## Commands
 
@@ -59,7 +77,8 @@ names the file and the key.
 - ngspice 45, KLayout (and its Python module `klayout.db`), Magic and Netgen, as signoff calls them.
 - xschem, which writes the netlist from the generated schematics.
 - The IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
-- Python 3.11 with NumPy, PyYAML and lcapy (which brings SymPy and SciPy).
+- Python 3.11 (`python3.11`, else `python3`), from which `make` makes the environment; pip fetches NumPy,
+  PyYAML, lcapy (which brings SymPy and SciPy), KLayout's Python module and pytest into it.
 
 ## Repository
 
