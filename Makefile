@@ -12,7 +12,7 @@ PRIMITIVE_SOURCES := layout/primitive_set.py layout/primitives.py layout/tech.py
 KIT := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 TABLE_SOURCES := anthill_sizer/tables.py anthill_sizer/passives.py anthill_sizer/ngspice.py anthill_sizer/kit.py
-TABLES := $(foreach device,nmos pmos,$(foreach corner,tt ss ff,$(BUILD)/tables/$(KIT)/$(device)_$(corner).npz)) \
+TABLES := $(foreach device,nmos pmos,$(foreach corner,tt ss ff tt_hot ff_hot,$(BUILD)/tables/$(KIT)/$(device)_$(corner).npz)) \
 	$(BUILD)/tables/$(KIT)/passives.yaml
 SIZER := $(PYTHON) -m anthill_sizer
 SIZING_SOURCES := $(wildcard anthill_sizer/sizing/*.py) anthill_sizer/spec.py anthill_sizer/units.py \

@@ -27,7 +27,7 @@ class Table:
         self.device = self.meta["device"]
         self.corner = self.meta["corner"]
         self.axes = {name: np.array(values, dtype=np.float64) for name, values in tables.grid().items()}
-        self.data = {name: loaded[name].astype(np.float64) for name in tables.STORED}
+        self.data = {name: loaded[name].astype(np.float64) for name in tables.stored_of(self.corner)}
         # flat copies, and logarithms that are NaN where a value is not positive, for fast cells
         self.flat = {name: values.ravel() for name, values in self.data.items()}
         with np.errstate(divide="ignore", invalid="ignore"):
@@ -90,7 +90,7 @@ class Table:
 
     def at(self, quantity: str, **point) -> float:
         """A per-finger quantity, or gm_id (1/V), gm_gds, ft (Hz), id_w (A/um), at one point of the grid."""
-        if quantity in tables.STORED:
+        if quantity in self.data:
             return self.base(quantity, point)
         if quantity == "gm_id":
             return ratio(self.base("gm", point), self.base("id", point), quantity, self, point)
@@ -158,13 +158,14 @@ class Table:
 
     def scaled_many(self, quantities, w_um: float, ng: int, m: int = 1, **bias) -> dict:
         """scaled() of several stored quantities at one point, interpolation weights found once."""
+        for name in quantities:
+            if name not in self.data:
+                raise KeyError(f"quantity: the {self.corner} table holds {', '.join(self.data)}, not {name!r}")
         cell = self.cell(dict(bias, w_um=w_um / ng))
         per_finger = {name: self.contract(name, cell) for name in
                       set(quantities) | {part for name in quantities for part in OVERLAP_FIXED.get(name, ())}}
         found = {}
         for name in quantities:
-            if name not in tables.STORED:
-                raise KeyError(f"quantity: expected one of {', '.join(tables.STORED)}, got {name!r}")
             if name not in EXTENSIVE:
                 found[name] = per_finger[name]
                 continue

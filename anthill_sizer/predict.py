@@ -76,8 +76,8 @@ def deck(kit_name: str, corner: str, points: list, parts: tuple = None) -> tuple
         parts = tuple(part for name in CHECKED for part in tables.SAVED[name])
     record = kits.kit(kit_name)
     library, sections = record.corner_libs["mos"]
-    lines = [f"holdout operating points, {corner}", f".lib {library} {sections[corner]}",
-             f".temp {tables.CORNERS[corner]}"]
+    lines = [f"holdout operating points, {corner}", f".lib {library} {sections[tables.process_of(corner)]}",
+             f".temp {tables.temp_of(corner)}"]
     vectors = []
     for index, point in enumerate(points):
         model = tables.model_name(kit_name, point["device"])

@@ -35,6 +35,7 @@ class Row:
     maximum: float = None
     stretch: bool = False
     vdd: float = None
+    temp: float = None
 
     def holds(self, value: float) -> bool:
         """Met when inside both bounds; a limit is met exactly at its value."""
@@ -65,7 +66,7 @@ class Spec:
     kit: str
     electrode_cases: Path
     electrode: str
-    stability: str
+    stability: tuple
     load_f: float
     vref_ratio: float
     corners: dict
@@ -73,8 +74,8 @@ class Spec:
     rows: dict
     feedback_ohm: float
     candidates: int
-    loop_gain_min: float
-    loop_gain_corner: str
+    loop_gain_min: float = None
+    loop_gain_corner: str = None
     margins: dict = field(default_factory=dict)
     wiring: dict = field(default_factory=dict)
 
@@ -137,7 +138,11 @@ def load(path) -> Spec:
     reader.known(electrode, "electrode", ("cases", "case", "stability"))
     cases = Path(reader.word(reader.take(electrode, "electrode", "cases"), "electrode.cases"))
     case = reader.word(reader.take(electrode, "electrode", "case"), "electrode.case")
-    stability = reader.word(reader.take(electrode, "electrode", "stability"), "electrode.stability")
+    given = reader.take(electrode, "electrode", "stability")
+    listed = given if isinstance(given, list) else [given]
+    if not listed:
+        reader.fail("electrode.stability", "a case name or a list of them", given)
+    stability = tuple(reader.word(name, "electrode.stability") for name in listed)
 
     load_f = reader.quantity(reader.take(data, "", "load"), "load", "F")
     vref = reader.take(data, "", "vref")
@@ -176,13 +181,16 @@ def load(path) -> Spec:
     candidates = reader.take(design, "design", "candidates")
     if isinstance(candidates, bool) or not isinstance(candidates, int) or candidates < 1:
         reader.fail("design.candidates", "a whole number of at least 1", candidates)
-    loop = reader.table(reader.take(design, "design", "loop_gain_100k"), "design.loop_gain_100k")
-    reader.known(loop, "design.loop_gain_100k", ("min", "corner"))
-    loop_min = reader.take(loop, "design.loop_gain_100k", "min")
-    if isinstance(loop_min, bool) or not isinstance(loop_min, (int, float)) or not loop_min > 0:
-        reader.fail("design.loop_gain_100k.min", "a loop gain magnitude above zero", loop_min)
-    loop_corner = reader.word(reader.take(loop, "design.loop_gain_100k", "corner"), "design.loop_gain_100k.corner",
-                              tuple(corners))
+    loop_min = loop_corner = None
+    if "loop_gain_100k" in design:
+        loop = reader.table(design["loop_gain_100k"], "design.loop_gain_100k")
+        reader.known(loop, "design.loop_gain_100k", ("min", "corner"))
+        loop_min = reader.take(loop, "design.loop_gain_100k", "min")
+        if isinstance(loop_min, bool) or not isinstance(loop_min, (int, float)) or not loop_min > 0:
+            reader.fail("design.loop_gain_100k.min", "a loop gain magnitude above zero", loop_min)
+        loop_min = float(loop_min)
+        loop_corner = reader.word(reader.take(loop, "design.loop_gain_100k", "corner"),
+                                  "design.loop_gain_100k.corner", tuple(corners))
     margins = {}
     for name, text in reader.table(reader.take(design, "design", "margins"), "design.margins").items():
         if name not in rows:
@@ -207,12 +215,12 @@ def load(path) -> Spec:
 
     return Spec(path=path, block=block, kit=kit_name, electrode_cases=cases, electrode=case, stability=stability,
                 load_f=load_f, vref_ratio=float(vref), corners=corners, size_at=tuple(size_at), rows=rows,
-                feedback_ohm=feedback, candidates=candidates, loop_gain_min=float(loop_min),
+                feedback_ohm=feedback, candidates=candidates, loop_gain_min=loop_min,
                 loop_gain_corner=loop_corner, margins=margins, wiring=wiring)
 
 
 def row(reader: Reader, key: str, name: str, given: dict) -> Row:
-    reader.known(given, key, ("figure", "unit", "min", "max", "stretch", "vdd"))
+    reader.known(given, key, ("figure", "unit", "min", "max", "stretch", "vdd", "temp"))
     figure = reader.word(reader.take(given, key, "figure"), f"{key}.figure")
     if figure.count(".") != 1:
         reader.fail(f"{key}.figure", "BENCH.NAME", figure)
@@ -228,5 +236,6 @@ def row(reader: Reader, key: str, name: str, given: dict) -> Row:
     if not isinstance(stretch, bool):
         reader.fail(f"{key}.stretch", "true or false", stretch)
     vdd = reader.quantity(given["vdd"], f"{key}.vdd", "V") if "vdd" in given else None
+    temp = reader.quantity(given["temp"], f"{key}.temp", "degC", positive=False) if "temp" in given else None
     return Row(name=name, figure=figure, unit=unit, minimum=bounds.get("min"), maximum=bounds.get("max"),
-               stretch=stretch, vdd=vdd)
+               stretch=stretch, vdd=vdd, temp=temp)

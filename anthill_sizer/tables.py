@@ -25,6 +25,11 @@ AXES = ("w_um", "l_um", "vsb", "vds", "vgs")
 CORNERS = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 DEVICES = ("nmos", "pmos")
 
+# hot tables: (process, temperature) pairs that only the supply-current rows at 125 C read
+# They hold the DC quantities alone, which the bias and op-amp solves need, to keep the build's time and size.
+HOT = {"tt_hot": ("tt", 125.0), "ff_hot": ("ff", 125.0)}
+HOT_STORED = ("id", "gm", "gds", "vdss", "vth")
+
 # table quantity: the PSP operating-point values that add up to it, magnitudes for either polarity. PSP's
 # capacitances are intrinsic only, so the overlap capacitances and the drain junction are added here:
 # without them ft at L 0.5 um reads about 25% high against an .ac of the same finger. cdg and csg are the
@@ -45,6 +50,23 @@ FIXED = {"cgs_fixed": "cgsol", "cgd_fixed": "cgdol"}
 PAIR_L_UM = 1.0
 STORED = tuple(SAVED) + tuple(FIXED)
 MAX_TOTAL_BYTES = 150 * 10**6
+
+
+def names() -> tuple:
+    """Every table a device has: the sign-off corners, then the hot pairs."""
+    return tuple(CORNERS) + tuple(HOT)
+
+
+def process_of(corner: str) -> str:
+    return HOT[corner][0] if corner in HOT else corner
+
+
+def temp_of(corner: str) -> float:
+    return HOT[corner][1] if corner in HOT else CORNERS[corner]
+
+
+def stored_of(corner: str) -> tuple:
+    return HOT_STORED if corner in HOT else STORED
 
 
 class TableError(ValueError):
@@ -79,7 +101,7 @@ def freshness_key(kit_name: str) -> str:
     folder = kits.kit_folder(kit_name)
     digest = hashlib.sha256()
     digest.update(json.dumps({"format": FORMAT, "kit": kit_name, "grid": grid(),
-                              "corners": CORNERS, "saved": SAVED,
+                              "corners": CORNERS, "hot": HOT, "hot_stored": HOT_STORED, "saved": SAVED,
                               "fixed": FIXED, "pair": PAIR_L_UM}, sort_keys=True).encode())
     return digested(digest, kit_name, [(relative, folder / relative) for relative in record.mos_model_files],
                     ("tables.py", "ngspice.py", "kit.py"))
@@ -106,8 +128,8 @@ def deck(kit_name: str, device: str, corner: str, width_um: float) -> str:
     vectors = sweep_vectors(model)
     lines = [
         f"{model} w={width_um}u ng=1, {corner}",
-        f".lib {library} {sections[corner]}",
-        f".temp {CORNERS[corner]}",
+        f".lib {library} {sections[process_of(corner)]}",
+        f".temp {temp_of(corner)}",
         "vg g 0 0",
         "vd d 0 0",
         "vb b 0 0",
@@ -145,7 +167,8 @@ def assemble(kit_name: str, device: str, corner: str, results: list) -> dict:
     """Arrays (W, L, VSB, VDS, VGS) of each quantity from one run per finger width."""
     model = model_name(kit_name, device)
     shape = (len(WIDTHS_UM), len(LENGTHS_UM), len(VSB), len(VDS), len(VGS))
-    arrays = {name: np.empty(shape, dtype=np.float32) for name in STORED}
+    stored = stored_of(corner)
+    arrays = {name: np.empty(shape, dtype=np.float32) for name in stored}
     for w_index, result in enumerate(results):
         plots = result["out.raw"]
         if len(plots) != len(VSB) * len(VDS):
@@ -161,9 +184,13 @@ def assemble(kit_name: str, device: str, corner: str, results: list) -> dict:
                                      f"has {name} {bias[name][:3]}..., expected {expected[name]}")
             for l_index in range(len(LENGTHS_UM)):
                 for name, parts in SAVED.items():
+                    if name not in arrays:
+                        continue
                     arrays[name][w_index, l_index, b_index, d_index] = sum(
                         plot[op_vector(f"xl{l_index}", model, part)] for part in parts)
             for name, part in FIXED.items():
+                if name not in arrays:
+                    continue
                 single = np.array([plot[op_vector(f"xl{l_index}", model, part)] for l_index in range(len(LENGTHS_UM))])
                 if not np.allclose(single, single[0], rtol=1e-6, atol=1e-24):
                     raise TableError(f"{device} {corner} w={WIDTHS_UM[w_index]}: sweep {plot_index}: {part} "
@@ -182,14 +209,14 @@ def write(path: Path, kit_name: str, device: str, corner: str, key: str, arrays:
     partial = path.with_name(f".{path.stem}.partial.npz")
     axes = {f"axis_{name}": np.array(values, dtype=np.float64) for name, values in grid().items()}
     meta = {"format": FORMAT, "kit": kit_name, "device": device, "corner": corner,
-            "temp": CORNERS[corner], "freshness": key}
+            "process": process_of(corner), "temp": temp_of(corner), "freshness": key}
     np.savez_compressed(partial, meta=np.array(json.dumps(meta, sort_keys=True)), **axes, **arrays)
     partial.replace(path)
 
 
 def build(kit_name: str = "ihp-sg13g2", root: Path = ROOT, executor=None, out=sys.stderr) -> list:
     key = freshness_key(kit_name)
-    combos = [(device, corner) for device in DEVICES for corner in CORNERS]
+    combos = [(device, corner) for device in DEVICES for corner in names()]
     jobs = [job(kit_name, device, corner, width) for device, corner in combos for width in WIDTHS_UM]
 
     def progress(done, total):
@@ -246,10 +273,10 @@ def load(kit_name: str, device: str, corner: str, root: Path = ROOT, key: str = 
         if axis is None or axis.shape != (len(values),) or not np.allclose(axis, values):
             raise TableError(f"{path}: key 'axis_{name}': expected {len(values)} values {values[0]} to {values[-1]}")
     shape = tuple(len(values) for values in grid().values())
-    for name in STORED:
+    for name in stored_of(corner):
         if name not in contents or contents[name].shape != shape:
             found = contents[name].shape if name in contents else "nothing"
             raise TableError(f"{path}: key '{name}': expected an array of shape {shape}, found {found}")
         if not np.all(np.isfinite(contents[name])):
             raise TableError(f"{path}: key '{name}': not every value is a number")
-    return {"meta": meta, "path": path, **{name: contents[name] for name in STORED}}
+    return {"meta": meta, "path": path, **{name: contents[name] for name in stored_of(corner)}}

@@ -14,7 +14,7 @@ GRID_POINT = dict(w_um=1.0, l_um=0.5, vgs=0.6, vds=0.6, vsb=0.2)
 def opened():
     found = {}
     for device in tables.DEVICES:
-        for corner in tables.CORNERS:
+        for corner in tables.names():
             path = tables.path_of(tables.ROOT, KIT, device, corner)
             if not path.is_file():
                 pytest.fail(f"{path} is missing: run the builds first (make tables)")
@@ -24,19 +24,31 @@ def opened():
 
 def test_every_table_is_fresh_and_small_enough(opened):
     total = sum(table.path.stat().st_size for table in opened.values())
-    assert len(opened) == 6 and total <= tables.MAX_TOTAL_BYTES
+    assert len(opened) == 10 and total <= tables.MAX_TOTAL_BYTES
 
 
+@pytest.mark.parametrize("corner", ["ss", "ff_hot"])
 @pytest.mark.parametrize("device", tables.DEVICES)
-def test_grid_point_equals_a_fresh_operating_point(opened, device):
+def test_grid_point_equals_a_fresh_operating_point(opened, device, corner):
     """The table at a grid point holds what .op gives there, each quantity summed from its PSP parts."""
     model = tables.model_name(KIT, device)
-    point = dict(GRID_POINT, name="grid", device=device, corner="ss", ng=1, m=1, why="grid point")
-    deck, names = predict.deck(KIT, "ss", [point], tables.PSP)
+    point = dict(GRID_POINT, name="grid", device=device, corner=corner, ng=1, m=1, why="grid point")
+    deck, names = predict.deck(KIT, corner, [point], tables.PSP)
     plot = ngspice.run(ngspice.Job(name="gridpoint", deck=deck, vectors=names))["out.raw"][0]
-    for quantity, parts in tables.SAVED.items():
-        simulated = sum(plot[tables.op_vector("xp0", model, part)][0] for part in parts)
-        assert opened[device, "ss"].at(quantity, **GRID_POINT) == pytest.approx(simulated, rel=1e-5, abs=1e-30), quantity
+    for quantity in tables.stored_of(corner):
+        if quantity in tables.FIXED:
+            continue
+        simulated = sum(plot[tables.op_vector("xp0", model, part)][0] for part in tables.SAVED[quantity])
+        assert opened[device, corner].at(quantity, **GRID_POINT) == pytest.approx(simulated, rel=1e-5, abs=1e-30), quantity
+
+
+def test_hot_table_differs_from_its_process_at_sign_off():
+    """ff at 125 C carries less current than ff at -40 C far into strong inversion, as mobility falls."""
+    hot = lookup.open_table(KIT, "nmos", "ff_hot")
+    cold = lookup.open_table(KIT, "nmos", "ff")
+    assert hot.meta["temp"] == 125.0 and hot.meta["process"] == "ff"
+    point = dict(GRID_POINT, vgs=1.2, vds=1.2, vsb=0.0)
+    assert hot.at("id", **point) < 0.9 * cold.at("id", **point)
 
 
 @pytest.mark.parametrize("device", tables.DEVICES)

@@ -9,7 +9,8 @@ from anthill_sizer import ngspice, passives, tables
 from layout import tech
 
 KIT = "ihp-sg13g2"
-SECTIONS = {"tt": ("res_typ", "cap_typ", 27), "ss": ("res_wcs", "cap_wcs", 125), "ff": ("res_bcs", "cap_bcs", -40)}
+SECTIONS = {"tt": ("res_typ", "cap_typ", 27), "ss": ("res_wcs", "cap_wcs", 125), "ff": ("res_bcs", "cap_bcs", -40),
+            "typ_hot": ("res_typ", "cap_typ", 125), "bcs_hot": ("res_bcs", "cap_bcs", 125)}
 
 # geometries the fit does not use
 RESISTORS = ((0.5, 37.0, 5), (1.0, 12.0, 0))
@@ -273,3 +274,9 @@ def test_argument_limits(table, call, argument):
     else:
         with pytest.raises(ValueError, match=argument):
             call(table)
+
+
+@pytest.mark.parametrize("section, temp, name", [("bcs", 125, "bcs_hot"), ("bcs", -40, "ff"), ("typ", 125.0, "typ_hot"),
+                                                 ("wcs", -40, None), ("typ", 85, None)])
+def test_table_corner_of_a_section_and_temperature(section, temp, name):
+    assert passives.name_for(section, temp) == name

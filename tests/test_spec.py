@@ -11,6 +11,7 @@ from anthill_sizer.sizing import tia
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/tia.yaml"
 LIMITS = ROOT / "signoff/tia.limits.toml"
+CONFIGURATION = ROOT / "signoff/tia.toml"
 TOP_KEYS = ("block", "kit", "electrode", "load", "vref", "corners", "size_at", "rows", "design")
 MISSING = object()
 
@@ -23,6 +24,13 @@ def loaded():
 @pytest.fixture(scope="module")
 def limits():
     return tomllib.loads(LIMITS.read_text())
+
+
+@pytest.fixture(scope="module")
+def configured(limits):
+    """The locked rows and corners with the configuration's own."""
+    own = tomllib.loads(CONFIGURATION.read_text())
+    return {"spec": limits["spec"] + own.get("spec", []), "corner": limits["corner"] + own.get("corner", [])}
 
 
 def edited(tmp_path, where, value) -> Path:
@@ -58,17 +66,30 @@ def refused(capsys, tmp_path, path, key, words=()) -> None:
 # the locked table
 
 # The sizer sizes at the corners; each binding row's _mismatch twin is the same row over tt's samples,
-# which only signoff runs, so the specification holds the row once.
-def test_rows_equal_the_locked_table(loaded, limits):
-    locked = {row["name"]: row for row in limits["spec"] if not row["name"].endswith("_mismatch")}
+# which only signoff runs, so the specification holds the row once. Of the own rows, the sizer holds the
+# supply current at 125 C; the power-up and E3 rows are simulated only.
+def test_rows_equal_the_locked_and_own_tables(loaded, limits, configured):
+    locked = {row["name"] for row in limits["spec"] if not row["name"].endswith("_mismatch")}
+    rows = {row["name"]: row for row in configured["spec"] if not row["name"].endswith("_mismatch")}
     assert loaded.kit == limits["kit"]
-    assert set(loaded.rows) == set(locked)
+    assert locked <= set(loaded.rows) <= set(rows)
+    assert "supply_current_hot" in loaded.rows
     for name, row in loaded.rows.items():
-        expected = locked[name]
+        expected = rows[name]
         assert (row.name, row.figure, row.unit) == (expected["name"], expected["figure"], expected["unit"])
         assert row.minimum == expected.get("min"), name
         assert row.maximum == expected.get("max"), name
         assert row.stretch == expected.get("stretch", False), name
+        assert row.vdd == expected.get("at", {}).get("vdd"), name
+        assert row.temp == expected.get("at", {}).get("temp"), name
+
+
+def test_own_hot_row_has_its_twin(configured):
+    rows = {row["name"]: row for row in configured["spec"]}
+    base, twin = rows["supply_current_hot"], rows["supply_current_hot_mismatch"]
+    assert twin.get("samples") == 40 and not base.get("samples")
+    for key in ("figure", "min", "max", "unit", "cell", "at"):
+        assert twin.get(key) == base.get(key), key
 
 
 def test_each_mismatch_row_twins_a_binding_row(limits):
@@ -83,8 +104,8 @@ def test_each_mismatch_row_twins_a_binding_row(limits):
             assert row.get(key) == base.get(key), f"{row['name']}: {key}"
 
 
-def test_corners_equal_the_locked_table(loaded, limits):
-    locked = {corner["name"]: corner for corner in limits["corner"]}
+def test_corners_equal_the_locked_and_own_tables(loaded, configured):
+    locked = {corner["name"]: corner for corner in configured["corner"]}
     assert set(loaded.corners) == set(locked)
     for name, corner in loaded.corners.items():
         expected = locked[name]
@@ -107,7 +128,7 @@ def test_negative_decibels_and_degrees_are_accepted(tmp_path):
 
 def test_yaml_that_does_not_parse(tmp_path, capsys):
     path = tmp_path / "tia.yaml"
-    path.write_text(SPEC.read_text().replace("size_at: [tt, ss, ff]", "size_at: [tt, ss, ff"))
+    path.write_text(SPEC.read_text().replace("size_at: [tt, ss, ff, ss_bcs]", "size_at: [tt, ss, ff, ss_bcs"))
     refused(capsys, tmp_path, path, None, ["YAML"])
 
 
@@ -159,10 +180,18 @@ def test_missing_top_level_key(tmp_path, capsys, key):
     (("design", "margins", "input_noise"), "-0.1 pA/rtHz", "design.margins.input_noise", ["zero or more"]),
     (("design", "margins", "input_noise"), "1 pA/rtHz", "design.margins.input_noise", ["under the row's max"]),
     (("design", "margins", "transimpedance"), "20 kOhm", "design.margins.transimpedance", ["half the span"]),
-    (("design", "loop_gain_100k"), MISSING, "design.loop_gain_100k", ["missing"]),
-    (("design", "loop_gain_100k", "min"), 0, "design.loop_gain_100k.min", ["above zero"]),
-    (("design", "loop_gain_100k", "min"), "100", "design.loop_gain_100k.min", ["above zero"]),
-    (("design", "loop_gain_100k", "corner"), "sf", "design.loop_gain_100k.corner", ["one of"]),
+    (("design", "loop_gain_100k"), "100", "design.loop_gain_100k", ["a mapping"]),
+    (("electrode", "stability"), [], "electrode.stability", ["a case name"]),
+    (("electrode", "stability"), ["E2", "E9"], "electrode.stability", ["'E9'"]),
+    (("rows", "transimpedance", "temp"), "125 degC", "rows.transimpedance.temp", ["supply_current_hot alone"]),
+    (("rows", "supply_current_hot", "temp"), "85 degC", "rows.supply_current_hot.temp", ["tt table", "85"]),
+    (("rows", "supply_current_hot", "temp"), MISSING, "rows.supply_current_hot.temp", ["supply_current_hot alone"]),
+    (("rows", "supply_current_hot", "vdd"), MISSING, "rows.supply_current_hot", ["with a vdd"]),
+    (("corners", "ss_bcs", "temp"), "85 degC", "corners.ss_bcs.temp", ["ss table", "85"]),
+    (("design", "loop_gain_100k"), {"min": 0, "corner": "ss"}, "design.loop_gain_100k.min", ["above zero"]),
+    (("design", "loop_gain_100k"), {"min": "100", "corner": "ss"}, "design.loop_gain_100k.min", ["above zero"]),
+    (("design", "loop_gain_100k"), {"min": 100, "corner": "sf"}, "design.loop_gain_100k.corner", ["one of"]),
+    (("design", "loop_gain_100k"), {"min": 100}, "design.loop_gain_100k.corner", ["missing"]),
     (("design", "wiring"), {"IN": "-1 fF"}, "design.wiring.IN", ["zero or more"]),
     (("design", "wiring"), {"IN": "89 fOhm"}, "design.wiring.IN", ["unit F"]),
     (("design", "wiring"), ["IN"], "design.wiring", ["mapping"]),
@@ -240,10 +269,29 @@ def test_worst_corner_in_every_order(loaded, name, values, worst):
 
 
 def test_worst_row_in_every_order(loaded):
-    passing = {"idd_ua": 40.0, "zt_10k_kohm": 100.0, "bw_mhz": 2.0, "in_100k_pa": 0.5, "pm_deg": 70.0,
-               "ripple_100k_db": -50.0, "loop_100k": 1000.0}
-    found = {"tt": dict(passing), "ss": dict(passing, pm_deg=58.0), "ff": dict(passing, bw_mhz=1.35)}
+    passing = {"idd_ua": 40.0, "idd_hot_ua": 50.0, "zt_10k_kohm": 100.0, "bw_mhz": 2.0, "in_100k_pa": 0.5,
+               "pm_deg": 70.0, "ripple_100k_db": -50.0, "loop_100k": 1000.0}
+    found = {"tt": dict(passing), "ss": dict(passing, pm_deg=58.0), "ff": dict(passing, bw_mhz=1.35),
+             "ss_bcs": dict(passing, idd_hot_ua=54.0)}
     slack = (58.0 - 55.0 - loaded.margins["phase_margin"]) / 55.0
     for order in orders(found):
         assert tia.worst_row(loaded, order) == ("phase_margin", "ss", 58.0)
         assert tia.worst_slack(loaded, order) == pytest.approx(slack)
+
+
+# the loop-gain aid, where a specification gives it
+
+def test_loop_gain_aid_is_held_only_where_given(tmp_path, loaded):
+    values = {"idd_ua": 40.0, "idd_hot_ua": 50.0, "zt_10k_kohm": 100.0, "bw_mhz": 2.0, "in_100k_pa": 0.5,
+              "pm_deg": 70.0, "ripple_100k_db": -50.0, "loop_100k": 99.0}
+    assert loaded.loop_gain_min is None
+    assert tia.missed(loaded, "ss", values) == set()
+    aided = spec.load(edited(tmp_path, ("design", "loop_gain_100k"), {"min": 100, "corner": "ss"}))
+    assert tia.missed(aided, "ss", values) == {tia.LOOP_GAIN}
+    assert tia.missed(aided, "ss", dict(values, loop_100k=100.0)) == set()
+    assert tia.missed(aided, "tt", values) == set()
+
+
+def test_stability_cases_read_as_a_list_or_one_name(tmp_path, loaded):
+    assert loaded.stability == ("E2", "E3")
+    assert spec.load(edited(tmp_path, ("electrode", "stability"), "E2")).stability == ("E2",)

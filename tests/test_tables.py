@@ -228,3 +228,36 @@ def test_job_expects_every_saved_vector():
     assert isinstance(job, ngspice.Job)
     assert len(job.vectors) == len(tables.LENGTHS_UM) * len(tables.PSP) + len(tables.FIXED) + 3
     assert "save " + " ".join(job.vectors) in job.deck
+
+
+# hot tables
+
+def test_hot_table_holds_the_dc_quantities_alone(tmp_path, arrays):
+    hot = {name: arrays[name] for name in tables.HOT_STORED}
+    stored(tmp_path, hot, corner="ff_hot")
+    loaded = tables.load(KIT, "nmos", "ff_hot", tmp_path, key=KEY)
+    assert loaded["meta"]["temp"] == 125.0 and loaded["meta"]["process"] == "ff"
+    assert set(loaded) - {"meta", "path"} == set(tables.HOT_STORED)
+
+
+def test_hot_table_without_gm_fails(tmp_path, arrays):
+    hot = {name: arrays[name] for name in tables.HOT_STORED if name != "gm"}
+    stored(tmp_path, hot, corner="tt_hot")
+    with pytest.raises(tables.TableError, match="key 'gm': expected an array"):
+        tables.load(KIT, "nmos", "tt_hot", tmp_path, key=KEY)
+
+
+def test_hot_deck_reads_its_process_at_125_c():
+    deck = tables.deck(KIT, "pmos", "ff_hot", 1.0)
+    assert ".lib cornerMOSlv.lib mos_ff" in deck and ".temp 125.0" in deck
+    assert tables.names() == ("tt", "ss", "ff", "tt_hot", "ff_hot")
+
+
+def test_hot_table_keeps_only_its_own_quantities(tmp_path, arrays):
+    from anthill_sizer import lookup
+    stored(tmp_path, {name: arrays[name] for name in tables.HOT_STORED}, corner="ff_hot")
+    table = lookup.Table(tables.load(KIT, "nmos", "ff_hot", tmp_path, key=KEY))
+    point = dict(w_um=1.0, l_um=1.0, vgs=0.5, vds=0.5, vsb=0.0)
+    assert table.at("id", **point) == pytest.approx(1e-6, rel=1e-6)
+    with pytest.raises(KeyError, match="the ff_hot table holds"):
+        table.scaled_many(("id", "cgg"), 1.0, 1, l_um=1.0, vgs=0.5, vds=0.5, vsb=0.0)

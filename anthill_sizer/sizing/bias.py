@@ -1,3 +1,4 @@
+import contextlib
 import math
 
 from anthill_sizer.sizing import devices
@@ -11,6 +12,7 @@ SEGMENT_MAX_UM = 20.0
 PMOS_GM_ID = 8.0
 PMOS_L_UM = 2.0
 CURRENT_LOW, CURRENT_HIGH = 1e-8, 1e-4
+GUESS_V, GUESS_SPAN = 0.08, math.log(4)
 
 
 def resistor(name: str, role: str, plus: str, minus: str, ohm: float, passives, corner: str) -> Resistor:
@@ -78,21 +80,30 @@ def solve(nmos, pmos, parts: dict, ohm: float, vdd: float) -> dict:
         wide_gate = devices.vgs_for(nmos, wide, current, vds=pbias - drop, vsb=drop)
         return gate - drop - wide_gate, dict(ib=current, ib_mirror=mirrored, nbias=gate, pbias=pbias, nr=drop)
 
-    # MB2's current, solved in its logarithm below the highest current that the devices can carry
-    high = math.log(CURRENT_HIGH)
-    while True:
-        try:
-            state(math.exp(high))
-            break
-        except DesignError:
-            high -= math.log(2)
-            if high < math.log(CURRENT_LOW):
-                raise DesignError("bias: the reference carries no current between 10 nA and 100 uA") from None
-    try:
-        logarithm = devices.root(lambda value: state(math.exp(value))[0], math.log(CURRENT_LOW), high,
+    # MB2's current, solved in its logarithm
+    # The first bracket lies about a few thermal voltages across RB, where the reference settles at every
+    # corner; it saves most of the look-ups of a search, and the whole range below the highest current that
+    # the devices carry is the fallback.
+    logarithm = None
+    guess = math.log(GUESS_V / ohm)
+    with contextlib.suppress(DesignError):
+        logarithm = devices.root(lambda value: state(math.exp(value))[0], guess - GUESS_SPAN, guess + GUESS_SPAN,
                                  tolerance=1e-6)
-    except DesignError as error:
-        raise DesignError(f"bias: no operating point between 10 nA and 100 uA ({error})") from None
+    if logarithm is None:
+        high = math.log(CURRENT_HIGH)
+        while True:
+            try:
+                state(math.exp(high))
+                break
+            except DesignError:
+                high -= math.log(2)
+                if high < math.log(CURRENT_LOW):
+                    raise DesignError("bias: the reference carries no current between 10 nA and 100 uA") from None
+        try:
+            logarithm = devices.root(lambda value: state(math.exp(value))[0], math.log(CURRENT_LOW), high,
+                                     tolerance=1e-6)
+        except DesignError as error:
+            raise DesignError(f"bias: no operating point between 10 nA and 100 uA ({error})") from None
     result = state(math.exp(logarithm))[1]
 
     # start-up branch: MS1 against MS2 at NBIAS

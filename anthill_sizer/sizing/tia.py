@@ -17,34 +17,41 @@ CELLS = {
     "tia_opamp": ("xopamp", "two-stage Miller op-amp with an NMOS input pair",
                   {"VDD": "VDD", "VSS": "VSS", "INN": "IN", "INP": "VREF", "OUT": "OUT", "NBIAS": "NBIAS"}),
     "tia_bias": ("xbias", "constant-gm reference with start-up", {"VDD": "VDD", "VSS": "VSS", "NBIAS": "NBIAS"}),
-    "tia_feedback": ("xfeedback", "feedback network", {"IN": "IN", "FB": "FB", "VSS": "VSS"}),
+    "tia_feedback": ("xfeedback", "feedback network", {"IN": "IN", "FB": "FB", "VSS": "VSS", "VREF": "VREF"}),
 }
 MEMBERS = {"tia_opamp": ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "RZ", "CC"),
            "tia_bias": ("MB1", "MB2", "MB3", "MB4", "RB", "MS1", "MS2", "MS3"),
-           "tia_feedback": ("RF", "CF")}
+           "tia_feedback": ("RF", "CF", "CIN")}
 DEVICE_NAMES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 LOOP_GAIN = "loop_gain_100k"
-BINDING = ("supply_current", "transimpedance", "bandwidth", "input_noise", "phase_margin", "supply_ripple")
-PREDICTED = BINDING + ("phase_margin_e2",)
-FIGURES = {"supply_current": "idd_ua", "transimpedance": "zt_10k_kohm", "bandwidth": "bw_mhz",
-           "input_noise": "in_100k_pa", "phase_margin": "pm_deg", "supply_ripple": "ripple_100k_db",
-           "phase_margin_e2": "pm_e2_deg"}
+BINDING = ("supply_current", "supply_current_hot", "transimpedance", "bandwidth", "input_noise", "phase_margin",
+           "supply_ripple")
+PREDICTED = BINDING + ("phase_margin_e2", "phase_margin_e3")
+FIGURES = {"supply_current": "idd_ua", "supply_current_hot": "idd_hot_ua", "transimpedance": "zt_10k_kohm",
+           "bandwidth": "bw_mhz", "input_noise": "in_100k_pa", "phase_margin": "pm_deg",
+           "supply_ripple": "ripple_100k_db", "phase_margin_e2": "pm_e2_deg", "phase_margin_e3": "pm_e3_deg"}
+# the supply current at a row's own temperature, as signoff's at = {vdd, temp} runs it at each corner
+HOT_ROWS = ("supply_current_hot",)
 
 # the candidate grid, walked in the order of estimated supply current
 CC_PF = (0.4, 0.5, 0.75)
-PAIR_GM_ID = (18.0, 21.0)
+PAIR_GM_ID = (18.0, 21.0, 24.0)
 PAIR_L_UM = (2.0, 4.0)
 MIRROR = ((10.0, 4.0), (12.0, 4.0), (12.0, 2.0), (14.0, 2.0))
 SECOND_L_UM = (0.5, 1.0)
-OUT_RATIO = (1.5, 2.0, 3.0, 4.0)
+OUT_RATIO = (1.25, 1.5, 2.0, 3.0)
 GBW_FACTOR = (1.0, 1.3, 1.6, 2.0)
 SINK = ((14.0, 10.0),)
 CF_PF = (0.8, 1.0, 0.6, 1.2)
+# CIN from IN to VREF stands in for the source capacitance that the smallest stability case lacks, so
+# that the loop's feedback factor at high frequency barely depends on the case. It is tried at these
+# multiples of the lack; the exact lack left 2 deg of margin with E3 after extraction.
+CIN_FACTORS = (1.5, 2.0, 3.0)
 RZ_FACTOR = (8.0, 10.0, 6.0, 5.0, 12.0)
 # rows that neither Cf nor RZ moves much: once one fails, the rest of a candidate's Cf and RZ are skipped
-CORE_ROWS = ("supply_current", "input_noise", "supply_ripple", "loop_gain_100k")
+CORE_ROWS = ("supply_current", "supply_current_hot", "input_noise", "supply_ripple", "loop_gain_100k")
 # corners most likely to fail go first, so a poor candidate costs one corner
-EVALUATION_ORDER = ("ss", "ff", "tt")
+EVALUATION_ORDER = ("ss", "ss_bcs", "ff", "tt")
 
 # analyses
 ZT_HZ = np.logspace(4, 8, 4 * 20 + 1)
@@ -65,6 +72,8 @@ class Corner:
     temp: float
     nmos: lookup.Table
     pmos: lookup.Table
+    passives: str = None
+    hot: "Corner" = None
 
     def table(self, device: str) -> lookup.Table:
         return self.nmos if device == "nmos" else self.pmos
@@ -77,27 +86,58 @@ class Design:
     parts: dict
     cf_f: float = None
     rz_factor: float = None
+    cin_factor: float = 0.0
     figures: dict = field(default_factory=dict)
     operating: dict = field(default_factory=dict)
     rejected: str = None
 
 
+def table_at(spec, key: str, process: str, temp: float) -> str:
+    """The MOS table of a (process, temperature) pair; a pair that no table holds is an error."""
+    held = [name for name in tables.names() if tables.process_of(name) == process]
+    found = next((name for name in held if abs(tables.temp_of(name) - temp) < 1e-6), None)
+    if found is None:
+        temps = ", ".join(f"{tables.temp_of(name):g}" for name in held)
+        raise SizingError(f"{spec.path}: {key}: expected a temperature that a {process} table holds ({temps} "
+                          f"degC), got {temp:g} degC")
+    return found
+
+
+def passives_at(spec, key: str, corner, temp: float) -> str:
+    found = passives.name_for(corner.res, temp)
+    if found is None or corner.res != corner.cap:
+        held = ", ".join(f"{section} at {value:g} degC" for section, value in passives.CORNERS.values())
+        raise SizingError(f"{spec.path}: {key}: expected res and cap of one section at a temperature that the "
+                          f"passives table holds ({held}), got res {corner.res}, cap {corner.cap} at {temp:g} degC")
+    return found
+
+
 def corners_of(spec, root: Path) -> dict:
-    """The tables of each corner to size at; a table at another temperature than the corner's is an error."""
+    """The tables of each corner to size at, and of the same corner at the hot rows' temperature."""
+    for name, row in spec.rows.items():
+        if (row.temp is not None) != (name in HOT_ROWS):
+            raise SizingError(f"{spec.path}: rows.{name}.temp: expected a temperature on {', '.join(HOT_ROWS)} "
+                              f"alone, got {row.temp}")
+        if name in HOT_ROWS and (row.figure != "dc.idd_ua" or row.vdd is None):
+            raise SizingError(f"{spec.path}: rows.{name}: expected figure dc.idd_ua with a vdd, got "
+                              f"{row.figure} at vdd {row.vdd}")
+    hot_temps = {spec.rows[row].temp for row in HOT_ROWS if row in spec.rows}
+    if len(hot_temps) > 1:
+        raise SizingError(f"{spec.path}: rows: expected one temperature for {', '.join(HOT_ROWS)}, got "
+                          f"{sorted(hot_temps)}")
     found = {}
     for name in spec.size_at:
         corner = spec.corners[name]
-        loaded = {device: lookup.open_table(spec.kit, device, corner.process, root) for device in ("nmos", "pmos")}
-        for device, table in loaded.items():
-            if abs(table.meta["temp"] - corner.temp) > 1e-6:
-                raise SizingError(f"{spec.path}: corners.{name}.temp: expected the {device} table's "
-                                  f"{table.meta['temp']:g} degC for process {corner.process}, got {corner.temp:g} degC")
-        section, temp = passives.CORNERS.get(name, (None, None))
-        if (section, temp) != (corner.res, corner.temp) or corner.res != corner.cap:
-            raise SizingError(f"{spec.path}: corners.{name}: expected res and cap {section} at {temp} degC, as the "
-                              f"passives table holds them, got res {corner.res}, cap {corner.cap} at "
-                              f"{corner.temp:g} degC")
-        found[name] = Corner(name, corner.vdd, corner.temp, loaded["nmos"], loaded["pmos"])
+        key = f"corners.{name}"
+        table = table_at(spec, f"{key}.temp", corner.process, corner.temp)
+        loaded = {device: lookup.open_table(spec.kit, device, table, root) for device in ("nmos", "pmos")}
+        found[name] = Corner(name, corner.vdd, corner.temp, loaded["nmos"], loaded["pmos"],
+                             passives_at(spec, key, corner, corner.temp))
+        for temp in hot_temps:
+            hot = table_at(spec, f"rows.{HOT_ROWS[0]}.temp", corner.process, temp)
+            found[name].hot = Corner(f"{name} at {temp:g} degC", corner.vdd, temp,
+                                     *(lookup.open_table(spec.kit, device, hot, root) for device in ("nmos", "pmos")),
+                                     passives_at(spec, key, corner, temp))
     return found
 
 
@@ -160,8 +200,11 @@ def passive_values(design: Design, table, corner: str) -> dict:
     return found
 
 
-def operating_point(design: Design, corner: Corner, vdd: float, vref: float, values: dict) -> dict:
-    """Every device's bias and small-signal values, and the supply current, at one corner and supply."""
+SUPPLY = ("MB3", "MB4", "MS1", "M3", "M4", "M6")
+
+
+def biases_of(design: Design, corner: Corner, vdd: float, vref: float, values: dict) -> tuple:
+    """(VGS, VDS, VSB) of every device, with the op-amp's and the reference's own solutions."""
     parts = design.parts
     reference = bias.solve(corner.nmos, corner.pmos, parts, values["RB"], vdd)
     amplifier = opamp.solve(corner.nmos, corner.pmos, parts, reference["nbias"], vdd, vref)
@@ -172,12 +215,26 @@ def operating_point(design: Design, corner: Corner, vdd: float, vref: float, val
         "MB4": (vdd - pbias, vdd - pbias, 0.0), "MS1": (vdd, vdd - st, 0.0), "MS2": (nbias, st, 0.0),
         "MS3": (st, pbias, 0.0),
     })
+    return biases, reference, amplifier
+
+
+def supply_current(design: Design, corner: Corner, vdd: float, vref: float, values: dict) -> float:
+    """The current drawn from VDD, by DC look-ups alone, as the hot tables hold nothing else."""
+    biases = biases_of(design, corner, vdd, vref, values)[0]
+    return sum(devices.current(corner.table(design.parts[name].device), design.parts[name], *biases[name])
+               for name in SUPPLY)
+
+
+def operating_point(design: Design, corner: Corner, vdd: float, vref: float, values: dict) -> dict:
+    """Every device's bias and small-signal values, and the supply current, at one corner and supply."""
+    parts = design.parts
+    biases, reference, amplifier = biases_of(design, corner, vdd, vref, values)
+    nbias, pbias, nr, st = reference["nbias"], reference["pbias"], reference["nr"], reference["st"]
     short = opamp.saturation({"nmos": corner.nmos, "pmos": corner.pmos},
                              {name: parts[name] for name in ("M1", "M2", "M4", "M5", "M6", "M7")},
                              {name: biases[name] for name in ("M1", "M2", "M4", "M5", "M6", "M7")})
     ops = {name: devices.operating(corner.table(parts[name].device), parts[name], *biases[name]) for name in biases}
-    supply = (ops["MB3"]["id"] + ops["MB4"]["id"] + ops["MS1"]["id"] + ops["M3"]["id"] + ops["M4"]["id"]
-              + ops["M6"]["id"])
+    supply = sum(ops[name]["id"] for name in SUPPLY)
     return dict(ops=ops, supply=supply, short=short, offset=amplifier["systematic_offset"],
                 nodes=dict(amplifier["nodes"], NBIAS=nbias, PBIAS=pbias, NR=nr, ST=st))
 
@@ -207,14 +264,15 @@ def figures(design: Design, corner: Corner, spec, sources: dict, values: dict, o
     noise = math.sqrt(circuit.output_noise([NOISE_HZ], "OUT")[0]) / zt[at_noise]
     ripple = circuit.solve([RIPPLE_HZ], drives={"VDD": 1.0}).v("OUT")[0]
     margin, crossing, loop = phase_margin(design, corner, values, ops, main, spec.load_f, spec.wiring)
-    margin_e2, _, _ = phase_margin(design, corner, values, ops, sources[spec.stability], spec.load_f, spec.wiring)
+    stability = {f"pm_{name.lower()}_deg": phase_margin(design, corner, values, ops, sources[name], spec.load_f,
+                                                         spec.wiring)[0] for name in spec.stability}
     return {
         "idd_ua": supply * 1e6,
         "zt_10k_kohm": zt[0] / 1e3,
         "bw_mhz": (bandwidth or ZT_HZ[-1]) / 1e6,
         "in_100k_pa": noise * 1e12,
         "pm_deg": margin,
-        "pm_e2_deg": margin_e2,
+        **stability,
         "ripple_100k_db": 20 * math.log10(abs(ripple)),
         "gbw_mhz": gain * NOISE_HZ / 1e6,
         "ugf_mhz": crossing / 1e6,
@@ -239,11 +297,19 @@ def noise_budget(design: Design, corner: Corner, spec, sources: dict, values: di
     return {name: math.sqrt(max(value, 0.0)) / zt * 1e12 for name, value in grouped.items()}
 
 
+def binding(spec) -> tuple:
+    return tuple(row for row in BINDING if row in spec.rows)
+
+
+def stability_rows(spec) -> tuple:
+    return tuple(row for row in (f"phase_margin_{name.lower()}" for name in spec.stability) if row in spec.rows)
+
+
 def missed(spec, corner: str, values: dict) -> set:
     """Binding rows that miss their margin at one corner, and the loop gain at 100 kHz where the
     specification asks for it at this corner."""
-    found = {row for row in BINDING if not meets(spec, row, values[FIGURES[row]])}
-    if corner == spec.loop_gain_corner and values["loop_100k"] < spec.loop_gain_min:
+    found = {row for row in binding(spec) if not meets(spec, row, values[FIGURES[row]])}
+    if spec.loop_gain_min is not None and corner == spec.loop_gain_corner and values["loop_100k"] < spec.loop_gain_min:
         found.add(LOOP_GAIN)
     return found
 
@@ -276,23 +342,39 @@ def gbw_need(spec, corners: dict, sources: dict, rf: Resistor, table) -> float:
         source = sources[spec.electrode]
         s = 2j * math.pi * RIPPLE_HZ
         source_impedance = 1 / (s * source.cp_f) + 1 / (1 / source.rl_ohm + s * source.cl_f)
-        feedback = table.rppd_ohm(name, rf.w_um, rf.l_um, rf.b)
+        feedback = table.rppd_ohm(corners[name].passives, rf.w_um, rf.l_um, rf.b)
         beta = abs(source_impedance / (source_impedance + feedback))
         need = max(need, loop / beta * RIPPLE_HZ)
     return need
 
 
-def feedback_parts(spec, table, cf_f: float) -> dict:
+def high_frequency_farad(case: electrode.Electrode) -> float:
+    """The source's capacitance into IN well above its corner frequencies: CP in series with CL."""
+    return case.cp_f * case.cl_f / (case.cp_f + case.cl_f)
+
+
+def lacking_farad(spec, sources: dict) -> float:
+    lacking = high_frequency_farad(sources[spec.electrode]) - min(high_frequency_farad(sources[name])
+                                                                  for name in spec.stability)
+    return max(lacking, 0.0)
+
+
+def feedback_parts(spec, table, cf_f: float, cin_f: float = 0.0) -> dict:
     corner = spec.size_at[0]
     rf = bias.resistor("RF", "feedback resistor", "FB", "IN", spec.feedback_ohm, table, corner)
     side = round(table.cmim_side_um(corner, cf_f), 2)
     # top plate on IN, so the bottom plate's capacitance to substrate sits on FB, which OUT drives
-    return {"RF": rf, "CF": Capacitor("CF", "feedback capacitor", "IN", "FB", side, side)}
+    parts = {"RF": rf, "CF": Capacitor("CF", "feedback capacitor", "IN", "FB", side, side)}
+    if cin_f > 0:
+        # bottom plate on VREF, which the bench or the chip holds quiet
+        side = round(table.cmim_side_um(corner, cin_f), 2)
+        parts["CIN"] = Capacitor("CIN", "input capacitor", "IN", "VREF", side, side)
+    return parts
 
 
 def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
     sources = electrode.load(spec.electrode_cases)
-    for key, name in (("electrode.case", spec.electrode), ("electrode.stability", spec.stability)):
+    for key, name in (("electrode.case", spec.electrode), *(("electrode.stability", name) for name in spec.stability)):
         if name not in sources:
             raise SizingError(f"{spec.path}: {key}: expected a case of {spec.electrode_cases} "
                               f"({', '.join(sources)}), got {name!r}")
@@ -309,7 +391,7 @@ def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
 
     # candidates in the order of their estimated current; the bound counts every one looked at
     ordered = sorted(choices(), key=lambda item: estimated_current(item[0], need * item[1]))
-    evaluated, best, chosen = 0, None, None
+    evaluated, best, chosen, fallback = 0, None, None, None
     rejected = collections.Counter()
     noisy = set()
     for choice, factor in ordered:
@@ -329,12 +411,12 @@ def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
             evaluated += 1
             rejected[f"sizing: {error}"] += 1
             continue
-        states, fallback = {}, None
-        for cf_f, rz_factor in itertools.product(CF_PF, RZ_FACTOR):
+        states = {}
+        for cf_f, rz_factor, cin_factor in itertools.product(CF_PF, RZ_FACTOR, CIN_FACTORS):
             if evaluated >= spec.candidates:
                 break
             evaluated += 1
-            design = Design(choice, gm1, dict(parts), cf_f * 1e-12, rz_factor)
+            design = Design(choice, gm1, dict(parts), cf_f * 1e-12, rz_factor, cin_factor)
             outcome = evaluate(design, spec, corners, sources, table, vref_of, states)
             if progress:
                 progress(evaluated, spec.candidates)
@@ -346,16 +428,19 @@ def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
                 best = (score, design)
             misses = set().union(*(missed(spec, name, values) for name, values in design.figures.items()))
             if not misses and len(design.figures) == len(corners):
-                # a stretch row that this candidate's own Cf and RZ can meet as well is met
-                if all(meets(spec, "phase_margin_e2", values["pm_e2_deg"]) for values in design.figures.values()):
+                # stretch rows that this candidate's own Cf and RZ can meet as well are met
+                if all(meets(spec, row, values[FIGURES[row]]) for values in design.figures.values()
+                       for row in stability_rows(spec)):
                     chosen = design
                     break
+                # the least current that meets every binding row, kept while the search looks on for one
+                # that meets the stability rows as well
                 fallback = fallback or design
             if "input_noise" in misses:
                 noisy.add(noise_group(choice, factor))
             if misses & set(CORE_ROWS):
                 break
-        chosen = chosen or fallback
+    chosen = chosen or fallback
 
     if chosen is None:
         if best is None:
@@ -390,7 +475,7 @@ def evaluate(design, spec, corners, sources, table, vref_of, states: dict):
     try:
         for name, corner in corners.items():
             if name not in states:
-                values = passive_values(design, table, name)
+                values = passive_values(design, table, corner.passives)
                 state = operating_point(design, corner, corner.vdd, vref_of[name], values)
                 if state["short"]:
                     design.rejected = f"{name}: {state['short'][0]}"
@@ -400,16 +485,23 @@ def evaluate(design, spec, corners, sources, table, vref_of, states: dict):
                 else:
                     state["supply_at_row"] = operating_point(design, corner, supply_vdd,
                                                              supply_vdd * spec.vref_ratio, values)["supply"]
+                if corner.hot is not None:
+                    row = spec.rows[HOT_ROWS[0]]
+                    state["supply_hot"] = supply_current(design, corner.hot, row.vdd, row.vdd * spec.vref_ratio,
+                                                         passive_values(design, table, corner.hot.passives))
                 states[name] = state
             state = states[name]
             # RZ follows gm6 at the first corner evaluated, ss where there is one
             if "CC" not in design.parts:
                 gm6 = states[next(iter(corners))]["ops"]["M6"]["gm"]
-                design.parts.update(feedback_parts(spec, table, design.cf_f))
+                cin_f = design.cin_factor * lacking_farad(spec, sources)
+                design.parts.update(feedback_parts(spec, table, design.cf_f, cin_f))
                 for part in opamp.compensation(design.choice.cc_f, gm6, design.rz_factor, table, spec.size_at[0]):
                     design.parts[part.name] = part
-            values = passive_values(design, table, name)
+            values = passive_values(design, table, corner.passives)
             design.figures[name] = figures(design, corner, spec, sources, values, state["ops"], state["supply_at_row"])
+            if "supply_hot" in state:
+                design.figures[name]["idd_hot_ua"] = state["supply_hot"] * 1e6
             design.operating[name] = state
             if missed(spec, name, design.figures[name]):
                 return design.figures
@@ -424,12 +516,12 @@ def shortfalls(spec, found: dict) -> list:
     corner reached, and of the loop gain at 100 kHz where it is asked for."""
     found_rows = []
     for name, values in found.items():
-        for row in BINDING:
+        for row in binding(spec):
             limit = spec.rows[row]
             scale = abs(limit.maximum if limit.maximum is not None else limit.minimum)
             slack = limit.slack(values[FIGURES[row]]) - spec.margins.get(row, 0.0)
             found_rows.append((slack / scale, row, name, values[FIGURES[row]]))
-        if name == spec.loop_gain_corner:
+        if spec.loop_gain_min is not None and name == spec.loop_gain_corner:
             loop = values["loop_100k"]
             found_rows.append(((loop - spec.loop_gain_min) / spec.loop_gain_min, LOOP_GAIN, name, loop))
     return found_rows
@@ -467,11 +559,11 @@ def document(spec, result: dict) -> dict:
     beside its limit at every corner."""
     design = result["design"]
     cells = [{"name": name, "instance": instance, "about": about, "ports": dict(ports),
-              "devices": [device_entry(design.parts[member]) for member in MEMBERS[name]]}
+              "devices": [device_entry(design.parts[member]) for member in MEMBERS[name] if member in design.parts]}
              for name, (instance, about, ports) in CELLS.items()]
     choice = design.choice
     predicted = {}
-    for row in PREDICTED:
+    for row in (row for row in PREDICTED if row in spec.rows):
         limit = spec.rows[row]
         entry = {"figure": limit.figure, "unit": limit.unit}
         if limit.minimum is not None:
@@ -486,16 +578,18 @@ def document(spec, result: dict) -> dict:
         entry["met"] = all(limit.holds(value) for value in values.values())
         predicted[row] = entry
     loop = {name: rounded(design.figures[name]["loop_100k"]) for name in spec.size_at}
-    predicted[LOOP_GAIN] = {"figure": "|T(100 kHz)| with E1", "unit": "1", "min": spec.loop_gain_min,
-                            "corner": spec.loop_gain_corner, **loop,
-                            "met": loop[spec.loop_gain_corner] >= spec.loop_gain_min}
+    predicted[LOOP_GAIN] = {"figure": f"|T(100 kHz)| with {spec.electrode}", "unit": "1", **loop}
+    if spec.loop_gain_min is not None:
+        predicted[LOOP_GAIN].update(min=spec.loop_gain_min, corner=spec.loop_gain_corner,
+                                    met=loop[spec.loop_gain_corner] >= spec.loop_gain_min)
     predicted["gbw"] = {"figure": "|A(100 kHz)| x 100 kHz", "unit": "MHz",
                         **{name: rounded(design.figures[name]["gbw_mhz"]) for name in spec.size_at}}
-    predicted["loop_crossover"] = {"figure": "loop gain crossover with E1", "unit": "MHz",
+    predicted["loop_crossover"] = {"figure": f"loop gain crossover with {spec.electrode}", "unit": "MHz",
                                    **{name: rounded(design.figures[name]["ugf_mhz"]) for name in spec.size_at}}
     sources = electrode.load(spec.electrode_cases)
     budgets = {name: noise_budget(design, result["corners"][name], spec, sources,
-                                  passive_values(design, result["passives"], name), design.operating[name]["ops"])
+                                  passive_values(design, result["passives"], result["corners"][name].passives),
+                                  design.operating[name]["ops"])
                for name in spec.size_at}
     predicted["noise_budget"] = {"figure": "input noise at 100 kHz by source, adding as powers", "unit": "pA/rtHz",
                                  **{group: {name: rounded(budgets[name][group], 3) for name in spec.size_at}
@@ -520,7 +614,8 @@ def document(spec, result: dict) -> dict:
                        "mirror_l_um": choice.mirror_l_um, "second_l_um": choice.second_l_um,
                        "out_ratio": choice.out_ratio, "sink_gm_id": choice.sink_gm_id,
                        "sink_l_um": choice.sink_l_um, "gm1_us": rounded(design.gm1 * 1e6),
-                       "cf_pf": rounded(design.cf_f * 1e12), "rz_gm6": design.rz_factor},
+                       "cf_pf": rounded(design.cf_f * 1e12), "rz_gm6": design.rz_factor,
+                       "cin_lack": design.cin_factor},
         },
         "predicted": predicted,
         "nodes_v": {corner: {name: round(value, 3) for name, value in design.operating[corner]["nodes"].items()}
