@@ -125,19 +125,27 @@ def corners_of(spec, root: Path) -> dict:
     if len(hot_temps) > 1:
         raise SizingError(f"{spec.path}: rows: expected one temperature for {', '.join(HOT_ROWS)}, got "
                           f"{sorted(hot_temps)}")
-    found = {}
+
+    # every table and passives corner named before any is opened, so a bad temperature fails first
+    named = {}
     for name in spec.size_at:
         corner = spec.corners[name]
         key = f"corners.{name}"
-        table = table_at(spec, f"{key}.temp", corner.process, corner.temp)
-        loaded = {device: lookup.open_table(spec.kit, device, table, root) for device in ("nmos", "pmos")}
-        found[name] = Corner(name, corner.vdd, corner.temp, loaded["nmos"], loaded["pmos"],
-                             passives_at(spec, key, corner, corner.temp))
+        named[name] = [(table_at(spec, f"{key}.temp", corner.process, corner.temp),
+                        passives_at(spec, key, corner, corner.temp), corner.temp)]
         for temp in hot_temps:
-            hot = table_at(spec, f"rows.{HOT_ROWS[0]}.temp", corner.process, temp)
-            found[name].hot = Corner(f"{name} at {temp:g} degC", corner.vdd, temp,
-                                     *(lookup.open_table(spec.kit, device, hot, root) for device in ("nmos", "pmos")),
-                                     passives_at(spec, key, corner, temp))
+            named[name].append((table_at(spec, f"rows.{HOT_ROWS[0]}.temp", corner.process, temp),
+                                passives_at(spec, key, corner, temp), temp))
+
+    found = {}
+    for name, pairs in named.items():
+        corner = spec.corners[name]
+        opened = [Corner(name if index == 0 else f"{name} at {temp:g} degC", corner.vdd, temp,
+                         *(lookup.open_table(spec.kit, device, table, root) for device in ("nmos", "pmos")), section)
+                  for index, (table, section, temp) in enumerate(pairs)]
+        found[name] = opened[0]
+        if len(opened) > 1:
+            found[name].hot = opened[1]
     return found
 
 
