@@ -4,8 +4,9 @@ Design review
 Each finding of the design reviews, and each finding made while building, has one row below: the case
 that failed, its severity, the fix or the reason for none, and the test or run that covers it. Findings
 DR1 to DR22 come from the reviews of the plan. The others were found while building the tables (T),
-the sizer (S), the benches (B), the layout after extraction (X) and in the second review (R2). A finding
-whose part is not built yet stays open, and its row in ``signoff/pending`` names it.
+the sizer (S), the benches (B), the layout after extraction (X), at the corner crossings (C) and in the
+second review (R2). A finding whose part is not built yet stays open, and its row in ``signoff/pending``
+names it.
 
 Severity
 --------
@@ -20,14 +21,18 @@ minor
 Runs
 ----
 
-Every figure is the committed design's. It comes from one of these runs:
+Every figure is the committed design's, sized at commit e266fbd, unless its row names another commit. It
+comes from one of these runs:
 
 CI run
-   The clean-clone ``.ci/run`` of commit 5efadd7 on 2 cores: its ``predict --check``, pytest and
+   The clean-clone ``.ci/run`` of commit 73ace27 on 2 cores: its ``predict --check``, pytest and
    ``signoff run signoff/tia.toml -v`` stages, on the netlist that Magic extracts with
    ``parasitics = "rc"``.
 schematic run
-   ``signoff sim signoff/tia.toml dc ac noise psr loop --schematic`` at commit 6e7d544.
+   ``signoff sim signoff/tia.toml dc ac noise psr loop loop_e3 --schematic`` at commit e266fbd.
+crossings run
+   ``signoff sim tests/cases/study/crossings.toml dc ac noise psr loop loop_e3 powerup vref --samples 0``
+   at commit e266fbd, on the extracted netlist at the sign-off corners and six crossings.
 sized file
    ``designs/tia/sized.yaml``, which signoff's ``rebuilt`` check holds equal to a fresh sizing in the
    CI run.
@@ -57,7 +62,7 @@ Findings
      - major
      - VGS and VDS run from 0 to 1.35 V, VSB from 0 to 0.8 V.
      - ``tests/test_tables.py::test_grid_ends``; look-ups just inside and outside each axis end in
-       ``tests/test_lookup.py``; the sizer runs at ff in every ``make size`` and puts TAIL at 0.389 V
+       ``tests/test_lookup.py``; the sizer runs at ff in every ``make size`` and puts TAIL at 0.407 V
        there (sized file).
    * - DR3
      - Budgets stated on 8 cores overrun CI's 60 min on 2 cores.
@@ -72,10 +77,12 @@ Findings
    * - DR5
      - A GBW sized for the bandwidth alone leaves the ripple near −20 dB.
      - major
-     - The ripple row is a sizing constraint, \|T(100 kHz)\| ≥ 100 at ss.
-     - The sized file predicts \|T(100 kHz)\| = 103.2 at ss; ``benches/psr.sp`` in the CI run, worst
-       −55.17 dB at ss; ``tests/test_sized_tia.py`` holds the predicted ripple to ngspice (−48.47 dB
-       against −48.47 dB at ss).
+     - The ripple row is a sizing constraint. It was first held as \|T(100 kHz)\| ≥ 100 at ss; since
+       commit e266fbd the sizer holds the predicted ripple to the row with its margin at every corner, and a
+       specification may still ask for the loop gain (``design.loop_gain_100k``).
+     - ``benches/psr.sp`` in the CI run, worst −45.46 dB at ss; the sized file predicts −42.29 dB at ss
+       against −42.18 dB in the schematic run; ``tests/test_sized_tia.py`` holds the predicted ripple to
+       ngspice; ``tests/test_spec.py::test_loop_gain_aid_is_held_only_where_given``.
    * - DR6
      - A lone MOS primitive breaks the latch-up rules LU.a and LU.b.
      - major
@@ -103,7 +110,7 @@ Findings
      - critical
      - ``cph()`` from 1 Hz to 10 GHz, and arg T at 1 Hz within 10° of 0.
      - ``tests/test_loop_probe.py``: ideal loops of −10°, 54° and 56° read back within 1°, loops at ±11°
-       fail and at ±9° pass; the fault no_compensation_cap in the CI run, caught at −25.17° at ff.
+       fail and at ±9° pass; the fault no_compensation_cap in the CI run, caught at −18.39° at ff.
    * - DR11
      - The aggressor transient from power-up costs about 9 min a corner.
      - major
@@ -141,8 +148,9 @@ Findings
      - critical
      - The lock writes each binding row at every corner and again as its ``_mismatch`` twin over tt's
        40 samples. The own corner check and its fault were removed.
-     - signoff's spec check in the CI run judges each binding row at tt, ss and ff and each twin over 40
-       samples; the fault quarter_width_input_pair is caught by spec:input_noise at 1.154 pA/rtHz at ss.
+     - signoff's spec check in the CI run judges each binding row at every corner and each twin over 40
+       samples; the fault quarter_width_input_pair is caught by spec:input_noise at 1.0014 pA/rtHz at
+       ss_bcs (finding C5).
    * - DR18
      - A loop bench split in two leaves phase_margin_e2 unmeasured; one start check for both cases lets a
        failed E2 case void the binding E1 margin.
@@ -165,10 +173,13 @@ Findings
    * - DR21
      - Tables at every crossing with narrow widths grow to 176 runs, about 350 s and 370 MB.
      - major
-     - Process and temperature pairs only where a kept row needs them. The narrow finger columns at 0.17
-       and 0.2 um are swept at every L, because sweeping them at short L alone saves about 7 s.
-     - The tables stage of the CI run: 48 runs in 145 s, 118.6 MB; ``doc/tables.md`` gives 135 to 155 s
-       over other runs. No crossing pair is built yet.
+     - Process and temperature pairs only where a kept row needs them: tt and ff at 125 °C for
+       ``supply_current_hot``, holding the DC quantities alone, and the passives at 125 °C. The narrow
+       finger columns at 0.17 and 0.2 um are swept at every L, because sweeping them at short L alone saves
+       about 7 s. The crossings are kept as an ``at`` row where ``at`` can express them, and ss with bcs
+       passives as the one own corner.
+     - The tables stage of the CI run: 80 runs in 109 s, 144.1 MB; ``tests/test_built_tables.py`` on the
+       hot tables against a fresh ``.op`` at 125 °C.
    * - DR22
      - A comparison that runs DRC and LVS on the kit's PCells itself duplicates signoff.
      - minor
@@ -179,8 +190,8 @@ Findings
      - Every bench starts from ``.op``, so a bias that stays off after power-up passes sign-off.
      - critical
      - The TIA must reach its design current after every power-up.
-     - ``benches/powerup.sp`` in the CI run, current ratio within 0.99999 to 1.00001 at every corner; in
-       the study runs a copy without MS3 fails all four power-up rows at ff.
+     - ``benches/powerup.sp`` in the CI run, current ratio within 0.99989 to 1 at every corner and every
+       crossing; in the study runs at commit 4d05a3e a copy without MS3 fails all four power-up rows at ff.
    * - R2.2
      - The VGA's ripple row needs about 80 MHz of GBW at code 3, and code 0 then crosses higher with no row
        on stability.
@@ -218,28 +229,29 @@ Findings
    * - S4.2
      - The LV NMOS gives little gm/gds even at L 10 um, so the DC gain limits \|A(100 kHz)\| at ss.
      - minor
-     - The sink, tail and reference at L 10 um and the pair at L 4 um; the loop gain at 100 kHz is a
-       sizing constraint.
-     - ``design.loop_gain_100k`` in the sizer's row check; 103.2 at ss (sized file).
+     - The sink, tail and reference at L 10 um and the pair at L 4 um; the ripple row, which the DC gain
+       sets at ss, is sized as a row.
+     - The sized file's ripple at ss, −42.29 dB with \|T(100 kHz)\| = 53.3; the ripple row in the CI
+       run.
    * - S4.3
      - DR5 assumes VDD reaches OUT at 0 dB before the loop; the schematic's −48.47 dB at ss with
        \|T\| = 103.2 puts that coupling near −8 dB.
      - minor
-     - None needed: the sizer predicts the ripple itself and keeps DR5's constraint.
-     - ``benches/psr.sp`` at every corner in the CI run and the schematic run.
+     - None needed: the sizer predicts the ripple itself (DR5).
+     - ``benches/psr.sp`` at every corner in the CI run and the schematic run. The figures of this row
+       are the design of commit 5efadd7.
    * - S4.4
      - The PMOS mirror's noise at 100 kHz is as large as the input pair's.
      - minor
-     - None beyond the noise row: the mirror runs at L 2 um for the phase margin after extraction, and
-       the sized file gives the noise budget by source (mirror 0.441 pA/rtHz thermal and 0.336 flicker
-       against the pair's 0.375 thermal at ss).
-     - The noise row at every corner in the CI run, worst 0.8213 pA/rtHz at ss.
+     - None beyond the noise row. The sized file gives the noise budget by source: at ss the mirror,
+       now at L 4 um, gives 0.402 pA/rtHz thermal and 0.185 flicker against the pair's 0.393 thermal.
+     - The noise row at every corner in the CI run, worst 0.7734 pA/rtHz at ss_bcs.
    * - S4.5
      - A network with only reciprocal capacitances read the phase margin 5 to 7° high.
      - major
      - The tables store cdg and csg, and the network adds each MOS's transcapacitances.
-     - The sized file's 67.8°, 73.7° and 61.7° at tt, ss and ff against 68.3°, 74.2° and 62.3° in the
-       CI run.
+     - The sized file's 75.4°, 79.6°, 70.3° and 69.0° at tt, ss, ff and ss_bcs against 74.9°, 79.5°,
+       69.5° and 68.7° in the CI run.
    * - B5.1
      - On the schematic, signoff ran rows with samples at tt alone.
      - critical
@@ -259,15 +271,14 @@ Findings
    * - B5.4
      - With E2 the phase margin misses its stretch row.
      - major
-     - None yet: no candidate within the sizer's count meets it with the binding rows.
-     - Open (``misses:stretch:tia:phase_margin_e2``): 26.6° to 29.9° in the schematic run, 23.3° to 27.9° in the CI
-       run.
+     - CIN from IN to VREF, sized from the source capacitance that E2 and E3 lack (C2).
+     - phase_margin_e2 in the CI run: 63.16° to 75.50°; 72.56° to 81.93° in the schematic run.
    * - X10.1
      - Wiring capacitance costs the phase margin 7 to 8° after extraction, more than the sizer's
        schematic model showed.
      - critical
      - The sizer takes each net's wiring from the last extraction (``design.wiring``).
-     - The sized file's 61.7° at ff against 62.3° in the CI run and 70.4° in the schematic run.
+     - The sized file's 70.3° at ff against 69.5° in the CI run and 76.7° in the schematic run.
    * - X10.2
      - Two risers of one net closer than a via's spacing break V2.b.
      - major
@@ -287,4 +298,48 @@ Findings
      - minor
      - None needed: without the two couplings the extracted TIA reads −47.95 dB at ss, inside the limit.
        The cancellation widens the mismatch spread to 2.54 dB at tt.
-     - The study runs on copies of the psr decks; the ripple row and its twin in the CI run.
+     - The study runs on copies of the psr decks at commit 5efadd7, whose figures this row gives; the
+       ripple row and its twin in the CI run.
+   * - C1
+     - The constant-gm reference's current rises with temperature and as RB falls, and the sign-off
+       corners pair hot with wcs passives, so the supply current missed 60 uA at the crossings that are hot
+       with bcs passives: 69.43 uA at ff and 65.98 uA at ss with bcs, at commit 875b5b7.
+     - critical
+     - The sizer sizes at ss_bcs and holds ``supply_current_hot`` at 125 °C at every corner; the
+       configuration keeps the own corner ss_bcs and the row with its twin at tt and 125 °C. The re-sized
+       design draws 28.8 uA at tt.
+     - ``supply_current_hot`` in the CI run, worst 47.84 uA at ff and 125 °C, twin 42.61 uA; the crossings
+       run, worst 47.84 uA at ff_hot_low.
+   * - C2
+     - With E2 and E3 the source loads IN with 0.1 pF and 2.2 fF, so the margins fell to 20 to 31° and 17
+       to 27° over the crossings, and no bench ran E3.
+     - major
+     - ``benches/loop_e3.sp`` with the own stretch row ``phase_margin_e3``; CIN, 5.9 pF from IN to VREF,
+       which the sizer sizes from the source capacitance that the smallest case lacks.
+     - The CI run: E1, E2 and E3 at least 68.68°, 63.16° and 62.79°; the crossings run: at least 62.8°
+       with any case at any crossing.
+   * - C3
+     - VREF is an ideal source in every bench, and reaches OUT at about +9 dB at 100 kHz, so nothing
+       stated what a VREF source must meet.
+     - major
+     - ``benches/vref.sp`` prints the gain and the room that the noise and ripple rows leave: VREF must
+       carry less than 21.6 nV/rtHz and ripple at least 57.4 dB below VDD's at 100 kHz.
+     - The crossings run; a hand calculation of 1 + Zf/Zs at tt, 9.07 dB against 9.08 dB from the bench.
+   * - C4
+     - CIN is one 62.5 um square on the passives' shelf, which grows the TIA from 18,390 um² to
+       31,239 um².
+     - minor
+     - None yet: the area row is a stretch row.
+     - Open (``misses:stretch:tia:area``): the area row in the CI run.
+   * - C5
+     - With the lower-current design, the quarter-width fault raises the noise over its limit only at
+       ss_bcs, and only by 0.14%.
+     - major
+     - None needed while it is caught; the design was not weakened.
+     - The fault quarter_width_input_pair in the CI run: four values from 0.681 to 1.0014 pA/rtHz, the one
+       over the limit at ss_bcs.
+   * - C6
+     - Sizing at four corners and the hot row takes 35.0 s on one core, over the 30 s budget.
+     - major
+     - None yet: the sizer's speed is the work of its family of specifications.
+     - ``make designs`` at commit e266fbd; the size stage of the CI run.

@@ -95,8 +95,8 @@ names the file and the key.
     specs/tia.yaml              the TIA's specification for the sizer
     designs/tia/sized.yaml      the sized TIA (generated)
     xschem/, netlist/tia.spice  its schematics and netlist (generated)
-    benches/                    the TIA's ngspice benches (dc, ac, noise, loop, psr, swing, aggressor, powerup), the
-                                generated electrode include, and elapsed.py, which prints a run's wall time
+    benches/                    the TIA's ngspice benches (dc, ac, noise, loop, loop_e3, psr, vref, swing, aggressor,
+                                powerup), the generated electrode include, and elapsed.py, which prints a run's wall time
     layout/tech.py              IHP SG13G2 layer numbers and rule values, each named by its rule and section
     layout/primitives.py        klayout.db drawing of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, tap rings, vias
     layout/primitive_set.py     the primitive set that signoff/tia.toml signs off beside the TIA
@@ -111,9 +111,11 @@ names the file and the key.
     doc/tables.md               the gm/ID tables and how well they predict
     doc/sizer.md                the TIA, how it is sized, and its predicted figures
     doc/layout.md               the TIA's layout: floorplan, routing, sign-off
-    doc/tia-study.md            the TIA's design study: noise, ripple, headroom, phase margin, compensation
+    doc/tia-study.md            the TIA's design study: the corner crossings, stability with every electrode, what
+                                VREF must meet, noise, ripple, compensation
     doc/design_review.rst       each design-review finding, its severity, its fix and the test or run that covers it
-    tests/                      pytest; tests marked `built` read what the builds made
+    tests/                      pytest; tests marked `built` read what the builds made; tests/cases/study/ holds
+                                the study's inputs, among them crossings.toml, the crossings that signoff does not run
 
 The locked specification is copied, unchanged, from the shared lock with
 `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff lock` compares the copies.

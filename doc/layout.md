@@ -16,7 +16,7 @@ Devices stand on two shelves, one above and one below a routing channel. They ar
 | second stage M6 | between two dummy fingers, inside an ntap ring |
 | Rf | meandered rppd between two straight dummy strips one segment pitch away, inside a ptap ring |
 | every other device | its primitive with its own tie ring; a device of m copies is drawn m times |
-| CC, CF | cap_cmim on the upper shelf; each top plate on the net that the sized file names |
+| CC, CF, CIN | cap_cmim on the upper shelf; each top plate on the net that the sized file names |
 
 Every dummy has all its terminals on its bulk net (VSS for NMOS and for the rppd strips, VDD for PMOS), so
 that LVS drops it (DR14). Matched pairs are found as two MOS devices of one cell with one role, model and
@@ -30,11 +30,11 @@ a stack up to TopMetal1, and its bottom plate through a stack up to Metal5. VSS 
 Metal4 and VDD outside it on Metal5, each tied to its track at both ends. VREF, IN, OUT and FB are Metal3
 pins at the left edge. VSS is labelled on its Metal4 ring and VDD on its Metal5 ring.
 
-The track order follows the order in which the devices reach the channel, and it puts the IN track between
-the N1 and N2 tracks. Magic extracts 19.51 fF from IN to N1 and 13.57 fF from IN to N2. Both nodes follow
-VDD, and these couplings cancel part of the supply ripple at OUT, so the extracted TIA reads 6.7 to 13.1 dB
-less ripple at 100 kHz than the schematic (`doc/tia-study.md`, *Supply ripple after extraction*). The
-ripple row holds without them.
+The track order follows the order in which the devices reach the channel. In the layout of commit e266fbd,
+Magic extracts 33.7 fF from IN to N1 and 10.8 fF from IN to N2, summed over the extracted netlist of the CI
+run of commit 73ace27. Both nodes follow VDD, and such couplings cancel part of the supply ripple at OUT: the
+extracted TIA reads 3.3 to 8.3 dB less ripple at 100 kHz than the schematic. In the layout of commit 5efadd7
+the ripple row held without them (`doc/tia-study.md`, *Supply ripple after extraction*).
 
 ## Sign-off
 

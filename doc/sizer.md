@@ -29,29 +29,33 @@ feedback network of an rppd resistor and a cap_cmim capacitor. Each part is a su
 | tia_bias | MB1 to MB4, RB | beta multiplier: MB2 is four times MB1 and carries RB in its source |
 | | MS1 to MS3 | start-up: MS1 pulls ST up, MS2 mirrors MB1 eight times and pulls it down, MS3 kicks PBIAS |
 | tia_feedback | RF, CF | feedback resistor and capacitor between IN and FB |
+| | CIN | input capacitor from IN to VREF, which evens out the source capacitance of the electrode cases |
 
 M5, M7, MB1, MB2 and MS2 share one NMOS finger, so the tail, the sink and the start-up sense copy the
-reference current by finger count. The top plate of CC sits on the resistor side and the top plate of CF on
-IN, so that each bottom plate's capacitance to substrate lands on a node that OUT drives. `sized.yaml` names
+reference current by finger count. The top plate of CC sits on the resistor side and the top plates of CF and
+CIN on IN, so that each bottom plate's capacitance to substrate lands on a node that OUT drives or on VREF. `sized.yaml` names
 each top-plate net, and the netlist writer reads it from there.
 
 ## Specification
 
-`specs/tia.yaml` holds the rows of the locked table with their units, the electrode case (E1 for every
-figure, E2 for the stretch phase margin), the 1 pF load, VREF as a fraction of VDD, the three corners and the
-sizer's own choices. `tests/test_spec.py` holds the rows and corners equal to `signoff/tia.limits.toml`. The
-sizer keeps each predicted figure inside its limit by the margin given under `design.margins`, and asks for a
-loop gain of at least 100 at 100 kHz at ss (`design.loop_gain_100k`, design review DR5). Bad input stops the
-command with exit code 2 and one line that names the file, the key and what was expected.
+`specs/tia.yaml` holds the rows of the locked table and the project's own row `supply_current_hot` with their
+units, the electrode cases (E1 for every figure, E2 and E3 for the stability rows), the 1 pF load, VREF as a
+fraction of VDD, the corners and the sizer's own choices. The corners are the three of the locked table and
+the project's own ss_bcs, ss MOS with bcs passives at 125 °C. `tests/test_spec.py` holds the rows and corners
+equal to `signoff/tia.limits.toml` and the own entries of `signoff/tia.toml`. The sizer keeps each predicted
+figure inside its limit by the margin given under `design.margins`. A specification may also ask for a loop
+gain at 100 kHz at one corner (`design.loop_gain_100k`, design review DR5); the TIA's does not, because the
+ripple row is sized as a row. Bad input stops the command with exit code 2 and one line that names the file,
+the key and what was expected.
 
 ## Method
 
 The sizer reads the gm/ID tables and the passives table that `anthill-sizer tables` builds. It uses table
 look-ups only, and no simulation.
 
-The GBW that DR5 asks for is found first. The feedback factor at 100 kHz follows from E1 and Rf at each
-corner, and the GBW that gives |A|·β = 100 there, with the ripple row's margin, is the need. The input pair's
-gm is 2π·GBW·Cc times a factor of the candidate grid.
+A GBW is found first, as a scale for the input pair. The feedback factor at 100 kHz follows from E1 and Rf at
+each corner, and the GBW that would bring the ripple row's bound with its margin if VDD reached OUT at 0 dB
+is that scale. The input pair's gm is 2π·GBW·Cc times a factor of the candidate grid.
 
 A candidate fixes Cc, the pair's gm/ID and L, the mirror's gm/ID and L, the second stage's L, the ratio of
 second-stage to pair current and the GBW factor. From these the sizer takes each device's finger width from
@@ -68,12 +72,16 @@ the beta-multiplier loop closes, with MB3's own drain voltage. The tail voltage,
 stage follow with OUT and IN at VREF. A candidate is refused when a device in the signal path has VDS below
 its VDSS, or when the start-up leaks more than 1% of the reference current into PBIAS.
 
+The row `supply_current_hot` holds the current at 1.2 V and 125 °C at each corner, with that corner's process
+and passives. It is read from the tables of tt and ff at 125 °C, which hold the DC quantities alone, and from
+the passives table at 125 °C, with the same DC solution.
+
 The figures come from a small-signal network of the whole TIA with the electrode, built from each device's
 gm, gmb, gds, capacitances and noise at its operating point, and solved by nodal analysis. Besides the
 reciprocal capacitances, each MOS carries the transcapacitances from its gate to its drain (cdg) and source
 (csg) that PSP reports. In saturation cdg far exceeds cgd, and without them the network read the phase
 margin 5 to 7 degrees above ngspice. Each net also carries the wiring capacitance to substrate that
-`design.wiring` gives, back-annotated from signoff's extraction of the last layout. Without it the
+`design.wiring` gives, back-annotated from signoff's extraction of a layout. Without it the
 network predicted 61.8 degrees at ff, where the extracted layout measured 53.5.
 
 | figure | how it is found |
@@ -82,17 +90,20 @@ network predicted 61.8 degrees at ff, where the extracted layout measured 53.5.
 | Zt at 10 kHz, bandwidth | V(OUT) over the electrode current, 40 points a decade from 10 kHz to 100 MHz |
 | input noise | output noise at 100 kHz by the adjoint network, over Zt at 100 kHz; RL is noiseless |
 | supply ripple | V(OUT) at 100 kHz with 1 V on VDD and the source quiet |
-| phase margin | Tian's loop gain from a voltage and a current injection between OUT and FB, 1 Hz to 10 GHz; a phase at 1 Hz more than 10° from zero refuses the candidate |
+| phase margin | Tian's loop gain from a voltage and a current injection between OUT and FB, 1 Hz to 10 GHz, with E1 and with each stability case; a phase at 1 Hz more than 10° from zero refuses the candidate |
 | GBW | the op-amp's own \|A(100 kHz)\| times 100 kHz, where A is V(OUT) over V(IN) |
 
-Candidates are walked in the order of their estimated current and evaluated at ss, ff and tt in that order.
-For each set of devices the sizer tries Cf of 0.8, 1.0, 0.6 and 1.2 pF and RZ of 8, 10, 6, 5 and 12 over gm6,
-and keeps the first candidate that meets every binding row with its margin at every corner. Among the Cf
-and RZ choices of that set of devices, one that also meets the stretch row phase_margin_e2 is preferred.
-The count of candidates looked at is bounded by `design.candidates`. A candidate that misses the noise row
-drops every candidate with the same pair, mirror and current. One that misses a row that Cf and RZ barely
-move (current, noise, ripple or loop gain) skips its remaining Cf and RZ. When the count runs out, the
-command stops with exit code 2 and names the row that came closest and the best figure it reached.
+Candidates are walked in the order of their estimated current and evaluated at ss, ss_bcs, ff and tt in that
+order. For each set of devices the sizer tries Cf of 0.8, 1.0, 0.6 and 1.2 pF, RZ of 8, 10, 6, 5 and 12 over
+gm6, and CIN at 1.5, 2 and 3 times the source capacitance that the smallest stability case lacks against
+E1 (CP in series with CL, 1.96 pF for E1 against 2.2 fF for E3). It keeps the first candidate that meets every
+binding row and every stability row with its margin at every corner. The first candidate that meets the
+binding rows alone is kept meanwhile, and is the result when the count runs out before a candidate meets the
+stability rows too. The count of candidates looked at is bounded by `design.candidates`. A candidate that
+misses the noise row drops every candidate with the same pair, mirror and current. One that misses a row that
+Cf, RZ and CIN barely move (current, noise or ripple) skips its remaining choices of them. When no candidate
+meets the binding rows, the command stops with exit code 2 and names the row that came closest and the best
+figure it reached.
 
 The wiring capacitance is found by iteration:
 1. The TIA is sized and laid out.
@@ -100,53 +111,59 @@ The wiring capacitance is found by iteration:
    goes into `design.wiring`.
 3. The TIA is sized again.
 
-For the committed design, the second sizing chose the same devices as the first, so the iteration had
-converged.
+The wiring in the specification comes from the layout of commit 5efadd7. The committed design was sized
+with it and was not iterated on its own layout, whose extraction it matches within 1° in phase margin at
+ff.
 
 ## Results
 
-The committed `designs/tia/sized.yaml` was written by `make designs` after 342 of 1500 candidates, in
-23.3 s on one core. Its predicted figures include the back-annotated wiring:
+The committed `designs/tia/sized.yaml` was written by `make designs` at commit e266fbd after 1361 of 1500
+candidates, in 35.0 s on one core, over the 30 s that the architecture budgets for one specification. Its
+predicted figures include the back-annotated wiring:
 
-| row | limit | tt | ss | ff |
+| row | limit | tt | ss | ff | ss_bcs |
+|---|---|---|---|---|---|
+| supply_current (uA, at 1.2 V) | max 60 | 29.02 | 35.26 | 26.35 | 45.73 |
+| supply_current_hot (uA, at 1.2 V and 125 °C) | max 60 | 40.72 | 35.26 | 47.6 | 45.73 |
+| transimpedance (kOhm) | 80 to 120 | 99.68 | 111.7 | 88.95 | 91.42 |
+| bandwidth (MHz) | min 1 | 2.411 | 1.882 | 3.127 | 3.008 |
+| input_noise (pA/rtHz) | max 1 | 0.6366 | 0.7574 | 0.5478 | 0.7697 |
+| phase_margin (deg) | min 55 | 75.35 | 79.63 | 70.29 | 69.02 |
+| supply_ripple (dB) | max −40 | −45.75 | −42.29 | −50.43 | −49.36 |
+| phase_margin_e2 (deg) | min 55 | 70.84 | 75.87 | 64.11 | 65.89 |
+| phase_margin_e3 (deg) | min 55 | 70.46 | 75.79 | 63.68 | 65.83 |
+| loop gain at 100 kHz | | 79.79 | 53.28 | 120.9 | 74.99 |
+| GBW (MHz) | | 21.54 | 15.78 | 29.74 | 17.94 |
+
+The design has Cc 0.75 pF, the pair at gm/ID 24 and L 4 um, the mirror at gm/ID 12 and L 4 um, the second
+stage at 1.25 times the pair's current, Cf 0.8 pF, RZ 8/gm6 and CIN 5.9 pF (three times the lack).
+
+`tests/test_sized_tia.py` simulates the committed netlist with ngspice at tt, ss and ff with E1 as the source
+(`tests/cases/tia_second_simulation.sp`). It holds each of the five figures below within 25% of the
+prediction, with dB figures compared as magnitudes. The table compares the prediction with the *schematic*
+run of `doc/tia-study.md`, which runs signoff's own benches on the same netlist at commit e266fbd. The
+schematic has no wiring, which accounts for most of the small differences in bandwidth.
+
+| figure | tt predicted / simulated | ss | ff | ss_bcs |
 |---|---|---|---|---|
-| supply_current (uA, at 1.2 V) | max 60 | 42.45 | 51.6 | 38.47 |
-| transimpedance (kOhm) | 80 to 120 | 99.83 | 112 | 89.04 |
-| bandwidth (MHz) | min 1 | 2.839 | 2.289 | 3.562 |
-| input_noise (pA/rtHz) | max 1 | 0.6821 | 0.8179 | 0.5855 |
-| phase_margin (deg) | min 55 | 67.84 | 73.74 | 61.71 |
-| supply_ripple (dB) | max −40 | −51.94 | −48.47 | −56.76 |
-| phase_margin_e2 (deg) | min 55 | 24.9 | 27.63 | 21.49 |
-| loop gain at 100 kHz | min 100 at ss | 150.3 | 103.2 | 219.8 |
-| GBW (MHz) | | 39.35 | 29.42 | 52.89 |
+| Zt at 10 kHz (kOhm) | 99.68 / 99.68 | 111.7 / 111.73 | 88.95 / 88.95 | 91.42 / 91.42 |
+| bandwidth (MHz) | 2.411 / 2.334 | 1.882 / 1.835 | 3.127 / 2.998 | 3.008 / 2.882 |
+| input noise (pA/rtHz) | 0.6366 / 0.6362 | 0.7574 / 0.7571 | 0.5478 / 0.5475 | 0.7697 / 0.7698 |
+| ripple (dB) | −45.75 / −45.74 | −42.29 / −42.18 | −50.43 / −50.45 | −49.36 / −49.40 |
+| supply current (uA) | 29.02 / 29.04 | 35.26 / 35.29 | 26.35 / 26.39 | 45.73 / 45.75 |
+| supply current at 125 °C (uA) | 40.72 / 40.88 | 35.26 / 35.29 | 47.6 / 48.25 | 45.73 / 45.75 |
 
-The stretch row phase_margin_e2 is not met. With E2 the electrode loads IN with only 0.1 pF, so the feedback
-factor and the loop's crossing frequency are higher than with E1. No candidate within the count that met
-every binding row also met it. The sizer then keeps the first candidate that meets the binding rows alone,
-and here that candidate gives up more of E2's margin than the design of the previous sizing did.
+The phase margins are measured by the loop benches, on the extracted layout in the `signoff tia` stage of the
+clean-clone `.ci/run` of commit 73ace27, and on the schematic in the *schematic* run:
 
-`tests/test_sized_tia.py` simulates the committed netlist with ngspice at each corner with E1 as the
-source (`tests/cases/tia_second_simulation.sp`). It holds each of the five figures below within 25% of the
-prediction, with dB figures compared as magnitudes. The schematic has no wiring, which accounts for most of
-the small differences in bandwidth. Its run on the committed files gave:
-
-| figure | tt predicted / simulated | ss | ff |
-|---|---|---|---|
-| Zt at 10 kHz (kOhm) | 99.83 / 99.83 | 112 / 112 | 89.04 / 89.04 |
-| bandwidth (MHz) | 2.839 / 2.799 | 2.289 / 2.261 | 3.562 / 3.506 |
-| input noise (pA/rtHz) | 0.6821 / 0.6816 | 0.8179 / 0.8178 | 0.5855 / 0.5848 |
-| ripple (dB) | −51.94 / −52.06 | −48.47 / −48.47 | −56.76 / −56.87 |
-| supply current (uA) | 42.45 / 42.47 | 51.6 / 51.64 | 38.47 / 38.51 |
-
-The phase margin is measured by the loop bench, on the extracted layout in the `signoff tia` stage of the
-clean-clone `.ci/run` of commit 5efadd7, and on the schematic by `signoff sim signoff/tia.toml loop
---schematic` at commit 6e7d544:
-
-| phase margin (deg) | tt | ss | ff | worst of 40 samples at tt |
-|---|---|---|---|---|
-| predicted, with wiring | 67.8 | 73.7 | 61.7 | |
-| extracted layout | 68.3 | 74.2 | 62.3 | 67.7 |
-| schematic, with no wiring | 75.9 | 81.1 | 70.4 | 75.6 |
+| phase margin (deg) | tt | ss | ff | ss_bcs | worst of 40 samples at tt |
+|---|---|---|---|---|---|
+| E1 predicted, with wiring | 75.4 | 79.6 | 70.3 | 69.0 | |
+| E1 extracted layout | 74.9 | 79.5 | 69.5 | 68.7 | 73.2 |
+| E1 schematic, with no wiring | 80.9 | 84.3 | 76.7 | 74.3 | 77.8 |
+| E3 predicted, with wiring | 70.5 | 75.8 | 63.7 | 65.8 | |
+| E3 extracted layout | 69.7 | 75.3 | 62.8 | 65.3 | |
+| E3 schematic, with no wiring | 77.7 | 81.8 | 72.4 | 72.5 | |
 
 ## Electrode model
 

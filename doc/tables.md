@@ -3,8 +3,8 @@
 ## Design
 
 The tables hold one finger of sg13_lv_nmos and sg13_lv_pmos, swept in ngspice with the kit's PSP models at
-three corners. `anthill-sizer tables` builds all six files into `build/tables/ihp-sg13g2/DEVICE_CORNER.npz`
-and is the only command that writes them. A device is predicted as its per-finger values times fingers and
+the three sign-off corners and at two hot pairs. `anthill-sizer tables` builds all ten files into
+`build/tables/ihp-sg13g2/DEVICE_CORNER.npz` and is the only command that writes them. A device is predicted as its per-finger values times fingers and
 multiplier, because finger width changes gm/W far more than a width scale would allow.
 
 | axis | values |
@@ -15,10 +15,17 @@ multiplier, because finger width changes gm/W far more than a width scale would 
 | VDS | 0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35 V |
 | VGS | 0 to 1.35 V in 25 mV steps |
 | corner | tt at 27 °C, ss at 125 °C, ff at −40 °C (cornerMOSlv.lib) |
+| hot pair | tt_hot, tt at 125 °C; ff_hot, ff at 125 °C |
 
 Voltages and currents are magnitudes for either polarity. One ngspice run covers one device, corner and
 finger width: the twelve lengths are twelve instances on shared sources, and the control script loops
-VSB and VDS around a VGS sweep. The 48 runs share the cores through a `concurrent.futures` executor.
+VSB and VDS around a VGS sweep. The 80 runs share the cores through a `concurrent.futures` executor.
+
+The hot pairs serve the row `supply_current_hot`, which holds the supply current at 125 °C at every corner.
+The sizer reads them only through the DC solution of the reference and the op-amp, so their files store
+id, gm, gds, vdss and vth alone, and a look-up of another quantity there stops with a KeyError. ss needs no
+hot pair, because its sign-off temperature is 125 °C. The passives table holds typ and bcs at 125 °C beside
+the three sign-off corners for the same row and for the corner ss_bcs.
 
 The sizer draws fingers of 0.15, 0.3, 0.5, 1, 2 and 5 um only (`FINGER_WIDTHS_UM` in
 `anthill_sizer/sizing/opamp.py`). The columns at 0.17 and 0.2 um serve the look-up of fingers in

@@ -2,15 +2,192 @@
 
 This study explains how the sized TIA of `designs/tia/sized.yaml` meets its rows, what extraction moves and
 where the margins lie. `doc/sizer.md` describes the circuit and the sizer, and `doc/layout.md` the
-layout. Figures come from these runs:
+layout. The sections before *Earlier designs* describe the design of commit e266fbd, sized after the corner
+crossings were added. Their figures come from these runs:
 
 | name | what was run | what it gives |
 |---|---|---|
 | *predicted* | the committed sized file, written by `make designs` and held equal to a fresh sizing by signoff's `rebuilt` check | the sizer's figures |
-| *schematic* | `signoff sim signoff/tia.toml dc ac noise psr loop --schematic` at commit 6e7d544 | each binding row at tt, ss and ff, and its twin over tt's 40 mismatch samples |
-| *extracted* | the `signoff tia` stage of the clean-clone `.ci/run` of commit 5efadd7 on 2 cores | every row at tt, ss and ff and over tt's 40 samples, on the netlist that Magic extracts with `parasitics = "rc"` |
+| *schematic* | `signoff sim signoff/tia.toml dc ac noise psr loop loop_e3 --schematic` at commit e266fbd | each binding row at tt, ss, ff and ss_bcs, and its twin over tt's 40 mismatch samples |
+| *extracted* | the `signoff tia` stage of the clean-clone `.ci/run` of commit e266fbd on 2 cores | every row at every corner and over tt's 40 samples, on the netlist that Magic extracts with `parasitics = "rc"` |
+| *crossings* | `signoff sim tests/cases/study/crossings.toml dc ac noise psr loop loop_e3 powerup vref --samples 0` at commit e266fbd, at the four sign-off corners and the six crossings of that file | the extracted TIA at each crossing |
+| *crossings before* | the same benches at commit 875b5b7, with the same crossings in a scratch configuration and a scratch E3 loop bench like `benches/loop_e3.sp` | the extracted TIA before the mend |
+| *CIN sweep* | at commit 875b5b7, `signoff sim` of the loop, ac, noise and psr benches with E1, E2 and E3, on the schematic and on signoff's extracted netlist, each with a cap_cmim of 0 to 3 pF added from IN to VREF (and, to compare, to VSS) in a scratch copy | the input capacitor's effect on the design before the mend |
 
 ## Rows on the schematic and after extraction
+
+Each binding row is judged at the four corners of `signoff/tia.toml` and, as its `_mismatch` twin, in each
+of 40 mismatch samples at tt. ss_bcs is the project's own corner, ss MOS with bcs passives at 125 °C. The
+table gives each corner's figure and the worst of the 40 samples:
+
+| row | limit | schematic: tt / ss / ff / ss_bcs / 40 samples | extracted: tt / ss / ff / ss_bcs / 40 samples |
+|---|---|---|---|
+| supply current at 1.2 V (uA) | max 60 | 29.04 / 35.29 / 26.39 / 45.75 / 31.06 | 28.81 / 35.04 / 26.16 / 45.37 / 30.78 |
+| supply current at 1.2 V and 125 °C (uA) | max 60 | 40.88 / 35.29 / 48.25 / 45.75 / 43.21 | 40.57 / 35.04 / 47.84 / 45.37 / 42.61 |
+| transimpedance at 10 kHz (kOhm) | 80 to 120 | 99.68 / 111.73 / 88.95 / 91.42 / 99.28 | 99.74 / 111.79 / 89.02 / 91.48 / 99.17 |
+| bandwidth (MHz) | min 1 | 2.334 / 1.835 / 2.998 / 2.882 / 2.311 | 2.415 / 1.884 / 3.131 / 3.012 / 2.386 |
+| input noise at 100 kHz (pA/rtHz) | max 1 | 0.636 / 0.757 / 0.547 / 0.770 / 0.654 | 0.639 / 0.761 / 0.550 / 0.773 / 0.649 |
+| phase margin (deg) | min 55 | 80.87 / 84.35 / 76.68 / 74.27 / 77.81 | 74.86 / 79.45 / 69.46 / 68.68 / 73.21 |
+| supply ripple at 100 kHz (dB) | max −40 | −45.74 / −42.18 / −50.45 / −49.40 / −44.42 | −50.89 / −45.46 / −58.75 / −54.59 / −49.65 |
+
+Every binding row is met after extraction at every corner and in every sample, and so are the four power-up
+rows (current ratio 0.99989 to 1, V(OUT) within 0.001 mV). The stretch rows after extraction:
+
+| stretch row | limit | extracted |
+|---|---|---|
+| offset sigma | 3 mV | 0.347 mV over 40 samples |
+| output swing | at least 0.8 V | 0.894 V at ss_bcs, its worst corner |
+| area | at most 20,000 um² | 31,239 um²: not met |
+| digital disturbance | at most 1 mV | 0.037 mV at ff, its worst corner |
+| phase margin with E2 | at least 55° | 63.16° at ff, its worst corner |
+| phase margin with E3 (own row) | at least 55° | 62.79° at ff, its worst corner |
+
+Extraction lowers the phase margin with E1 by 5 to 7° and improves the ripple by 3 to 8 dB. The other
+binding rows move by less than 5%.
+
+## Corner crossings
+
+The sign-off corners pair hot with high passives and cold with low ones. The crossings of their ranges
+were run on the extracted TIA before and after the mend below. Each cell gives the figure at that crossing,
+with the supply current at 1.2 V as its row states:
+
+| crossing | process, VDD, temp, passives | supply current (uA) | Zt (kOhm) | bandwidth (MHz) | noise (pA/rtHz) | PM with E1 / E2 / E3 (deg) | ripple (dB) |
+|---|---|---|---|---|---|---|---|
+| ss_cold, before | ss, 1.08 V, −40 °C, wcs | 27.81 | 108.8 | 2.347 | 0.603 | 72.2 / 28.9 / 25.6 | −52.63 |
+| ss_cold, after | | 19.12 | 108.7 | 1.988 | 0.573 | 77.1 / 72.9 / 72.6 | −44.51 |
+| ff_hot_low, before | ff, 1.08 V, 125 °C, bcs | **69.43** | 91.70 | 3.534 | 0.825 | 65.4 / 28.2 / 24.7 | −63.53 |
+| ff_hot_low, after | | 47.84 | 91.53 | 2.989 | 0.755 | 70.5 / 66.6 / 66.4 | −54.44 |
+| ss_bcs, before | ss, 1.08 V, 125 °C, bcs | **65.98** | 91.69 | 3.557 | 0.850 | 65.2 / 30.7 / 27.3 | −72.81 |
+| ss_bcs, after | | 45.37 | 91.48 | 3.012 | 0.773 | 68.7 / 65.4 / 65.3 | −54.59 |
+| ff_wcs, before | ff, 1.32 V, −40 °C, wcs | 29.84 | 108.9 | 2.320 | 0.566 | 66.9 / 20.0 / 16.8 | −58.86 |
+| ff_wcs, after | | 20.61 | 108.8 | 1.951 | 0.538 | 80.1 / 71.6 / 71.0 | −47.91 |
+| sf, before | sf, 1.2 V, 27 °C, typ | 42.10 | 99.90 | 2.837 | 0.687 | 68.5 / 25.9 / 22.6 | −63.81 |
+| sf, after | | 28.97 | 99.76 | 2.413 | 0.641 | 75.0 / 70.1 / 69.7 | −50.63 |
+| fs, before | fs, 1.2 V, 27 °C, typ | 41.66 | 99.89 | 2.843 | 0.683 | 68.2 / 26.2 / 22.9 | −66.81 |
+| fs, after | | 28.65 | 99.73 | 2.416 | 0.638 | 74.7 / 70.0 / 69.7 | −51.14 |
+| tt_hot, before | tt, 1.2 V, 125 °C, typ | 58.97 | 101.9 | 2.799 | 0.816 | 70.0 / 25.8 / 22.2 | −63.52 |
+| tt_hot, after | | 40.57 | 101.7 | 2.331 | 0.749 | 76.4 / 71.8 / 71.6 | −50.21 |
+
+Before the mend the supply current missed its 60 uA at the two crossings that are hot with bcs passives,
+and every other binding row was met at every crossing. After it every binding row and every power-up row is
+met at every crossing, and the margins with E2 and E3 hold 55° everywhere. The worst crossing for the ripple
+is now ss_cold, at −44.51 dB. The cases where a row missed are kept in `signoff/tia.toml`: the own corner
+ss_bcs, at which every row runs, and the row `supply_current_hot` with `at = {vdd = 1.2, temp = 125}` and its
+twin over 40 samples at tt and 125 °C. At the ff corner that row is ff_hot_low's supply current, because the
+row is held at 1.2 V in any case. The other crossings stay in `tests/cases/study/crossings.toml`, which
+signoff does not run.
+
+## Supply current at 125 °C
+
+The constant-gm reference sets a current of about n·UT·ln(4)/RB, with MB2 near weak inversion. Its
+current rises with temperature and as RB falls, and every op-amp current is a copy of it. The sign-off
+corners pair 125 °C with wcs passives, so the two effects cancel at ss. With bcs passives at 125 °C, RB is
+59.5 kOhm against 72.7 kOhm (the passives table), and the design of commit 875b5b7 drew 69.4 uA at ff and
+66.0 uA at ss_bcs. The review of commit 1546307 found 72 of 300 mismatch samples at tt and 125 °C over 60 uA.
+
+The mend is in the sizer, so that the method covers the crossings and not only this design:
+- The specification sizes at ss_bcs as a fourth corner, with every row.
+- The row `supply_current_hot` is held at 125 °C and 1.2 V at each corner, with the process and passives of
+  that corner, as signoff's `at` runs it. The sizer reads it from DC look-ups in tables of tt and ff at
+  125 °C, which hold the DC quantities alone (`doc/tables.md`), and from the passives at 125 °C.
+- The loop-gain aid of design review DR5 is left out of the specification. The ripple row is sized as a
+  row at every corner. The sizer predicts the schematic's ripple within 0.2 dB (−42.29 against −42.18 dB at
+  ss), and the aid alone excluded every design that held the supply current at the hot crossings with
+  its margin.
+
+The sizer's prediction of the hot row agreed with the extracted TIA of commit 875b5b7 within 1.5%: 69.58 uA
+predicted against 69.43 uA at ff and 125 °C, 66.92 against 65.98 uA at ss_bcs and 59.55 against 58.97 uA at
+tt and 125 °C.
+
+The re-sized design draws 28.8 uA at tt and 47.8 uA at its worst crossing, where the earlier one drew
+41.9 uA and 69.4 uA. The input pair runs at gm/ID 24 with L 4 um, the mirror at gm/ID 12 with L 4 um, and the
+second stage at 1.25 times the pair's current. The noise row is met by the larger pair and the longer mirror:
+0.773 pA/rtHz at ss_bcs against the earlier 0.850 pA/rtHz.
+
+## Stability with the small electrodes
+
+E2 and E3 load IN with 0.1 pF and 2.2 fF, against about 2 pF for E1, so the feedback factor at high
+frequency is about twice E1's and the loop crosses higher. Before the mend E2 read 20 to 31° and E3 17 to
+27° over the crossings (*crossings before*). `benches/loop_e3.sp` measures E3 as loop.sp measures E1 and
+E2, and its stretch row `phase_margin_e3` is the project's own.
+
+CIN, a cap_cmim from IN to VREF, makes the source capacitance at high frequency nearly the same for every
+case. The *CIN sweep* on the design of commit 875b5b7 gave, after extraction, the least margin over tt, ss
+and ff:
+
+| CIN | E1 (deg) | E2 (deg) | E3 (deg) | noise at ss (pA/rtHz) | \|T(100 kHz)\| at ss |
+|---|---|---|---|---|---|
+| none | 62.3 | 23.3 | 20.3 | 0.821 | 102.9 |
+| 1.5 pF | 66.5 | 53.1 | 51.7 | 0.828 | 101.3 |
+| 2 pF | 66.4 | 57.9 | 57.0 | 0.830 | 100.7 |
+| 2.5 pF | 65.9 | 60.8 | 60.1 | 0.833 | 100.2 |
+| 3 pF | 65.3 | 62.2 | 61.8 | 0.835 | 99.6 |
+
+CIN to VSS gave the same figures in these benches, because VREF is an ideal source in each. With a ripple
+on VSS, the schematic at tt read −35.3 dB at OUT with 2 pF to VREF against −16.9 dB with 2 pF to VSS, so the
+bottom plate goes to VREF. CIN costs little noise at 100 kHz, where ωCIN is small against E1's admittance,
+but it raises the input noise at 1 MHz (0.735 to 0.894 pA/rtHz at tt with 2.5 pF).
+
+The sizer now sizes CIN from the source capacitance. It takes the high-frequency capacitance that the
+smallest stability case lacks against E1, CP in series with CL (1.96 pF here), and tries 1.5, 2 and 3 times
+it. The re-sized design has less current in its second stage, so the lowest-current candidate that holds
+E2 and E3 with the sizer's 8° margin needed 3 times, CIN = 5.9 pF. After extraction E1, E2 and E3 hold 68.7°,
+63.2° and 62.8° at their worst corners, and every gain margin is at least 18.4 dB.
+
+The cost is area. CIN is a 62.5 um square on the passives' shelf, and the TIA's bounding box grows from
+18,390 um² to 31,239 um², over the 20,000 um² of the area stretch row (`misses:stretch:tia:area`).
+
+## What VREF must meet
+
+VREF is an ideal source in every bench, and it reaches OUT with the noise gain 1 + Zf/Zs of the source.
+`benches/vref.sp` prints that gain and the room that the noise and ripple rows leave for VREF: the largest
+white noise density on VREF that keeps the input noise at 1 pA/rtHz, adding as power, and the largest
+VREF ripple, relative to VDD's, that keeps the ripple at −40 dB, adding in magnitude whatever the phase.
+
+| corner | VREF to OUT at 10 kHz (dB) | at 100 kHz (dB) | VREF noise room (nV/rtHz) | VREF ripple room relative to VDD's (dB) |
+|---|---|---|---|---|
+| tt | 2.37 | 9.08 | 27.0 | −52.0 |
+| ss | 2.71 | 9.74 | 23.6 | −56.4 |
+| ff | 2.07 | 8.44 | 28.1 | −49.5 |
+| ss_bcs | 2.15 | 8.58 | 21.6 | −50.4 |
+| ss_cold | 2.62 | 9.59 | 29.5 | −57.4 |
+| ff_hot_low | 2.15 | 8.59 | 22.3 | −50.4 |
+| tt_hot | 2.43 | 9.19 | 23.4 | −52.4 |
+
+VREF must therefore carry less than 21.6 nV/rtHz at 100 kHz and ripple at least 57.4 dB below VDD's at
+100 kHz. A VDD/2 divider alone, with its ripple 6 dB below VDD's, misses by about 51 dB. A hand calculation
+at tt gives the gain at 100 kHz from Rf (100.0 kOhm), Cf (0.80 pF) and E1's elements: 1 + Zf/Zs =
+2.781 + j0.580, 9.07 dB at 11.8°, against 9.08 dB at 11.9° from the bench. Before the mend the same figures
+were checked by putting the room's noise on VREF as a resistor's thermal noise, which read 0.9994 to 0.9999
+pA/rtHz, and by driving VREF in phase with VDD at the largest ratio that the ripple row allowed in phase, which read
+−39.99 to −40.01 dB.
+
+## Noise budget at 100 kHz
+
+The input-referred noise adds as powers over its sources. The predicted share of each group
+(`predicted.noise_budget` in the sized file), in pA/rtHz:
+
+| source | tt | ss | ff | ss_bcs |
+|---|---|---|---|---|
+| Rf thermal | 0.408 | 0.444 | 0.381 | 0.491 |
+| input pair thermal | 0.320 | 0.393 | 0.262 | 0.377 |
+| input pair flicker | 0.099 | 0.122 | 0.082 | 0.131 |
+| mirror thermal | 0.318 | 0.402 | 0.252 | 0.377 |
+| mirror flicker | 0.145 | 0.185 | 0.116 | 0.192 |
+| all other devices | 0.071 | 0.105 | 0.052 | 0.117 |
+| total | 0.637 | 0.758 | 0.548 | 0.770 |
+
+Rf sets the floor, highest at ss_bcs, where bcs passives at 125 °C give 0.491 pA/rtHz. The mirror at L 4 um
+brings its flicker share at ss down to 0.185 pA/rtHz from the earlier design's 0.336 pA/rtHz at L 2 um.
+
+## Earlier designs
+
+The sections below describe the design of commit 5efadd7 and earlier, before the crossings. Their figures
+are that design's and come from the runs they name, with these: *predicted* is that commit's sized file,
+*schematic* the schematic run at commit 6e7d544, and *extracted* the `signoff tia` stage of the clean-clone
+`.ci/run` of commit 5efadd7 on 2 cores.
+
+### Rows on the schematic and after extraction
 
 Each binding row is judged at the three corners and, as its `_mismatch` twin, in each of 40 mismatch
 samples at tt. The table gives each corner's figure and the worst of the 40 samples:
@@ -41,7 +218,7 @@ extracted netlist. Extraction lowers the phase margin by 7 to 8° at every corne
 ripple by 7 to 13 dB, for the reason given under *Supply ripple after extraction*. The other binding rows
 move by less than 3%.
 
-## Phase margin after extraction: the attempts
+### Phase margin after extraction: the attempts
 
 The phase-margin row is the one that extraction threatened:
 
@@ -60,7 +237,7 @@ The cost is the stretch row with E2. The re-sized design keeps its E1 margin wit
 smaller Cf (0.6 pF) and RZ = 8/gm6, and its margin with E2 falls from 34–38° (old design, extracted) to
 23–28°.
 
-## Power-up
+### Power-up
 
 `benches/powerup.sp` ramps VDD from 0 V with every node at 0 V (`uic`), in 1 us and in 100 us. VREF and the
 electrode's far end follow VDD/2. It compares the supply current and V(OUT) 50 us after each ramp ends
@@ -93,7 +270,7 @@ load or not. In every failing copy the operating point of the steady copy was on
 caught a bias stuck off after power-up, not a circuit without an operating point. The 2 MOhm load lowers
 that operating point by about a quarter (42.5 to 32.4 uA at tt).
 
-## Noise budget at 100 kHz
+### Noise budget at 100 kHz
 
 The input-referred noise adds as powers over its sources. The predicted share of each group
 (`predicted.noise_budget` in the sized file), in pA/rtHz:
@@ -117,7 +294,7 @@ and M4 run at gm/ID 14 (10.4 at ss) against the pair's 21 (14.9 at ss). The mirr
 the phase margin after extraction, raises its flicker share at ss from 0.205 pA/rtHz (at L 4 um, in the
 design of commit 6694041) to 0.336 pA/rtHz.
 
-## Ripple budget and how the loop gain meets it
+### Ripple budget and how the loop gain meets it
 
 Supply ripple reaches OUT through the second stage. Above the dominant pole, CC holds N2 to OUT, and M6 acts
 as a diode from VDD. The loop then divides the ripple by |1 + T|. Design review DR5 asks for
@@ -139,7 +316,7 @@ The DC gain limits |A(100 kHz)| at ss as much as the GBW does. The LV NMOS reach
 L 10 um (design review S4.2), so the sink M7, the tail M5 and the reference run at L 10 um, and the pair at
 L 4 um.
 
-## Supply ripple after extraction
+### Supply ripple after extraction
 
 The extracted TIA reads 6.7 dB (ss) to 13.1 dB (tt) less ripple at 100 kHz than the schematic. The cause is
 wiring capacitance between the summing node IN and the first-stage nodes N1 and N2, not capacitance on N2
@@ -185,7 +362,7 @@ tt is 0.60 dB on the schematic and 2.54 dB extracted. The row does not rely on i
 couplings the extracted TIA reads −47.95 dB at ss, 7.95 dB inside the limit. A layout that moves the IN
 track away from N1 and N2 would lose the gain and the spread together.
 
-## Input common-mode headroom at ss
+### Input common-mode headroom at ss
 
 VREF is VDD/2, 0.54 V at ss. The operating point at ss (`operating_point.ss` in the sized file):
 
@@ -199,7 +376,7 @@ With VGS held, VREF could fall to about 0.456 V before the tail leaves saturatio
 before the pair does. The reference sits 84 mV above the low end and 158 mV below the high end at ss. An NMOS
 pair suits this. A PMOS pair would put its tail at VREF plus its VSG, above 1.0 V, under a 1.08 V supply.
 
-## Phase-margin plan
+### Phase-margin plan
 
 The op-amp is compensated by CC = 0.5 pF (18.2 um square cap_cmim) from N2 to OUT, through RZ = 8/gm6
 (rppd, 19.15 um in three segments). RZ moves the Miller zero into the left half plane, near the second
@@ -231,7 +408,7 @@ E2 loads IN with only 0.1 pF, against 2 pF for E1, so the feedback factor at hig
 loop crosses near 35 MHz instead of 13 MHz. The margin with E2 is a stretch row and is not met
 (design review B5.4).
 
-## Miller against indirect compensation
+### Miller against indirect compensation
 
 This comparison was run on the Miller design of commit 6694041, kept as `tests/cases/study/tia_miller.spice`.
 Its figures are that design's and not the current one's.
