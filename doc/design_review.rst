@@ -115,7 +115,8 @@ Findings
      - The aggressor transient from power-up costs about 9 min a corner.
      - major
      - The transient starts from ``.op``, lasts 2 us and saves V(OUT) and V(VDD) only.
-     - ``aggressor_seconds`` in the CI run: 146.6, 157.0 and 147.1 s at tt, ss and ff; ``tests/test_elapsed.py``.
+     - ``aggressor_seconds`` in the CI run: 47.0, 43.8, 50.7 and 48.3 s at tt, ss, ff and ss_bcs;
+       ``tests/test_elapsed.py``.
    * - DR12
      - A layout fault's patch would be judged on the copied, unpatched GDS.
      - critical
@@ -130,7 +131,7 @@ Findings
      - Dummies with terminals on different nets stay in LVS as extra devices.
      - major
      - Every dummy has all its terminals on one net.
-     - signoff's lvs in the CI run: "tia: 19 devices and 6 ports match".
+     - signoff's lvs in the CI run: "tia: 20 devices and 6 ports match".
    * - DR15
      - The layout and the netlist could put a MIM's plates on opposite nets.
      - major

@@ -39,11 +39,12 @@ the ripple row held without them (`doc/tia-study.md`, *Supply ripple after extra
 ## Sign-off
 
 `signoff run signoff/tia.toml` checks `tia` beside the primitive cells, with `parasitics = "rc"`. The
-`signoff tia` stage of the clean-clone `.ci/run` of commit 5efadd7 printed:
-- drc: 23 of 23 cells pass, `tia` with no violation.
-- lvs: `tia: 19 devices and 6 ports match`.
-- pex: `tia: 1054 fF and 854 resistors of wiring`.
-- Area: 18,390 um², under the stretch limit of 20,000 um².
+`signoff tia` stage of the clean-clone `.ci/run` of commit 73ace27 printed:
+- drc: 24 of 24 cells pass, `tia` with no violation.
+- lvs: `tia: 20 devices and 6 ports match`.
+- pex: `tia: 1087 fF and 951 resistors of wiring`.
+- Area: 31,239 um², over the stretch limit of 20,000 um² (`misses:stretch:tia:area`). CIN, a 62.5 um square,
+  sets the height of the upper shelf, and much of the shelf beside it is empty.
 
 ## LEF
 

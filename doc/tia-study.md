@@ -38,7 +38,7 @@ rows (current ratio 0.99989 to 1, V(OUT) within 0.001 mV). The stretch rows afte
 | offset sigma | 3 mV | 0.347 mV over 40 samples |
 | output swing | at least 0.8 V | 0.894 V at ss_bcs, its worst corner |
 | area | at most 20,000 um² | 31,239 um²: not met |
-| digital disturbance | at most 1 mV | 0.037 mV at ff, its worst corner |
+| digital disturbance | at most 1 mV | 0.037 mV at ff, its worst corner; the transient took 47.0, 43.8, 50.7 and 48.3 s at tt, ss, ff and ss_bcs |
 | phase margin with E2 | at least 55° | 63.16° at ff, its worst corner |
 | phase margin with E3 (own row) | at least 55° | 62.79° at ff, its worst corner |
 
