@@ -25,7 +25,7 @@ stage = start=$$SECONDS; echo "== stage $(1)"; rc=0; $(2) || rc=$$?; \
 	echo "== stage $(1): $$((SECONDS - start)) s on $$(nproc) cores, exit $$rc"; [ $$rc -eq 0 ]
 
 .PHONY: all venv tables predict-check size views designs netlist study gds check-guard-ring lef primitives signoff \
-	unit crosscheck test clean
+	bench-sizer unit crosscheck test clean
 
 all: tables size views primitives signoff
 
@@ -125,6 +125,16 @@ signoff_run = signoff run signoff/$(1).toml > $(BUILD)/signoff/$(1).txt 2>&1 || 
 signoff: tables size views gds lef primitives
 	@mkdir -p $(BUILD)/signoff
 	@status=0; $(foreach config,$(CONFIGS),$(call signoff_run,$(config))) exit $$status
+
+# the sizer's time on each specification of its family, one after another; run it on one core with taskset
+bench-sizer: tables
+	@mkdir -p $(BUILD)/bench
+	@$(PYTHON) -c 'import yaml; print("\n".join(entry["spec"] for entry in yaml.safe_load(open("tests/cases/specs/family.yaml"))["family"]))' \
+		| while read spec; do \
+			name=$$(basename $$spec .yaml); \
+			$(SIZER) size $$spec -o $(BUILD)/bench/$$name.yaml > $(BUILD)/bench/$$name.txt 2>&1 || true; \
+			echo "$$name: $$(tail -n 1 $(BUILD)/bench/$$name.txt | cut -c1-160)"; \
+		done
 
 unit: | $(VENV_READY)
 	$(PYTHON) -m pytest -q -m "not built"

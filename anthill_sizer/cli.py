@@ -38,7 +38,10 @@ def command_size(args) -> int:
     specification = spec.load(Path(args.spec))
     if specification.kit != args.kit:
         raise UsageError(f"{args.spec}: kit: expected {args.kit}, as --kit gives, got {specification.kit}")
-    result = tia.size(specification, Path(args.tables))
+    try:
+        result = tia.size(specification, Path(args.tables), thin=args.thin)
+    except tia.SizingError as error:
+        raise tia.SizingError(f"{error}; stopped after {time.monotonic() - start:.1f} s") from None
     content = tia.document(specification, result)
     written = tia.write(Path(args.output), specification, content)
     corners = specification.size_at
@@ -48,6 +51,8 @@ def command_size(args) -> int:
             continue
         bounds = " ".join(f"{side} {entry[side]:g}" for side in ("min", "max") if side in entry) or "-"
         print(f"{row:<18} {bounds + ' ' + entry['unit']:>16} " + " ".join(f"{entry[name]:>9.4g}" for name in corners))
+    if result["thin"]:
+        print(f"size: thin on {', '.join(result['thin'])}: every limit is met, not every margin")
     print(f"size: {written}, {result['evaluated']} of {specification.candidates} candidates, "
           f"{time.monotonic() - start:.1f} s")
     return 0
@@ -91,6 +96,8 @@ def parser() -> argparse.ArgumentParser:
     size = commands.add_parser("size", help="size a block from its specification")
     size.add_argument("spec", help="the YAML specification, as specs/tia.yaml")
     size.add_argument("-o", "--output", default="designs/tia/sized.yaml")
+    size.add_argument("--thin", action="store_true",
+                      help="where no candidate meets every margin, write one that meets every limit")
 
     views = commands.add_parser("views", help="xschem schematics and the netlist from a sized file")
     views.add_argument("sized", help="the sized file, as designs/tia/sized.yaml")

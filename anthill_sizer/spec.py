@@ -64,7 +64,7 @@ class Spec:
     path: Path
     block: str
     kit: str
-    electrode_cases: Path
+    electrode_cases: tuple
     electrode: str
     stability: tuple
     load_f: float
@@ -78,6 +78,10 @@ class Spec:
     loop_gain_corner: str = None
     margins: dict = field(default_factory=dict)
     wiring: dict = field(default_factory=dict)
+
+    def margin(self, row: str, bound: float) -> float:
+        """The margin of a row at one of its bounds, in the row's unit."""
+        return self.margins[row].at(bound) if row in self.margins else 0.0
 
 
 class Reader:
@@ -125,7 +129,10 @@ def load(path) -> Spec:
     reader = Reader(path)
     data = files.read_yaml(path, SpecError, "specification file")
     data = reader.table(data, "(top)")
-    reader.known(data, "", ("block", "kit", "electrode", "load", "vref", "corners", "size_at", "rows", "design"))
+    reader.known(data, "", ("block", "kit", "reason", "electrode", "load", "vref", "corners", "size_at", "rows",
+                            "design"))
+    if "reason" in data:
+        reader.word(data["reason"], "reason")
 
     block = reader.word(reader.take(data, "", "block"), "block")
     kit_name = reader.word(reader.take(data, "", "kit"), "kit")
@@ -136,7 +143,11 @@ def load(path) -> Spec:
 
     electrode = reader.table(reader.take(data, "", "electrode"), "electrode")
     reader.known(electrode, "electrode", ("cases", "case", "stability"))
-    cases = Path(reader.word(reader.take(electrode, "electrode", "cases"), "electrode.cases"))
+    given = reader.take(electrode, "electrode", "cases")
+    listed = given if isinstance(given, list) else [given]
+    if not listed:
+        reader.fail("electrode.cases", "a case file or a list of them", given)
+    cases = tuple(Path(reader.word(name, "electrode.cases")) for name in listed)
     case = reader.word(reader.take(electrode, "electrode", "case"), "electrode.case")
     given = reader.take(electrode, "electrode", "stability")
     listed = given if isinstance(given, list) else [given]
@@ -195,16 +206,7 @@ def load(path) -> Spec:
     for name, text in reader.table(reader.take(design, "design", "margins"), "design.margins").items():
         if name not in rows:
             reader.fail(f"design.margins.{name}", f"the name of a row ({', '.join(rows)})", name)
-        key, limit = f"design.margins.{name}", rows[name]
-        margin = reader.quantity(text, key, limit.unit, positive=False, prefixed=False)
-        if margin < 0:
-            reader.fail(key, f"a margin of zero or more {limit.unit}", text)
-        if limit.minimum is not None and limit.maximum is not None and not 2 * margin < limit.maximum - limit.minimum:
-            reader.fail(key, f"a margin under half the span from min to max, {limit.maximum - limit.minimum:g} "
-                        f"{limit.unit}", text)
-        if limit.minimum is None and limit.unit not in SIGNED_UNITS and not margin < limit.maximum:
-            reader.fail(key, f"a margin under the row's max, {limit.maximum:g} {limit.unit}", text)
-        margins[name] = margin
+        margins[name] = margin(reader, f"design.margins.{name}", rows[name], text)
 
     wiring = {}
     for net, text in reader.table(design.get("wiring", {}), "design.wiring").items():
@@ -217,6 +219,46 @@ def load(path) -> Spec:
                 load_f=load_f, vref_ratio=float(vref), corners=corners, size_at=tuple(size_at), rows=rows,
                 feedback_ohm=feedback, candidates=candidates, loop_gain_min=loop_min,
                 loop_gain_corner=loop_corner, margins=margins, wiring=wiring)
+
+
+@dataclass(frozen=True)
+class Margin:
+    """How far inside a limit the sizer keeps its prediction: a fixed amount in the row's unit, or a
+    fraction of the limit's own value at each bound."""
+    amount: float = 0.0
+    fraction: float = None
+
+    def at(self, bound: float) -> float:
+        return self.fraction * abs(bound) if self.fraction is not None else self.amount
+
+    def __str__(self) -> str:
+        return f"{self.fraction * 100:g}%" if self.fraction is not None else f"{self.amount:g}"
+
+
+def margin(reader: Reader, key: str, limit: Row, text) -> Margin:
+    """A margin in the row's unit, or in percent of the limit ("8 %" or "8%"), which keeps it in scale
+    with the row's own limit."""
+    if isinstance(text, str) and text.strip().endswith("%"):
+        number = text.strip()[:-1].strip()
+        try:
+            percent = float(number)
+        except ValueError:
+            reader.fail(key, "a margin in the row's unit or in percent of its limit", text)
+        if not 0 <= percent < 50:
+            reader.fail(key, "a percentage of zero or more and under 50", text)
+        found = Margin(fraction=percent / 100)
+    else:
+        amount = reader.quantity(text, key, limit.unit, positive=False, prefixed=False)
+        if amount < 0:
+            reader.fail(key, f"a margin of zero or more {limit.unit}", text)
+        found = Margin(amount=amount)
+    if limit.minimum is not None and limit.maximum is not None and \
+            not limit.minimum + found.at(limit.minimum) < limit.maximum - found.at(limit.maximum):
+        reader.fail(key, f"margins that leave room between min and max, {limit.minimum:g} to {limit.maximum:g} "
+                    f"{limit.unit}", text)
+    if limit.minimum is None and limit.unit not in SIGNED_UNITS and not found.at(limit.maximum) < limit.maximum:
+        reader.fail(key, f"a margin under the row's max, {limit.maximum:g} {limit.unit}", text)
+    return found
 
 
 def row(reader: Reader, key: str, name: str, given: dict) -> Row:

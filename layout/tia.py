@@ -152,6 +152,9 @@ def single(layout: db.Layout, cell: xschem.Cell, device: xschem.Device, nets: di
     ports = {port: nets[terminal] for port, terminal in TERMINALS[device.kind].items()}
     copies = device.sizes["m"]
     pitch = primitive.bbox().width() + DEVICE_GAP
+    # each copy of a MIM carries its own plate stack on its left
+    if device.kind == "capacitor":
+        pitch += PLATE_STACK + PLATE_STACK_GAP
     return [Part(name=name if copies == 1 else f"{name}_{copy}", kind=device.kind, cell=primitive, nets=ports,
                  offset=db.Trans(copy * pitch, 0)) for copy in range(copies)]
 

@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-from anthill_sizer import electrode, ngspice, spec
+from anthill_sizer import ngspice, spec
 from anthill_sizer import kit as kits
+from anthill_sizer.sizing import tia
 from anthill_sizer.views import netlist
 
 SIZED = Path("designs/tia/sized.yaml")
@@ -32,7 +33,7 @@ def listed() -> set:
 
 def simulate(corner: str) -> dict:
     specification = spec.load(SPEC)
-    case = electrode.load(specification.electrode_cases)[specification.electrode]
+    case = tia.load_sources(specification)[specification.electrode]
     chosen = specification.corners[corner]
     supply = specification.rows["supply_current"].vdd
     models = kits.kit_folder(specification.kit) / kits.KITS[specification.kit].models

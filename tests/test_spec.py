@@ -179,7 +179,7 @@ def test_missing_top_level_key(tmp_path, capsys, key):
     (("design", "margins", "gain"), "1 dB", "design.margins.gain", ["name of a row"]),
     (("design", "margins", "input_noise"), "-0.1 pA/rtHz", "design.margins.input_noise", ["zero or more"]),
     (("design", "margins", "input_noise"), "1 pA/rtHz", "design.margins.input_noise", ["under the row's max"]),
-    (("design", "margins", "transimpedance"), "20 kOhm", "design.margins.transimpedance", ["half the span"]),
+    (("design", "margins", "transimpedance"), "20 kOhm", "design.margins.transimpedance", ["leave room between min and max"]),
     (("design", "loop_gain_100k"), "100", "design.loop_gain_100k", ["a mapping"]),
     (("electrode", "stability"), [], "electrode.stability", ["a case name"]),
     (("electrode", "stability"), ["E2", "E9"], "electrode.stability", ["'E9'"]),
@@ -202,11 +202,11 @@ def test_bad_input_stops_size(tmp_path, capsys, where, value, key, words):
 
 def test_margins_just_inside_their_limits_are_accepted(tmp_path):
     path = edited(tmp_path, ("design", "margins", "input_noise"), "0.99 pA/rtHz")
-    assert spec.load(path).margins["input_noise"] == 0.99
+    assert spec.load(path).margins["input_noise"].amount == 0.99
     path = edited(tmp_path, ("design", "margins", "transimpedance"), "19.9 kOhm")
-    assert spec.load(path).margins["transimpedance"] == 19.9
+    assert spec.load(path).margins["transimpedance"].amount == 19.9
     path = edited(tmp_path, ("design", "margins", "phase_margin"), "0 deg")
-    assert spec.load(path).margins["phase_margin"] == 0
+    assert spec.load(path).margins["phase_margin"].amount == 0
 
 
 # limits and margins
@@ -239,7 +239,7 @@ def test_limit_met_exactly_and_just_past(loaded, name, bound, outward):
     ("transimpedance", 120.0, 1),
 ])
 def test_margin_met_exactly_and_just_past(loaded, name, bound, outward):
-    tightened = bound - outward * loaded.margins[name]
+    tightened = bound - outward * loaded.margin(name, bound)
     assert tia.meets(loaded, name, tightened)
     assert tia.meets(loaded, name, just_past(tightened, -outward))
     assert not tia.meets(loaded, name, just_past(tightened, outward))
@@ -273,7 +273,7 @@ def test_worst_row_in_every_order(loaded):
                "pm_deg": 70.0, "ripple_100k_db": -50.0, "loop_100k": 1000.0}
     found = {"tt": dict(passing), "ss": dict(passing, pm_deg=58.0), "ff": dict(passing, bw_mhz=1.35),
              "ss_bcs": dict(passing, idd_hot_ua=54.0)}
-    slack = (58.0 - 55.0 - loaded.margins["phase_margin"]) / 55.0
+    slack = (58.0 - 55.0 - loaded.margin("phase_margin", 55.0)) / 55.0
     for order in orders(found):
         assert tia.worst_row(loaded, order) == ("phase_margin", "ss", 58.0)
         assert tia.worst_slack(loaded, order) == pytest.approx(slack)
@@ -295,3 +295,27 @@ def test_loop_gain_aid_is_held_only_where_given(tmp_path, loaded):
 def test_stability_cases_read_as_a_list_or_one_name(tmp_path, loaded):
     assert loaded.stability == ("E2", "E3")
     assert spec.load(edited(tmp_path, ("electrode", "stability"), "E2")).stability == ("E2",)
+
+
+# margins in percent of the limit
+
+def test_percent_margins_scale_with_each_bound(loaded):
+    assert loaded.margins["supply_current"].fraction == pytest.approx(0.08)
+    assert loaded.margin("supply_current", 60.0) == pytest.approx(4.8)
+    assert loaded.margin("transimpedance", 80.0) == pytest.approx(4.0)
+    assert loaded.margin("transimpedance", 120.0) == pytest.approx(6.0)
+    assert tia.meets(loaded, "transimpedance", 84.0) and not tia.meets(loaded, "transimpedance", 83.99)
+    assert tia.meets(loaded, "transimpedance", 114.0) and not tia.meets(loaded, "transimpedance", 114.01)
+    assert tia.meets(loaded, "supply_current", 55.2) and not tia.meets(loaded, "supply_current", 55.21)
+
+
+@pytest.mark.parametrize("text, words", [("50%", ["under 50"]), ("-1%", ["zero or more"]), ("eight %", ["percent"]),
+                                         ("%", ["percent"])])
+def test_bad_percent_margins_stop_size(tmp_path, capsys, text, words):
+    path = edited(tmp_path, ("design", "margins", "supply_current"), text)
+    refused(capsys, tmp_path, path, "design.margins.supply_current", words)
+
+
+def test_percent_margins_that_close_the_window_stop_size(tmp_path, capsys):
+    path = edited(tmp_path, ("design", "margins", "transimpedance"), "20%")
+    refused(capsys, tmp_path, path, "design.margins.transimpedance", ["leave room between min and max"])

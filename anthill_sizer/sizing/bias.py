@@ -13,6 +13,7 @@ PMOS_GM_ID = 8.0
 PMOS_L_UM = 2.0
 CURRENT_LOW, CURRENT_HIGH = 1e-8, 1e-4
 GUESS_V, GUESS_SPAN = 0.08, math.log(4)
+SECANT_STEPS = 12
 
 
 def resistor(name: str, role: str, plus: str, minus: str, ohm: float, passives, corner: str) -> Resistor:
@@ -63,6 +64,23 @@ def size(nmos, pmos, unit: Mos, unit_current: float, vdd: float, passives, corne
     return [reference, wide, mirror, diode, resistance] + startup
 
 
+def secant(function, low: float, high: float, tolerance: float = 1e-6, count: int = SECANT_STEPS) -> float:
+    """A zero by secant steps from the two ends of a bracket that must hold a sign change; a step that leaves
+    the bracket or a count run out is a DesignError, and the caller falls back to a bracketing search."""
+    f_low, f_high = function(low), function(high)
+    if (f_low > 0) == (f_high > 0):
+        raise DesignError(f"no sign change between {low:.4g} and {high:.4g}")
+    a, f_a, b, f_b = low, f_low, high, f_high
+    for _ in range(count):
+        following = b - f_b * (b - a) / (f_b - f_a)
+        if not low <= following <= high:
+            break
+        if abs(following - b) < tolerance:
+            return following
+        a, f_a, b, f_b = b, f_b, following, function(following)
+    raise DesignError(f"secant steps left the bracket {low:.4g} to {high:.4g} or ran out")
+
+
 def solve(nmos, pmos, parts: dict, ohm: float, vdd: float) -> dict:
     """The reference's operating point: MB2's current found where the loop closes, MB1's from the PMOS
     mirror at its own drain voltage."""
@@ -87,8 +105,7 @@ def solve(nmos, pmos, parts: dict, ohm: float, vdd: float) -> dict:
     logarithm = None
     guess = math.log(GUESS_V / ohm)
     with contextlib.suppress(DesignError):
-        logarithm = devices.root(lambda value: state(math.exp(value))[0], guess - GUESS_SPAN, guess + GUESS_SPAN,
-                                 tolerance=1e-6)
+        logarithm = secant(lambda value: state(math.exp(value))[0], guess - GUESS_SPAN, guess + GUESS_SPAN)
     if logarithm is None:
         high = math.log(CURRENT_HIGH)
         while True:

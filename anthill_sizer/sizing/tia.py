@@ -8,7 +8,7 @@ import numpy as np
 import yaml
 
 from anthill_sizer import electrode, lookup, passives, tables
-from anthill_sizer.sizing import bias, devices, network, opamp
+from anthill_sizer.sizing import bias, bounds, devices, network, opamp
 from anthill_sizer.sizing.devices import Capacitor, DesignError, Mos, Resistor
 
 FORMAT = "anthill-sizer sized 1"
@@ -34,7 +34,8 @@ FIGURES = {"supply_current": "idd_ua", "supply_current_hot": "idd_hot_ua", "tran
 HOT_ROWS = ("supply_current_hot",)
 
 # the candidate grid, walked in the order of estimated supply current
-CC_PF = (0.4, 0.5, 0.75)
+# Cc in parts of the load, Cf in parts of 1/(2 pi Rf BW), the bandwidth row's own feedback capacitor
+CC_LOAD = (0.4, 0.5, 0.75, 1.0)
 PAIR_GM_ID = (18.0, 21.0, 24.0)
 PAIR_L_UM = (2.0, 4.0)
 MIRROR = ((10.0, 4.0), (12.0, 4.0), (12.0, 2.0), (14.0, 2.0))
@@ -42,11 +43,20 @@ SECOND_L_UM = (0.5, 1.0)
 OUT_RATIO = (1.25, 1.5, 2.0, 3.0)
 GBW_FACTOR = (1.0, 1.3, 1.6, 2.0)
 SINK = ((14.0, 10.0),)
-CF_PF = (0.8, 1.0, 0.6, 1.2)
-# CIN from IN to VREF stands in for the source capacitance that the smallest stability case lacks, so
-# that the loop's feedback factor at high frequency barely depends on the case. It is tried at these
-# multiples of the lack; the exact lack left 2 deg of margin with E3 after extraction.
+CF_BANDWIDTH = (0.5, 0.63, 0.38, 0.75)
+# CIN from IN to VREF stands in for the source capacitance that the smallest case lacks, so that the
+# loop's feedback factor at high frequency barely depends on the case. It is tried at these multiples of
+# the lack; the exact lack left 2 deg of margin with E3 after extraction.
 CIN_FACTORS = (1.5, 2.0, 3.0)
+# The lack is counted up to the largest case or this many times Cf, whichever is more; E1 loads IN with
+# 2.5 times the shipped Cf, and a source much smaller than that against Cf leaves the feedback factor high
+# with every case.
+SOURCE_PER_CF = 2.5
+# candidates whose drawn current must be seen at a corner before the search stops on the current it
+# estimates for the rest
+STOP_AFTER = 20
+ROUNDING = 1e-12
+CIN_SIDE_UM = 25.0
 RZ_FACTOR = (8.0, 10.0, 6.0, 5.0, 12.0)
 # rows that neither Cf nor RZ moves much: once one fails, the rest of a candidate's Cf and RZ are skipped
 CORE_ROWS = ("supply_current", "supply_current_hot", "input_noise", "supply_ripple", "loop_gain_100k")
@@ -90,6 +100,7 @@ class Design:
     figures: dict = field(default_factory=dict)
     operating: dict = field(default_factory=dict)
     rejected: str = None
+    short_of: list = field(default_factory=list)
 
 
 def table_at(spec, key: str, process: str, temp: float) -> str:
@@ -260,8 +271,14 @@ def phase_margin(design, corner, values, ops, source, load_f, wiring=None) -> tu
     return 180.0 + phase, frequency, abs(gain[at_ripple])
 
 
+def stability_figures(design: Design, corner: Corner, spec, sources: dict, values: dict, ops: dict) -> dict:
+    """The phase margin with each stability case, which the search asks for only once the binding rows hold."""
+    return {f"pm_{name.lower()}_deg": phase_margin(design, corner, values, ops, sources[name], spec.load_f,
+                                                   spec.wiring)[0] for name in spec.stability}
+
+
 def figures(design: Design, corner: Corner, spec, sources: dict, values: dict, ops: dict, supply: float) -> dict:
-    """The predicted figures of one corner, in each row's unit."""
+    """The predicted figures of one corner, in each row's unit, the stability cases left out."""
     main = sources[spec.electrode]
     circuit = build_network(design, corner, values, ops, main, spec.load_f, spec.wiring)
     drive = circuit.solve(ZT_HZ, drives={"VS": 1.0})
@@ -272,15 +289,12 @@ def figures(design: Design, corner: Corner, spec, sources: dict, values: dict, o
     noise = math.sqrt(circuit.output_noise([NOISE_HZ], "OUT")[0]) / zt[at_noise]
     ripple = circuit.solve([RIPPLE_HZ], drives={"VDD": 1.0}).v("OUT")[0]
     margin, crossing, loop = phase_margin(design, corner, values, ops, main, spec.load_f, spec.wiring)
-    stability = {f"pm_{name.lower()}_deg": phase_margin(design, corner, values, ops, sources[name], spec.load_f,
-                                                         spec.wiring)[0] for name in spec.stability}
     return {
         "idd_ua": supply * 1e6,
         "zt_10k_kohm": zt[0] / 1e3,
         "bw_mhz": (bandwidth or ZT_HZ[-1]) / 1e6,
         "in_100k_pa": noise * 1e12,
         "pm_deg": margin,
-        **stability,
         "ripple_100k_db": 20 * math.log10(abs(ripple)),
         "gbw_mhz": gain * NOISE_HZ / 1e6,
         "ugf_mhz": crossing / 1e6,
@@ -316,23 +330,47 @@ def stability_rows(spec) -> tuple:
 def missed(spec, corner: str, values: dict) -> set:
     """Binding rows that miss their margin at one corner, and the loop gain at 100 kHz where the
     specification asks for it at this corner."""
-    found = {row for row in binding(spec) if not meets(spec, row, values[FIGURES[row]])}
-    if spec.loop_gain_min is not None and corner == spec.loop_gain_corner and values["loop_100k"] < spec.loop_gain_min:
+    found = {row for row in binding(spec) if FIGURES[row] in values and not meets(spec, row, values[FIGURES[row]])}
+    if spec.loop_gain_min is not None and corner == spec.loop_gain_corner and "loop_100k" in values \
+            and values["loop_100k"] < spec.loop_gain_min:
         found.add(LOOP_GAIN)
     return found
 
 
-def meets(spec, row: str, value: float, margin: bool = True) -> bool:
-    """A row's own check, tightened by the specification's margin for that row when margin is set."""
+def inside(spec, row: str, value: float, margin: bool = True) -> float:
+    """How far a value lies inside its row's bounds, less the row's margin at each bound when margin is set;
+    negative when it misses."""
     limit = spec.rows[row]
-    inside = spec.margins.get(row, 0.0) if margin else 0.0
-    return limit.slack(value) >= inside
+    sides = []
+    if limit.minimum is not None:
+        sides.append(value - limit.minimum - (spec.margin(row, limit.minimum) if margin else 0.0))
+    if limit.maximum is not None:
+        sides.append(limit.maximum - value - (spec.margin(row, limit.maximum) if margin else 0.0))
+    return min(sides)
 
 
-def choices() -> list:
-    grid = itertools.product(CC_PF, PAIR_GM_ID, PAIR_L_UM, MIRROR, SECOND_L_UM, OUT_RATIO, GBW_FACTOR, SINK)
-    return [(opamp.Choice(cc * 1e-12, pair_gm_id, pair_l, mirror[0], mirror[1], second_l, ratio, sink[0], sink[1]),
-             factor) for cc, pair_gm_id, pair_l, mirror, second_l, ratio, factor, sink in grid]
+def meets(spec, row: str, value: float, margin: bool = True) -> bool:
+    """A row's own check, tightened by the specification's margin for that row when margin is set. A
+    margin in percent is met exactly at its bound, whatever the rounding of the product."""
+    limit = spec.rows[row]
+    scale = max(abs(bound) for bound in (limit.minimum, limit.maximum) if bound is not None)
+    return inside(spec, row, value, margin) >= -ROUNDING * scale
+
+
+def choices(load_f: float) -> list:
+    grid = itertools.product(CC_LOAD, PAIR_GM_ID, PAIR_L_UM, MIRROR, SECOND_L_UM, OUT_RATIO, GBW_FACTOR, SINK)
+    return [(opamp.Choice(round(part * load_f, 15), pair_gm_id, pair_l, mirror[0], mirror[1], second_l, ratio, sink[0],
+                          sink[1]), factor) for part, pair_gm_id, pair_l, mirror, second_l, ratio, factor, sink in grid]
+
+
+def feedback_farads(spec, table, rf: Resistor) -> list:
+    """Cf choices in parts of the capacitor that alone would put Rf's pole at the bandwidth row's minimum."""
+    bandwidth = spec.rows.get("bandwidth")
+    if bandwidth is None or bandwidth.minimum is None:
+        raise SizingError(f"{spec.path}: rows.bandwidth: expected a min, which sets Cf")
+    ohm = table.rppd_ohm(spec.size_at[0], rf.w_um, rf.l_um, rf.b) / rf.m
+    whole = 1 / (2 * math.pi * ohm * bandwidth.minimum * 1e6)
+    return [round(part * whole, 15) for part in CF_BANDWIDTH]
 
 
 def noise_group(choice: opamp.Choice, factor: float) -> tuple:
@@ -343,7 +381,8 @@ def noise_group(choice: opamp.Choice, factor: float) -> tuple:
 def gbw_need(spec, corners: dict, sources: dict, rf: Resistor, table) -> float:
     """The op-amp GBW for which |A(100 kHz)| times the feedback factor at 100 kHz reaches the ripple row's
     bound with its margin, at the corner that needs most."""
-    bound = spec.rows["supply_ripple"].maximum - spec.margins.get("supply_ripple", 0.0)
+    ripple = spec.rows["supply_ripple"].maximum
+    bound = ripple - spec.margin("supply_ripple", ripple)
     loop = 10 ** (-bound / 20)
     need = 0.0
     for name in corners:
@@ -361,10 +400,11 @@ def high_frequency_farad(case: electrode.Electrode) -> float:
     return case.cp_f * case.cl_f / (case.cp_f + case.cl_f)
 
 
-def lacking_farad(spec, sources: dict) -> float:
-    lacking = high_frequency_farad(sources[spec.electrode]) - min(high_frequency_farad(sources[name])
-                                                                  for name in spec.stability)
-    return max(lacking, 0.0)
+def lacking_farad(spec, sources: dict, cf_f: float) -> float:
+    """The high-frequency source capacitance that the smallest case lacks, the source's own case and the
+    stability cases together, against the largest of them or SOURCE_PER_CF times Cf, whichever is more."""
+    farads = [high_frequency_farad(sources[name]) for name in (spec.electrode, *spec.stability)]
+    return max(max(farads), SOURCE_PER_CF * cf_f) - min(farads)
 
 
 def feedback_parts(spec, table, cf_f: float, cin_f: float = 0.0) -> dict:
@@ -374,17 +414,22 @@ def feedback_parts(spec, table, cf_f: float, cin_f: float = 0.0) -> dict:
     # top plate on IN, so the bottom plate's capacitance to substrate sits on FB, which OUT drives
     parts = {"RF": rf, "CF": Capacitor("CF", "feedback capacitor", "IN", "FB", side, side)}
     if cin_f > 0:
-        # bottom plate on VREF, which the bench or the chip holds quiet
-        side = round(table.cmim_side_um(corner, cin_f), 2)
-        parts["CIN"] = Capacitor("CIN", "input capacitor", "IN", "VREF", side, side)
+        # bottom plate on VREF, which the bench or the chip holds quiet; split into squares no larger than
+        # the other caps, so that CIN does not set the height of the passives' shelf
+        pieces = math.ceil(cin_f / table.cmim_farad(corner, CIN_SIDE_UM, CIN_SIDE_UM))
+        side = round(table.cmim_side_um(corner, cin_f / pieces), 2)
+        parts["CIN"] = Capacitor("CIN", "input capacitor", "IN", "VREF", side, side, pieces)
     return parts
 
 
-def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
-    sources = electrode.load(spec.electrode_cases)
+def size(spec, root: Path = tables.ROOT, progress=None, thin: bool = False) -> dict:
+    """The first candidate, in the order of estimated current, that meets every binding row and every
+    stability row with its margins at every corner; else the first that meets the binding rows. With thin
+    set, a candidate that meets every limit but not every margin is taken where none meets the margins."""
+    sources = load_sources(spec)
     for key, name in (("electrode.case", spec.electrode), *(("electrode.stability", name) for name in spec.stability)):
         if name not in sources:
-            raise SizingError(f"{spec.path}: {key}: expected a case of {spec.electrode_cases} "
+            raise SizingError(f"{spec.path}: {key}: expected a case of {', '.join(map(str, spec.electrode_cases))} "
                               f"({', '.join(sources)}), got {name!r}")
     corners = corners_of(spec, root)
     order = sorted(corners, key=lambda name: EVALUATION_ORDER.index(name) if name in EVALUATION_ORDER else 99)
@@ -393,21 +438,47 @@ def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
     first = spec.size_at[0]
     sizing = corners[first]
     vref_of = {name: spec.vref_ratio * corner.vdd for name, corner in corners.items()}
+    source = sources[spec.electrode]
 
-    rf = feedback_parts(spec, table, CF_PF[0] * 1e-12)["RF"]
+    # rows that no op-amp meets with this Rf and source stop here, with the bound that shows it
+    rf = feedback_parts(spec, table, 1e-12)["RF"]
+    ruled_out = bounds.unmeetable(spec, corners, source, table, rf, min(OUT_RATIO))
+    if ruled_out:
+        raise SizingError(f"{spec.path}: " + "; ".join(f"rows.{row}: cannot be met: {reason}"
+                                                         for row, reason in ruled_out))
+
+    # ranges from the specification
     need = gbw_need(spec, corners, sources, rf, table)
+    floor = bounds.noise_gm(spec, corners, source, table, rf)
+    feedback = feedback_farads(spec, table, rf)
+
+    def gm1_of(choice, factor):
+        return max(2 * math.pi * need * choice.cc_f, floor) * factor
 
     # candidates in the order of their estimated current; the bound counts every one looked at
-    ordered = sorted(choices(), key=lambda item: estimated_current(item[0], need * item[1]))
-    evaluated, best, chosen, fallback = 0, None, None, None
+    ordered = sorted(choices(spec.load_f), key=lambda item: estimated_current(item[0], gm1_of(*item)))
+    evaluated, best, chosen, fallback, thinnest, stopped = 0, None, None, None, None, None
+    reached = {}
     rejected = collections.Counter()
     noisy = set()
+    # the least ratio of drawn to estimated current seen at each corner and supply row
+    drawn = {}
     for choice, factor in ordered:
         if evaluated >= spec.candidates or chosen:
             break
         if noise_group(choice, factor) in noisy:
             continue
-        gm1 = 2 * math.pi * need * factor * choice.cc_f
+        gm1 = gm1_of(choice, factor)
+        estimate = estimated_current(choice, gm1)
+        over = [(row, corner, estimate * ratio) for (row, corner), (ratio, seen) in drawn.items()
+                if seen >= STOP_AFTER and not meets(spec, row, estimate * ratio * 1e6)]
+        if over and fallback is None:
+            row, corner, least = over[0]
+            stopped = (f"rows.{row}: the search stops at its current bound: every candidate from number "
+                       f"{evaluated + 1} on is estimated at {estimate * 1e6:.3g} uA or more, which at the least ratio "
+                       f"of drawn to estimated current in {drawn[row, corner][1]} candidates draws "
+                       f"{least * 1e6:.3g} uA at {corner}, over the max less its margin")
+            break
         try:
             core, unit, unit_current = opamp.size(choice, gm1, sizing.nmos, sizing.pmos, sizing.vdd,
                                                   vref_of[first])
@@ -420,59 +491,147 @@ def size(spec, root: Path = tables.ROOT, progress=None) -> dict:
             rejected[f"sizing: {error}"] += 1
             continue
         states = {}
-        for cf_f, rz_factor, cin_factor in itertools.product(CF_PF, RZ_FACTOR, CIN_FACTORS):
-            if evaluated >= spec.candidates:
-                break
-            evaluated += 1
-            design = Design(choice, gm1, dict(parts), cf_f * 1e-12, rz_factor, cin_factor)
-            outcome = evaluate(design, spec, corners, sources, table, vref_of, states)
-            if progress:
-                progress(evaluated, spec.candidates)
-            if outcome is None:
-                rejected[design.rejected] += 1
-                break
-            score = worst_slack(spec, design.figures)
-            if best is None or score > best[0]:
-                best = (score, design)
-            misses = set().union(*(missed(spec, name, values) for name, values in design.figures.items()))
-            if not misses and len(design.figures) == len(corners):
-                # stretch rows that this candidate's own Cf and RZ can meet as well are met
-                if all(meets(spec, row, values[FIGURES[row]]) for values in design.figures.values()
-                       for row in stability_rows(spec)):
-                    chosen = design
+        # CIN from the largest down: a set of Cf and RZ whose stability rows miss with the largest CIN is left,
+        # and one that meets them takes the least CIN that still does
+        core_missed = False
+        for cf_f, rz_factor in itertools.product(feedback, RZ_FACTOR):
+            passing = None
+            for cin_factor in sorted(CIN_FACTORS, reverse=True):
+                if evaluated >= spec.candidates:
                     break
-                # the least current that meets every binding row, kept while the search looks on for one
-                # that meets the stability rows as well
-                fallback = fallback or design
-            if "input_noise" in misses:
-                noisy.add(noise_group(choice, factor))
-            if misses & set(CORE_ROWS):
+                evaluated += 1
+                design = Design(choice, gm1, dict(parts), cf_f, rz_factor, cin_factor)
+                outcome = evaluate(design, spec, corners, sources, table, vref_of, states)
+                if progress:
+                    progress(evaluated, spec.candidates)
+                if outcome is None:
+                    rejected[design.rejected] += 1
+                    core_missed = True
+                    break
+                note_reached(spec, reached, design.figures)
+                for name, values in design.figures.items():
+                    for row in ("supply_current", "supply_current_hot"):
+                        if row in spec.rows and FIGURES[row] in values:
+                            ratio = values[FIGURES[row]] * 1e-6 / estimate
+                            least, seen = drawn.get((row, name), (ratio, 0))
+                            drawn[row, name] = (min(least, ratio), seen + 1)
+                score = worst_slack(spec, design.figures)
+                if best is None or score > best[0]:
+                    best = (score, design)
+                misses = set().union(*(missed(spec, name, values) for name, values in design.figures.items()))
+                whole = len(design.figures) == len(corners) and not design.short_of
+                if not misses and whole:
+                    add_stability(design, spec, corners, sources, table)
+                    if all(meets(spec, row, values[FIGURES[row]]) for values in design.figures.values()
+                           for row in stability_rows(spec)):
+                        passing = design
+                        continue
+                    # the least current that meets every binding row, kept while the search looks on for one
+                    # that meets the stability rows as well
+                    fallback = fallback or design
+                    break
+                if thinnest is None and whole and design.figures and all(
+                        meets(spec, row, values[FIGURES[row]], margin=False)
+                        for values in design.figures.values() for row in binding(spec)):
+                    thinnest = (evaluated, design)
+                if "input_noise" in misses:
+                    noisy.add(noise_group(choice, factor))
+                if (misses | set(design.short_of)) & set(CORE_ROWS):
+                    core_missed = True
+                    break
+                if passing:
+                    break
+            if passing:
+                chosen = passing
+            if chosen or core_missed or evaluated >= spec.candidates:
                 break
     chosen = chosen or fallback
+    thin_rows = []
+    if chosen is None and thinnest is not None:
+        number, design = thinnest
+        thin_rows = sorted({row for values in design.figures.values() for row in binding(spec)
+                            if not meets(spec, row, values[FIGURES[row]])})
+        if not thin:
+            raise SizingError(f"{spec.path}: " + ", ".join(f"rows.{row}" for row in thin_rows)
+                              + f": no candidate of {evaluated} meets every row with its margin; candidate {number} "
+                              f"meets every limit, thin on {', '.join(thin_rows)}; size with --thin to write it")
+        add_stability(design, spec, corners, sources, table)
+        chosen = design
 
     if chosen is None:
+        if stopped:
+            others = {row: found for row, found in reached.items() if found[0] < 0 and row not in HOT_ROWS
+                      and row != "supply_current"}
+            below = f"; below it, {unmet_message(spec, others, best[1], evaluated)}" if others and best else ""
+            raise SizingError(f"{spec.path}: {stopped}{below}")
         if best is None:
             common, count = rejected.most_common(1)[0]
             raise SizingError(f"{spec.path}: rows: none of {evaluated} candidates could be biased at every corner; "
                               f"{count} failed as {common}")
-        row, corner, reached = worst_row(spec, best[1].figures)
-        if row == LOOP_GAIN:
-            raise SizingError(f"{spec.path}: design.loop_gain_100k: no candidate of {evaluated} reaches it; the best "
-                              f"reached {reached:.3g} at {corner} (min {spec.loop_gain_min:g})")
-        limit = spec.rows[row]
-        bound = " ".join(f"{side} {value:g}" for side, value in (("min", limit.minimum), ("max", limit.maximum))
-                         if value is not None)
-        raise SizingError(f"{spec.path}: rows.{row}: no candidate of {evaluated} meets it with its margin of "
-                          f"{spec.margins.get(row, 0.0):g} {limit.unit}; the best reached {reached:.3g} {limit.unit} "
-                          f"at {corner} ({bound} {limit.unit})")
+        raise SizingError(f"{spec.path}: {unmet_message(spec, reached, best[1], evaluated)}")
     chosen.figures = {name: chosen.figures[name] for name in spec.size_at}
     return dict(design=chosen, evaluated=evaluated, need_gbw=need, corners=corners, passives=table, vref=vref_of,
-                rejected=rejected)
+                rejected=rejected, thin=thin_rows)
 
 
-def estimated_current(choice: opamp.Choice, gbw: float) -> float:
-    pair = 2 * math.pi * gbw * choice.cc_f / choice.pair_gm_id
-    return pair * (2 + choice.out_ratio)
+def load_sources(spec) -> dict:
+    """The electrode cases of every case file the specification names; a name given twice is an error."""
+    found = {}
+    for path in spec.electrode_cases:
+        for name, case in electrode.load(path).items():
+            if name in found:
+                raise SizingError(f"{spec.path}: electrode.cases: expected each case once, got {name} again in {path}")
+            found[name] = case
+    return found
+
+
+def add_stability(design, spec, corners, sources, table) -> None:
+    for name, corner in corners.items():
+        values = passive_values(design, table, corner.passives)
+        design.figures[name].update(stability_figures(design, corner, spec, sources, values,
+                                                      design.operating[name]["ops"]))
+
+
+def note_reached(spec, reached: dict, found: dict) -> None:
+    """Each binding row's best worst-corner slack over the candidates so far, with its corner and value."""
+    for row in binding(spec):
+        seen = [(inside(spec, row, values[FIGURES[row]]), name, values[FIGURES[row]])
+                for name, values in found.items() if FIGURES[row] in values]
+        if seen:
+            worst = min(seen)
+            if row not in reached or worst[0] > reached[row][0]:
+                reached[row] = worst
+    if spec.loop_gain_min is not None and spec.loop_gain_corner in found and "loop_100k" in found[spec.loop_gain_corner]:
+        loop = found[spec.loop_gain_corner]["loop_100k"]
+        if LOOP_GAIN not in reached or loop - spec.loop_gain_min > reached[LOOP_GAIN][0]:
+            reached[LOOP_GAIN] = (loop - spec.loop_gain_min, spec.loop_gain_corner, loop)
+
+
+def unmet_message(spec, reached: dict, closest, evaluated: int) -> str:
+    """Every row that no candidate met with its margin, each with the best it reached; else the row that the
+    closest candidate missed, since each row was met by some candidate but none met them all."""
+    unmet = [(row, corner, value) for row, (slack, corner, value) in reached.items() if slack < 0]
+    if not unmet:
+        row, corner, value = worst_row(spec, closest.figures)
+        return (f"rows.{row}: each row is met by some candidate of {evaluated}, but none meets every row with its "
+                f"margin; the closest missed {row} with {value:.3g} at {corner}")
+    parts = []
+    for row, corner, value in unmet:
+        if row == LOOP_GAIN:
+            parts.append(f"design.loop_gain_100k reached {value:.3g} at {corner} (min {spec.loop_gain_min:g})")
+            continue
+        limit = spec.rows[row]
+        bounds_text = " ".join(f"{side} {bound:g}" for side, bound in (("min", limit.minimum), ("max", limit.maximum))
+                               if bound is not None)
+        margin = spec.margins.get(row)
+        parts.append(f"rows.{row} reached {value:.3g} {limit.unit} at {corner} ({bounds_text} {limit.unit}, margin "
+                     f"{margin if margin is not None else 0})")
+    names = ", ".join(f"rows.{row}" if row != LOOP_GAIN else "design.loop_gain_100k" for row, _, _ in unmet)
+    return f"{names}: no candidate of {evaluated} meets each with its margin; " + "; ".join(parts)
+
+
+def estimated_current(choice: opamp.Choice, gm1: float) -> float:
+    return gm1 / choice.pair_gm_id * (2 + choice.out_ratio)
 
 
 def evaluate(design, spec, corners, sources, table, vref_of, states: dict):
@@ -491,25 +650,36 @@ def evaluate(design, spec, corners, sources, table, vref_of, states: dict):
                 if abs(corner.vdd - supply_vdd) < 1e-9:
                     state["supply_at_row"] = state["supply"]
                 else:
-                    state["supply_at_row"] = operating_point(design, corner, supply_vdd,
-                                                             supply_vdd * spec.vref_ratio, values)["supply"]
+                    state["supply_at_row"] = supply_current(design, corner, supply_vdd, supply_vdd * spec.vref_ratio,
+                                                            values)
                 if corner.hot is not None:
                     row = spec.rows[HOT_ROWS[0]]
-                    state["supply_hot"] = supply_current(design, corner.hot, row.vdd, row.vdd * spec.vref_ratio,
-                                                         passive_values(design, table, corner.hot.passives))
+                    same = abs(corner.hot.temp - corner.temp) < 1e-9 and corner.hot.passives == corner.passives \
+                        and abs(row.vdd - supply_vdd) < 1e-9
+                    state["supply_hot"] = state["supply_at_row"] if same else supply_current(
+                        design, corner.hot, row.vdd, row.vdd * spec.vref_ratio,
+                        passive_values(design, table, corner.hot.passives))
                 states[name] = state
             state = states[name]
+            currents = {"idd_ua": state["supply_at_row"] * 1e6}
+            if "supply_hot" in state:
+                currents["idd_hot_ua"] = state["supply_hot"] * 1e6
+            short = [row for row in binding(spec) if FIGURES[row] in currents
+                     and not meets(spec, row, currents[FIGURES[row]])]
+            if short:
+                design.figures[name] = currents
+                design.short_of = short
+                return design.figures
             # RZ follows gm6 at the first corner evaluated, ss where there is one
             if "CC" not in design.parts:
                 gm6 = states[next(iter(corners))]["ops"]["M6"]["gm"]
-                cin_f = design.cin_factor * lacking_farad(spec, sources)
+                cin_f = design.cin_factor * lacking_farad(spec, sources, design.cf_f)
                 design.parts.update(feedback_parts(spec, table, design.cf_f, cin_f))
                 for part in opamp.compensation(design.choice.cc_f, gm6, design.rz_factor, table, spec.size_at[0]):
                     design.parts[part.name] = part
             values = passive_values(design, table, corner.passives)
             design.figures[name] = figures(design, corner, spec, sources, values, state["ops"], state["supply_at_row"])
-            if "supply_hot" in state:
-                design.figures[name]["idd_hot_ua"] = state["supply_hot"] * 1e6
+            design.figures[name].update(currents)
             design.operating[name] = state
             if missed(spec, name, design.figures[name]):
                 return design.figures
@@ -525,10 +695,11 @@ def shortfalls(spec, found: dict) -> list:
     found_rows = []
     for name, values in found.items():
         for row in binding(spec):
+            if FIGURES[row] not in values:
+                continue
             limit = spec.rows[row]
             scale = abs(limit.maximum if limit.maximum is not None else limit.minimum)
-            slack = limit.slack(values[FIGURES[row]]) - spec.margins.get(row, 0.0)
-            found_rows.append((slack / scale, row, name, values[FIGURES[row]]))
+            found_rows.append((inside(spec, row, values[FIGURES[row]]) / scale, row, name, values[FIGURES[row]]))
         if spec.loop_gain_min is not None and name == spec.loop_gain_corner:
             loop = values["loop_100k"]
             found_rows.append(((loop - spec.loop_gain_min) / spec.loop_gain_min, LOOP_GAIN, name, loop))
@@ -572,6 +743,8 @@ def document(spec, result: dict) -> dict:
     choice = design.choice
     predicted = {}
     for row in (row for row in PREDICTED if row in spec.rows):
+        if any(FIGURES[row] not in design.figures[name] for name in spec.size_at):
+            continue
         limit = spec.rows[row]
         entry = {"figure": limit.figure, "unit": limit.unit}
         if limit.minimum is not None:
@@ -579,7 +752,8 @@ def document(spec, result: dict) -> dict:
         if limit.maximum is not None:
             entry["max"] = limit.maximum
         if row in spec.margins:
-            entry["margin"] = spec.margins[row]
+            margin = spec.margins[row]
+            entry["margin"] = f"{margin.fraction * 100:g}%" if margin.fraction is not None else margin.amount
         values = {name: rounded(design.figures[name][FIGURES[row]]) for name in spec.size_at}
         entry.update(values)
         entry["worst"] = limit.worst(values)
@@ -594,7 +768,7 @@ def document(spec, result: dict) -> dict:
                         **{name: rounded(design.figures[name]["gbw_mhz"]) for name in spec.size_at}}
     predicted["loop_crossover"] = {"figure": f"loop gain crossover with {spec.electrode}", "unit": "MHz",
                                    **{name: rounded(design.figures[name]["ugf_mhz"]) for name in spec.size_at}}
-    sources = electrode.load(spec.electrode_cases)
+    sources = load_sources(spec)
     budgets = {name: noise_budget(design, result["corners"][name], spec, sources,
                                   passive_values(design, result["passives"], result["corners"][name].passives),
                                   design.operating[name]["ops"])
@@ -616,6 +790,7 @@ def document(spec, result: dict) -> dict:
         "search": {
             "candidates": result["evaluated"],
             "bound": spec.candidates,
+            **({"thin": result["thin"]} if result.get("thin") else {}),
             "gbw_need_mhz": rounded(result["need_gbw"] / 1e6),
             "choice": {"cc_pf": rounded(choice.cc_f * 1e12), "pair_gm_id": choice.pair_gm_id,
                        "pair_l_um": choice.pair_l_um, "mirror_gm_id": choice.mirror_gm_id,

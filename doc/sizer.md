@@ -42,20 +42,46 @@ each top-plate net, and the netlist writer reads it from there.
 units, the electrode cases (E1 for every figure, E2 and E3 for the stability rows), the 1 pF load, VREF as a
 fraction of VDD, the corners and the sizer's own choices. The corners are the three of the locked table and
 the project's own ss_bcs, ss MOS with bcs passives at 125 °C. `tests/test_spec.py` holds the rows and corners
-equal to `signoff/tia.limits.toml` and the own entries of `signoff/tia.toml`. The sizer keeps each predicted
-figure inside its limit by the margin given under `design.margins`. A specification may also ask for a loop
-gain at 100 kHz at one corner (`design.loop_gain_100k`, design review DR5); the TIA's does not, because the
-ripple row is sized as a row. Bad input stops the command with exit code 2 and one line that names the file,
-the key and what was expected.
+equal to `signoff/tia.limits.toml` and the own entries of `signoff/tia.toml`.
+
+The sizer keeps each predicted figure inside its limit by the margin given under `design.margins`. A margin
+is an amount in the row's unit or a percentage of the limit at each bound, so that it keeps its scale when a
+limit changes: the supply current is held 8% inside its max, the transimpedance 5% inside each bound, the
+bandwidth 30% and the noise 15%, the phase margins 5° or 8° and the ripple 2 dB. `electrode.cases` may list
+several case files, whose case names must differ, and `reason` says what a specification is for. A
+specification may also ask for a loop gain at 100 kHz at one corner (`design.loop_gain_100k`, design review
+DR5); the TIA's does not, because the ripple row is sized as a row. Bad input stops the command with exit code
+2 and one line that names the file, the key and what was expected.
 
 ## Method
 
 The sizer reads the gm/ID tables and the passives table that `anthill-sizer tables` builds. It uses table
 look-ups only, and no simulation.
 
-A GBW is found first, as a scale for the input pair. The feedback factor at 100 kHz follows from E1 and Rf at
-each corner, and the GBW that would bring the ripple row's bound with its margin if VDD reached OUT at 0 dB
-is that scale. The input pair's gm is 2π·GBW·Cc times a factor of the candidate grid.
+The ranges of the search follow from the specification:
+- Rf is the rppd of `design.feedback_resistor` at tt.
+- Cf is tried at 0.5, 0.63, 0.38 and 0.75 times 1/(2π·Rf·BW), the capacitor that alone would put Rf's pole at
+  the bandwidth row's minimum.
+- Cc is tried at 0.4, 0.5, 0.75 and 1 times the load.
+- The input pair's gm is the larger of two scales, times a factor of the candidate grid. One is 2π·GBW·Cc, with
+  the GBW that would bring the ripple row's bound if VDD reached OUT at 0 dB, from the feedback factor at
+  100 kHz with the source case and Rf at each corner. The other is the least gm1 that the noise row allows
+  (below).
+- CIN is tried at 1.5, 2 and 3 times the source capacitance at high frequency (CP in series with CL) that the
+  smallest case lacks against the largest case or 2.5 times Cf, whichever is more. The source's own case and
+  the stability cases count alike. CIN is drawn as squares of at most 25 um side, so that it does not set the
+  height of the passives' shelf.
+
+Before any search, the sizer rules out a specification that no op-amp can meet with its Rf and source, and
+names the bound:
+- Rf's own thermal noise, 4kT/Rf at each corner's temperature and passives, at or over the noise limit less
+  its margin.
+- Rf's spread over the corners wider than the ratio of the transimpedance bounds less their margins, since Zt
+  at 10 kHz follows Rf.
+- The noise row's least gm1, from the op-amp's voltage noise 8kTγ/gm1 with γ = 0.5, below any pair's own,
+  times |Ys + 1/Rf|² at 100 kHz, against the room that Rf leaves. At the largest gm/ID of that corner's NMOS
+  table, its current in the pair and a second stage at the grid's least ratio must stay under the supply
+  limit less its margin.
 
 A candidate fixes Cc, the pair's gm/ID and L, the mirror's gm/ID and L, the second stage's L, the ratio of
 second-stage to pair current and the GBW factor. From these the sizer takes each device's finger width from
@@ -93,17 +119,27 @@ network predicted 61.8 degrees at ff, where the extracted layout measured 53.5.
 | phase margin | Tian's loop gain from a voltage and a current injection between OUT and FB, 1 Hz to 10 GHz, with E1 and with each stability case; a phase at 1 Hz more than 10° from zero refuses the candidate |
 | GBW | the op-amp's own \|A(100 kHz)\| times 100 kHz, where A is V(OUT) over V(IN) |
 
-Candidates are walked in the order of their estimated current and evaluated at ss, ss_bcs, ff and tt in that
-order. For each set of devices the sizer tries Cf of 0.8, 1.0, 0.6 and 1.2 pF, RZ of 8, 10, 6, 5 and 12 over
-gm6, and CIN at 1.5, 2 and 3 times the source capacitance that the smallest stability case lacks against
-E1 (CP in series with CL, 1.96 pF for E1 against 2.2 fF for E3). It keeps the first candidate that meets every
-binding row and every stability row with its margin at every corner. The first candidate that meets the
-binding rows alone is kept meanwhile, and is the result when the count runs out before a candidate meets the
-stability rows too. The count of candidates looked at is bounded by `design.candidates`. A candidate that
-misses the noise row drops every candidate with the same pair, mirror and current. One that misses a row that
-Cf, RZ and CIN barely move (current, noise or ripple) skips its remaining choices of them. When no candidate
-meets the binding rows, the command stops with exit code 2 and names the row that came closest and the best
-figure it reached.
+Candidates are walked in the order of their estimated current, gm1 over the pair's gm/ID times the two
+branches and the second stage, and evaluated at ss, ss_bcs, ff and tt in that order. At each corner the supply
+rows are checked from the operating point before any figure is computed. For each set of devices the sizer
+tries each Cf and RZ of 8, 10, 6, 5 and 12 over gm6, with CIN from the largest down. A Cf and RZ whose stability
+rows miss with the largest CIN is left, and one that meets them takes the least CIN that still does. The
+sizer keeps the first candidate that meets every binding row and every stability row with its margin at every
+corner. The first that meets the binding rows alone is kept meanwhile, and is the result when the count
+`design.candidates` runs out first. A candidate that misses the noise row drops every candidate with the same
+pair, mirror and current. One that misses a row that Cf, RZ and CIN barely move (current, noise or ripple)
+skips its remaining choices of them.
+
+The search stops at a current bound as well. At each corner it keeps the least ratio of drawn to estimated
+current over the candidates seen. Once 20 have been seen there, and the next candidate's estimate at that
+ratio is over a supply limit less its margin, no later candidate is looked at, because the estimates only
+grow. This stop counts only while no candidate has met the binding rows.
+
+When no design is found, the command stops with exit code 2. Its message names every row that no candidate
+met with its margin, each with the best figure reached. Where each row was met by some candidate but none met
+them all, it names the row that the closest candidate missed. Where a candidate met every limit but not every
+margin, it names that candidate and its thin rows; `anthill-sizer size --thin` then writes it, and the sized
+file lists the thin rows under `search.thin`.
 
 The wiring capacitance is found by iteration:
 1. The TIA is sized and laid out.
