@@ -25,7 +25,7 @@ stage = start=$$SECONDS; echo "== stage $(1)"; rc=0; $(2) || rc=$$?; \
 	echo "== stage $(1): $$((SECONDS - start)) s on $$(nproc) cores, exit $$rc"; [ $$rc -eq 0 ]
 
 .PHONY: all venv tables predict-check size views designs netlist study gds check-guard-ring lef primitives signoff \
-	bench-sizer unit crosscheck test clean
+	bench-sizer compare-pcells unit crosscheck test clean
 
 all: tables size views primitives signoff
 
@@ -117,6 +117,10 @@ $(BUILD)/gds/.primitives: $(PRIMITIVE_SOURCES) | $(VENV_READY)
 	$(PYTHON) -m layout.primitive_set $(BUILD)/gds
 	touch $@
 
+# the own primitives against the kit's PCells, drawn, checked and extracted by signoff under build/pcells (DR22)
+compare-pcells: $(BUILD)/gds/.primitives | $(VENV_READY)
+	$(PYTHON) -m layout.compare_pcells
+
 # each configuration whole, its output in build/signoff/CONFIG.txt; every one runs even after a failure,
 # and make fails when any did
 signoff_run = signoff run signoff/$(1).toml > $(BUILD)/signoff/$(1).txt 2>&1 || status=1; \
@@ -155,6 +159,7 @@ test:
 	@$(call stage,lef,$(MAKE) --no-print-directory lef)
 	@$(call stage,guard ring,$(MAKE) --no-print-directory check-guard-ring)
 	@$(call stage,primitives,$(MAKE) --no-print-directory primitives)
+	@$(call stage,compare pcells,$(MAKE) --no-print-directory compare-pcells)
 	@$(foreach c,$(CONFIGS),$(call stage,signoff $(c),signoff run signoff/$(c).toml -v);)
 	@$(call stage,crosscheck,$(MAKE) --no-print-directory crosscheck)
 	@echo "== signoff/pending"; cat signoff/pending
