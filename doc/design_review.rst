@@ -184,9 +184,14 @@ Findings
    * - DR22
      - A comparison that runs DRC and LVS on the kit's PCells itself duplicates signoff.
      - minor
-     - The comparison writes a scratch configuration and runs ``signoff extract`` and
-       ``signoff run --only drc,lvs``.
-     - Open: not built (``brief:pcell_comparison``).
+     - ``layout/compare_pcells.py`` writes a scratch configuration for each side under ``build/pcells/``,
+       the kit's PCells and the own cells against the same one-device schematics, runs ``signoff extract``
+       and ``signoff run --only drc,lvs`` on it and reads the report and the extracted netlists. It runs no
+       DRC or LVS of its own.
+     - ``taskset -c 4,5 make compare-pcells`` at commit 7a5a5b0: 23 pairs extract to the same device in
+       43.7 s on 2 cores (``doc/layout.md``, *Own primitives against the kit's PCells*);
+       ``tests/test_compare_pcells.py`` with the ``wider_last_finger`` patch, caught at W 10.005 against
+       10 um.
    * - R2.1
      - Every bench starts from ``.op``, so a bias that stays off after power-up passes sign-off.
      - critical
