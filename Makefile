@@ -137,7 +137,7 @@ bench-sizer: tables
 		| while read spec; do \
 			name=$$(basename $$spec .yaml); \
 			$(SIZER) size $$spec -o $(BUILD)/bench/$$name.yaml > $(BUILD)/bench/$$name.txt 2>&1 || true; \
-			echo "$$name: $$(tail -n 1 $(BUILD)/bench/$$name.txt | cut -c1-160)"; \
+			echo "$$name: $$(tail -n 1 $(BUILD)/bench/$$name.txt | grep -oE '(candidates, |stopped after )[0-9.]+ s$$')"; \
 		done
 
 unit: | $(VENV_READY)

@@ -38,8 +38,9 @@ Every configuration is run even after one fails, and `make` fails when any verdi
 | lef | `build/lef/tia.lef`, the TIA's abstract, by Magic's `lef write` (`layout/lef.tcl`); the committed copy is `lef/tia.lef` |
 | guard ring | `make check-guard-ring`, the own rule on the input pair's tap ring |
 | primitives | `build/gds/CELL.gds` for each primitive: the fixed edge set, two tap rings and each parameter set the TIA uses |
+| compare pcells | `make compare-pcells`: each signed-off primitive against the kit's PCell of the same parameters, by signoff's own DRC, LVS and extraction on scratch configurations (PARTIAL, nothing signed off) |
 | signoff | `signoff run -v` of `signoff/tia.toml` (the TIA and the primitive cells) and `signoff/vga.toml`, each whole |
-| crosscheck | `pytest -m built`, the tests that read built files; a missing input fails them |
+| crosscheck | `pytest -m built`, the tests that read built files, among them the sizer's family of specifications with a second simulation of each design found; a missing input fails them |
 
 It ends by printing `signoff/pending`, the one list of what is unmet.
 
@@ -57,12 +58,14 @@ signoff run.
     anthill-sizer tables                       # sweeps both devices at tt, ss and ff; the only command that builds tables
     anthill-sizer predict --check              # every point of tests/cases/holdout_ops.yaml
     anthill-sizer predict --draw N --seed S    # N random points, scored; gates nothing
-    anthill-sizer size specs/tia.yaml          # sizes the TIA into designs/tia/sized.yaml (-o elsewhere)
+    anthill-sizer size specs/tia.yaml          # sizes the TIA into designs/tia/sized.yaml (-o elsewhere; --thin)
     anthill-sizer views designs/tia/sized.yaml # xschem/ and netlist/tia.spice from the sized file (--out ROOT)
     anthill-sizer electrode                    # the electrode cases' Y(s), zeros and poles against ngspice .ac
     anthill-sizer electrode --spice FILE       # the cases as SPICE subcircuits, as benches/electrodes.inc
     make designs                               # remakes the committed sized file, views, electrode include and LEF
     make netlist                               # redraws the views from designs/tia/sized.yaml alone
+    make compare-pcells                        # the own primitives against the kit's PCells (doc/layout.md)
+    make bench-sizer                           # the sizer's time on each specification of its family
 
 `python -m anthill_sizer` is the same command. The Makefile uses that form, so that a fault's copy of the
 project runs its own sources. `ANTHILL_WORKERS` sets the number of ngspice runs at once; the default is
@@ -90,7 +93,8 @@ names the file and the key.
     anthill_sizer/passives.py   rppd and cap_cmim values at each corner, fitted from ngspice
     anthill_sizer/electrode.py  the electrode's Y(s) by lcapy, its zeros and pole, the .ac cross-check
     anthill_sizer/spec.py       the YAML specification reader; units.py reads values with units
-    anthill_sizer/sizing/       the TIA sizer: devices, bias, op-amp, small-signal network, search
+    anthill_sizer/sizing/       the TIA sizer: devices, bias, op-amp, small-signal network, the bounds that rule a
+                                specification out, search
     anthill_sizer/views/        xschem schematics and symbols, and the netlist by xschem -n
     specs/tia.yaml              the TIA's specification for the sizer
     designs/tia/sized.yaml      the sized TIA (generated)
@@ -102,6 +106,7 @@ names the file and the key.
     layout/primitive_set.py     the primitive set that signoff/tia.toml signs off beside the TIA
     layout/tia.py               the TIA's layout from the sized file: arrays with dummies, rings, channel routing
     layout/lef.tcl              Magic script that writes a cell's LEF from its GDS
+    layout/compare_pcells.py    the own primitives against the kit's PCells (make compare-pcells)
     lef/tia.lef                 the TIA's LEF (generated)
     layout/rules/tap_ring.py    own check that a tap ring is closed, contacted and labelled
     layout/rules/guard_ring.py  own rule: the innermost closed tap ring round the input pair (make check-guard-ring)
@@ -115,7 +120,8 @@ names the file and the key.
                                 VREF must meet, noise, ripple, compensation
     doc/design_review.rst       each design-review finding, its severity, its fix and the test or run that covers it
     tests/                      pytest; tests marked `built` read what the builds made; tests/cases/study/ holds
-                                the study's inputs, among them crossings.toml, the crossings that signoff does not run
+                                the study's inputs, among them crossings.toml, the crossings that signoff does not run;
+                                tests/cases/specs/ the sizer's family of specifications
 
 The locked specification is copied, unchanged, from the shared lock with
 `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff lock` compares the copies.

@@ -95,7 +95,9 @@ wider, signoff's LVS still passes within its 1 %, and the comparison fails on W 
 ### Results
 
 Every figure below comes from `taskset -c 4,5 make compare-pcells` at commit 7a5a5b0 (the signoff runs,
-extraction and ngspice decks of that run). The run took 43.7 s on 2 cores. All 23 pairs extract to the
+extraction and ngspice decks of that run), but for the two cap_cmim sets of CIN and CF that the sizer chose
+at commit 28b2ccf, which come from `make compare-pcells` at commit acca8d9. The first run took 43.7 s on 2
+cores. All 23 pairs extract to the
 same device, and both sides pass LVS. The own cells pass DRC. Drain and source diffusion from the
 extracted ad, as, pd and ps are equal in every MOS pair, because both draw the same contact-to-gate
 distances. Cgg and Cdd are taken at 1 MHz with VGS = VDS = 0.6 V (|VGS| and |VDS| for PMOS), bulk on
@@ -126,8 +128,8 @@ box follows in brackets.
 | tia_rppd_w0p5_l17p43_b6 | w 0.5, l 17.43, b 6 | pass | 133.9 / 131.6 (99.00) | R 64313 / 64313 Ω |
 | tia_rppd_w0p5_l19p01_b9 | w 0.5, l 19.01, b 9 | pass | 185.8 / 181.3 (146.9) | R 99998 / 99998 Ω |
 | tia_cmim_22p31x22p31 | 22.31 x 22.31 | pass | 552.7 / 552.7 | C 755.3 / 754.6 fF |
-| tia_cmim_23p04x23p04 | 23.04 x 23.04 | pass | 587.6 / 587.6 | C 805.2 / 804.8 fF |
-| tia_cmim_62p54x62p54 | 62.54 x 62.54 | pass | 4063 / 4063 | C 5891 / 5890 fF |
+| tia_cmim_22p98x22p98 | 22.98 x 22.98 | pass | 584.7 / 584.7 | C 801.0 / 800.7 fF |
+| tia_cmim_23p78x23p78 | 23.78 x 23.78 | pass | 624.0 / 624.0 | C 857.4 / 856.6 fF |
 
 ### Where the own cells differ
 
