@@ -21,18 +21,18 @@ minor
 Runs
 ----
 
-Every figure is the committed design's, sized at commit e266fbd, unless its row names another commit. It
+Every figure is the committed design's, sized at commit 28b2ccf, unless its row names another commit. It
 comes from one of these runs:
 
 CI run
-   The clean-clone ``.ci/run`` of commit 73ace27 on 2 cores: its ``predict --check``, pytest and
+   The clean-clone ``.ci/run`` of commit ebfb135 on 2 cores: its ``predict --check``, pytest and
    ``signoff run signoff/tia.toml -v`` stages, on the netlist that Magic extracts with
    ``parasitics = "rc"``.
 schematic run
-   ``signoff sim signoff/tia.toml dc ac noise psr loop loop_e3 --schematic`` at commit e266fbd.
+   ``signoff sim signoff/tia.toml dc ac noise psr loop loop_e3 --schematic`` at commit ebfb135.
 crossings run
    ``signoff sim tests/cases/study/crossings.toml dc ac noise psr loop loop_e3 powerup vref --samples 0``
-   at commit e266fbd, on the extracted netlist at the sign-off corners and six crossings.
+   at commit ebfb135, on the extracted netlist at the sign-off corners and six crossings.
 sized file
    ``designs/tia/sized.yaml``, which signoff's ``rebuilt`` check holds equal to a fresh sizing in the
    CI run.
@@ -80,8 +80,8 @@ Findings
      - The ripple row is a sizing constraint. It was first held as \|T(100 kHz)\| ≥ 100 at ss; since
        commit e266fbd the sizer holds the predicted ripple to the row with its margin at every corner, and a
        specification may still ask for the loop gain (``design.loop_gain_100k``).
-     - ``benches/psr.sp`` in the CI run, worst −45.46 dB at ss; the sized file predicts −42.29 dB at ss
-       against −42.18 dB in the schematic run; ``tests/test_sized_tia.py`` holds the predicted ripple to
+     - ``benches/psr.sp`` in the CI run, worst −46.94 dB at ss; the sized file predicts −42.28 dB at ss
+       against −42.16 dB in the schematic run; ``tests/test_sized_tia.py`` holds the predicted ripple to
        ngspice; ``tests/test_spec.py::test_loop_gain_aid_is_held_only_where_given``.
    * - DR6
      - A lone MOS primitive breaks the latch-up rules LU.a and LU.b.
@@ -110,12 +110,12 @@ Findings
      - critical
      - ``cph()`` from 1 Hz to 10 GHz, and arg T at 1 Hz within 10° of 0.
      - ``tests/test_loop_probe.py``: ideal loops of −10°, 54° and 56° read back within 1°, loops at ±11°
-       fail and at ±9° pass; the fault no_compensation_cap in the CI run, caught at −18.39° at ff.
+       fail and at ±9° pass; the fault no_compensation_cap in the CI run, caught at −19.69° at ff.
    * - DR11
      - The aggressor transient from power-up costs about 9 min a corner.
      - major
      - The transient starts from ``.op``, lasts 2 us and saves V(OUT) and V(VDD) only.
-     - ``aggressor_seconds`` in the CI run: 47.0, 43.8, 50.7 and 48.3 s at tt, ss, ff and ss_bcs;
+     - ``aggressor_seconds`` in the CI run: 79.4, 89.6, 73.5 and 74.2 s at tt, ss, ff and ss_bcs;
        ``tests/test_elapsed.py``.
    * - DR12
      - A layout fault's patch would be judged on the copied, unpatched GDS.
@@ -150,7 +150,7 @@ Findings
      - The lock writes each binding row at every corner and again as its ``_mismatch`` twin over tt's
        40 samples. The own corner check and its fault were removed.
      - signoff's spec check in the CI run judges each binding row at every corner and each twin over 40
-       samples; the fault quarter_width_input_pair is caught by spec:input_noise at 1.0014 pA/rtHz at
+       samples; the fault quarter_width_input_pair is caught by spec:input_noise at 1.0027 pA/rtHz at
        ss_bcs (finding C5).
    * - DR18
      - A loop bench split in two leaves phase_margin_e2 unmeasured; one start check for both cases lets a
@@ -196,8 +196,8 @@ Findings
      - Every bench starts from ``.op``, so a bias that stays off after power-up passes sign-off.
      - critical
      - The TIA must reach its design current after every power-up.
-     - ``benches/powerup.sp`` in the CI run, current ratio within 0.99989 to 1 at every corner and every
-       crossing; in the study runs at commit 4d05a3e a copy without MS3 fails all four power-up rows at ff.
+     - ``benches/powerup.sp`` in the CI run and the crossings run, current ratio within 0.0001 of 1 at every
+       corner and every crossing; in the study runs at commit 4d05a3e a copy without MS3 fails all four power-up rows at ff.
    * - R2.2
      - The VGA's ripple row needs about 80 MHz of GBW at code 3, and code 0 then crosses higher with no row
        on stability.
@@ -237,7 +237,7 @@ Findings
      - minor
      - The sink, tail and reference at L 10 um and the pair at L 4 um; the ripple row, which the DC gain
        sets at ss, is sized as a row.
-     - The sized file's ripple at ss, −42.29 dB with \|T(100 kHz)\| = 53.3; the ripple row in the CI
+     - The sized file's ripple at ss, −42.28 dB with \|T(100 kHz)\| = 53.2; the ripple row in the CI
        run.
    * - S4.3
      - DR5 assumes VDD reaches OUT at 0 dB before the loop; the schematic's −48.47 dB at ss with
@@ -250,14 +250,14 @@ Findings
      - The PMOS mirror's noise at 100 kHz is as large as the input pair's.
      - minor
      - None beyond the noise row. The sized file gives the noise budget by source: at ss the mirror,
-       now at L 4 um, gives 0.402 pA/rtHz thermal and 0.185 flicker against the pair's 0.393 thermal.
-     - The noise row at every corner in the CI run, worst 0.7734 pA/rtHz at ss_bcs.
+       now at L 4 um, gives 0.402 pA/rtHz thermal and 0.186 flicker against the pair's 0.394 thermal.
+     - The noise row at every corner in the CI run, worst 0.7745 pA/rtHz at ss_bcs.
    * - S4.5
      - A network with only reciprocal capacitances read the phase margin 5 to 7° high.
      - major
      - The tables store cdg and csg, and the network adds each MOS's transcapacitances.
-     - The sized file's 75.4°, 79.6°, 70.3° and 69.0° at tt, ss, ff and ss_bcs against 74.9°, 79.5°,
-       69.5° and 68.7° in the CI run.
+     - The sized file's 75.1°, 79.4°, 70.3° and 68.8° at tt, ss, ff and ss_bcs against 73.4°, 78.2°,
+       67.8° and 67.3° in the CI run.
    * - B5.1
      - On the schematic, signoff ran rows with samples at tt alone.
      - critical
@@ -278,13 +278,13 @@ Findings
      - With E2 the phase margin misses its stretch row.
      - major
      - CIN from IN to VREF, sized from the source capacitance that E2 and E3 lack (C2).
-     - phase_margin_e2 in the CI run: 63.16° to 75.50°; 72.56° to 81.93° in the schematic run.
+     - phase_margin_e2 in the CI run: 61.24° to 74.13°; 72.43° to 81.74° in the schematic run.
    * - X10.1
      - Wiring capacitance costs the phase margin 7 to 8° after extraction, more than the sizer's
        schematic model showed.
      - critical
      - The sizer takes each net's wiring from the last extraction (``design.wiring``).
-     - The sized file's 70.3° at ff against 69.5° in the CI run and 76.7° in the schematic run.
+     - The sized file's 70.3° at ff against 67.8° in the CI run and 76.5° in the schematic run.
    * - X10.2
      - Two risers of one net closer than a via's spacing break V2.b.
      - major
@@ -314,38 +314,64 @@ Findings
      - The sizer sizes at ss_bcs and holds ``supply_current_hot`` at 125 °C at every corner; the
        configuration keeps the own corner ss_bcs and the row with its twin at tt and 125 °C. The re-sized
        design draws 28.8 uA at tt.
-     - ``supply_current_hot`` in the CI run, worst 47.84 uA at ff and 125 °C, twin 42.61 uA; the crossings
-       run, worst 47.84 uA at ff_hot_low.
+     - ``supply_current_hot`` in the CI run, worst 47.68 uA at ff and 125 °C, twin 42.92 uA; the crossings
+       run, worst 47.68 uA at ff_hot_low.
    * - C2
      - With E2 and E3 the source loads IN with 0.1 pF and 2.2 fF, so the margins fell to 20 to 31° and 17
        to 27° over the crossings, and no bench ran E3.
      - major
-     - ``benches/loop_e3.sp`` with the own stretch row ``phase_margin_e3``; CIN, 5.9 pF from IN to VREF,
+     - ``benches/loop_e3.sp`` with the own stretch row ``phase_margin_e3``; CIN, 6.0 pF from IN to VREF,
        which the sizer sizes from the source capacitance that the smallest case lacks.
-     - The CI run: E1, E2 and E3 at least 68.68°, 63.16° and 62.79°; the crossings run: at least 62.8°
+     - The CI run: E1, E2 and E3 at least 67.28°, 61.24° and 60.82°; the crossings run: at least 60.8°
        with any case at any crossing.
    * - C3
      - VREF is an ideal source in every bench, and reaches OUT at about +9 dB at 100 kHz, so nothing
        stated what a VREF source must meet.
      - major
      - ``benches/vref.sp`` prints the gain and the room that the noise and ripple rows leave: VREF must
-       carry less than 21.6 nV/rtHz and ripple at least 57.4 dB below VDD's at 100 kHz.
+       carry less than 21.5 nV/rtHz and ripple at least 55.3 dB below VDD's at 100 kHz.
      - The crossings run; a hand calculation of 1 + Zf/Zs at tt, 9.07 dB against 9.08 dB from the bench.
    * - C4
-     - CIN is one 62.5 um square on the passives' shelf, which grows the TIA from 18,390 um² to
-       31,239 um².
+     - CIN, first one 62.5 um square on the passives' shelf, grew the TIA from 18,390 um² to 31,239 um².
      - minor
-     - None yet: the area row is a stretch row.
+     - CIN is drawn as squares of at most 25 um, which gives 26,847 um²; the area row is a stretch row and
+       stays open.
      - Open (``misses:stretch:tia:area``): the area row in the CI run.
    * - C5
      - With the lower-current design, the quarter-width fault raises the noise over its limit only at
        ss_bcs, and only by 0.14%.
      - major
      - None needed while it is caught; the design was not weakened.
-     - The fault quarter_width_input_pair in the CI run: four values from 0.681 to 1.0014 pA/rtHz, the one
+     - The fault quarter_width_input_pair in the CI run: four values from 0.682 to 1.0027 pA/rtHz, the one
        over the limit at ss_bcs.
    * - C6
-     - Sizing at four corners and the hot row takes 35.0 s on one core, over the 30 s budget.
+     - Sizing at four corners and the hot row took 35.0 s on one core, over the 30 s budget.
      - major
-     - None yet: the sizer's speed is the work of its family of specifications.
-     - ``make designs`` at commit e266fbd; the size stage of the CI run.
+     - The reference is solved by secant steps, the supply rows are checked before any figure, and the
+       stability cases are computed only once the binding rows hold: 27.8 s on one core, over the goal
+       of 10 s.
+     - ``taskset -c 0 make bench-sizer`` at commit 28b2ccf; the size stage of the CI run.
+   * - S4.6
+     - The sizer sized no specification but its own: Cf was a fixed list, margins were absolute, DR5's
+       aid excluded designs that met the ripple row, and an unmeetable specification ran to the candidate
+       count naming one row.
+     - major
+     - Cf from Rf and the bandwidth, Cc from the load, gm1 from the noise row and the GBW, CIN from the
+       source capacitance; margins in percent; bounds that rule a specification out before the search; a
+       current bound on the search; every unmet row named; ``--thin``.
+     - ``tests/test_sizer_family.py`` on 13 specifications with second simulations;
+       ``tests/test_bounds.py``; ``tests/test_search.py``; ``doc/sizer.md``, *The family of
+       specifications*.
+   * - S4.7
+     - The 30 kOhm specification of the family finds no design: its phase margin misses by 0.6° at ss_bcs
+       with the 5° margin.
+     - minor
+     - None yet.
+     - Open (``misses:sizer_family:zt_30k``): ``tests/test_sizer_family.py`` in the CI run.
+   * - S4.8
+     - A cap_cmim of several copies was drawn at the pitch of its cell alone, so each copy's plate stack
+       landed on the copy before it and shorted IN to VREF.
+     - critical
+     - Each copy's pitch includes its plate stack.
+     - ``tests/test_tia_layout.py::test_routing_joins_each_net_and_keeps_nets_apart`` on the committed
+       design with CIN in seven copies; signoff's lvs in the CI run.

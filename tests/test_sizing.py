@@ -269,5 +269,5 @@ def test_size_refuses_a_noise_limit_out_of_reach(tmp_path, capsys):
     assert error.count("\n") == 1, error
     named = re.search(r": rows\.(\w+): ", error)
     assert named and named.group(1) in spec.load(path).rows, error
-    assert str(path) in error and "the best reached" in error, error
+    assert str(path) in error and "cannot be met: Rf's own thermal noise" in error, error
     assert not output.exists()

@@ -30,21 +30,24 @@ a stack up to TopMetal1, and its bottom plate through a stack up to Metal5. VSS 
 Metal4 and VDD outside it on Metal5, each tied to its track at both ends. VREF, IN, OUT and FB are Metal3
 pins at the left edge. VSS is labelled on its Metal4 ring and VDD on its Metal5 ring.
 
-The track order follows the order in which the devices reach the channel. In the layout of commit e266fbd,
-Magic extracts 33.7 fF from IN to N1 and 10.8 fF from IN to N2, summed over the extracted netlist of the CI
-run of commit 73ace27. Both nodes follow VDD, and such couplings cancel part of the supply ripple at OUT: the
-extracted TIA reads 3.3 to 8.3 dB less ripple at 100 kHz than the schematic. In the layout of commit 5efadd7
+The track order follows the order in which the devices reach the channel. In the layout of commit 28b2ccf,
+Magic extracts 44.8 fF from IN to N1 and 22.4 fF from IN to N2, summed over the extracted netlist of the CI
+run of commit ebfb135. Both nodes follow VDD, and such couplings cancel part of the supply ripple at OUT: the
+extracted TIA reads 4.5 to 7.3 dB less ripple at 100 kHz than the schematic. In the layout of commit 5efadd7
 the ripple row held without them (`doc/tia-study.md`, *Supply ripple after extraction*).
 
 ## Sign-off
 
 `signoff run signoff/tia.toml` checks `tia` beside the primitive cells, with `parasitics = "rc"`. The
-`signoff tia` stage of the clean-clone `.ci/run` of commit 73ace27 printed:
+`signoff tia` stage of the clean-clone `.ci/run` of commit ebfb135 printed:
 - drc: 24 of 24 cells pass, `tia` with no violation.
 - lvs: `tia: 20 devices and 6 ports match`.
-- pex: `tia: 1087 fF and 951 resistors of wiring`.
-- Area: 31,239 um², over the stretch limit of 20,000 um² (`misses:stretch:tia:area`). CIN, a 62.5 um square,
-  sets the height of the upper shelf, and much of the shelf beside it is empty.
+- pex: `tia: 1198 fF and 871 resistors of wiring`.
+- Area: 26,847 um², over the stretch limit of 20,000 um² (`misses:stretch:tia:area`). CIN's seven squares
+  widen the passives' shelf, and the tail, sink and sense devices at L 10 um widen the NMOS shelf.
+
+A cap_cmim of m copies is drawn m times, each with its own plate stack on its left, so each copy's pitch is
+its cell's width, the stack and their gaps.
 
 ## LEF
 

@@ -153,53 +153,86 @@ ff.
 
 ## Results
 
-The committed `designs/tia/sized.yaml` was written by `make designs` at commit e266fbd after 1361 of 1500
-candidates, in 35.0 s on one core, over the 30 s that the architecture budgets for one specification. Its
-predicted figures include the back-annotated wiring:
+The committed `designs/tia/sized.yaml` was written by `make designs` at commit 28b2ccf after 1022 of 1500
+candidates, in 27.8 s on one core (`make bench-sizer` below), within the 30 s that the architecture budgets
+for one specification and over the goal of 10 s. Its predicted figures include the back-annotated wiring:
 
 | row | limit | tt | ss | ff | ss_bcs |
 |---|---|---|---|---|---|
 | supply_current (uA, at 1.2 V) | max 60 | 29.02 | 35.26 | 26.35 | 45.73 |
 | supply_current_hot (uA, at 1.2 V and 125 °C) | max 60 | 40.72 | 35.26 | 47.6 | 45.73 |
 | transimpedance (kOhm) | 80 to 120 | 99.68 | 111.7 | 88.95 | 91.42 |
-| bandwidth (MHz) | min 1 | 2.411 | 1.882 | 3.127 | 3.008 |
-| input_noise (pA/rtHz) | max 1 | 0.6366 | 0.7574 | 0.5478 | 0.7697 |
-| phase_margin (deg) | min 55 | 75.35 | 79.63 | 70.29 | 69.02 |
-| supply_ripple (dB) | max −40 | −45.75 | −42.29 | −50.43 | −49.36 |
-| phase_margin_e2 (deg) | min 55 | 70.84 | 75.87 | 64.11 | 65.89 |
-| phase_margin_e3 (deg) | min 55 | 70.46 | 75.79 | 63.68 | 65.83 |
-| loop gain at 100 kHz | | 79.79 | 53.28 | 120.9 | 74.99 |
+| bandwidth (MHz) | min 1 | 2.423 | 1.89 | 3.146 | 3.02 |
+| input_noise (pA/rtHz) | max 1 | 0.6369 | 0.7578 | 0.548 | 0.7699 |
+| phase_margin (deg) | min 55 | 75.13 | 79.35 | 70.3 | 68.77 |
+| supply_ripple (dB) | max −40 | −45.74 | −42.28 | −50.41 | −49.35 |
+| phase_margin_e2 (deg) | min 55 | 71.05 | 75.75 | 64.43 | 65.74 |
+| phase_margin_e3 (deg) | min 55 | 70.72 | 75.66 | 64.01 | 65.68 |
+| loop gain at 100 kHz | | 79.71 | 53.22 | 120.8 | 74.92 |
 | GBW (MHz) | | 21.54 | 15.78 | 29.74 | 17.94 |
 
 The design has Cc 0.75 pF, the pair at gm/ID 24 and L 4 um, the mirror at gm/ID 12 and L 4 um, the second
-stage at 1.25 times the pair's current, Cf 0.8 pF, RZ 8/gm6 and CIN 5.9 pF (three times the lack).
+stage at 1.25 times the pair's current, Cf 0.796 pF, RZ 8/gm6 and CIN 6.0 pF in seven squares (three times the
+lack).
 
 `tests/test_sized_tia.py` simulates the committed netlist with ngspice at tt, ss and ff with E1 as the source
 (`tests/cases/tia_second_simulation.sp`). It holds each of the five figures below within 25% of the
 prediction, with dB figures compared as magnitudes. The table compares the prediction with the *schematic*
-run of `doc/tia-study.md`, which runs signoff's own benches on the same netlist at commit e266fbd. The
+run of `doc/tia-study.md`, which runs signoff's own benches on the same netlist at commit ebfb135. The
 schematic has no wiring, which accounts for most of the small differences in bandwidth.
 
 | figure | tt predicted / simulated | ss | ff | ss_bcs |
 |---|---|---|---|---|
 | Zt at 10 kHz (kOhm) | 99.68 / 99.68 | 111.7 / 111.73 | 88.95 / 88.95 | 91.42 / 91.42 |
-| bandwidth (MHz) | 2.411 / 2.334 | 1.882 / 1.835 | 3.127 / 2.998 | 3.008 / 2.882 |
-| input noise (pA/rtHz) | 0.6366 / 0.6362 | 0.7574 / 0.7571 | 0.5478 / 0.5475 | 0.7697 / 0.7698 |
-| ripple (dB) | −45.75 / −45.74 | −42.29 / −42.18 | −50.43 / −50.45 | −49.36 / −49.40 |
+| bandwidth (MHz) | 2.423 / 2.345 | 1.89 / 1.842 | 3.146 / 3.015 | 3.02 / 2.893 |
+| input noise (pA/rtHz) | 0.6369 / 0.6364 | 0.7578 / 0.7574 | 0.548 / 0.5476 | 0.7699 / 0.7701 |
+| ripple (dB) | −45.74 / −45.73 | −42.28 / −42.16 | −50.41 / −50.44 | −49.35 / −49.38 |
 | supply current (uA) | 29.02 / 29.04 | 35.26 / 35.29 | 26.35 / 26.39 | 45.73 / 45.75 |
 | supply current at 125 °C (uA) | 40.72 / 40.88 | 35.26 / 35.29 | 47.6 / 48.25 | 45.73 / 45.75 |
 
 The phase margins are measured by the loop benches, on the extracted layout in the `signoff tia` stage of the
-clean-clone `.ci/run` of commit 73ace27, and on the schematic in the *schematic* run:
+clean-clone `.ci/run` of commit ebfb135, and on the schematic in the *schematic* run:
 
 | phase margin (deg) | tt | ss | ff | ss_bcs | worst of 40 samples at tt |
 |---|---|---|---|---|---|
-| E1 predicted, with wiring | 75.4 | 79.6 | 70.3 | 69.0 | |
-| E1 extracted layout | 74.9 | 79.5 | 69.5 | 68.7 | 73.2 |
-| E1 schematic, with no wiring | 80.9 | 84.3 | 76.7 | 74.3 | 77.8 |
-| E3 predicted, with wiring | 70.5 | 75.8 | 63.7 | 65.8 | |
-| E3 extracted layout | 69.7 | 75.3 | 62.8 | 65.3 | |
-| E3 schematic, with no wiring | 77.7 | 81.8 | 72.4 | 72.5 | |
+| E1 predicted, with wiring | 75.1 | 79.4 | 70.3 | 68.8 | |
+| E1 extracted layout | 73.4 | 78.2 | 67.8 | 67.3 | 72.3 |
+| E1 schematic, with no wiring | 80.6 | 84.0 | 76.5 | 74.0 | 77.5 |
+| E3 predicted, with wiring | 70.7 | 75.7 | 64.0 | 65.7 | |
+| E3 extracted layout | 68.2 | 73.9 | 60.8 | 63.7 | |
+| E3 schematic, with no wiring | 77.7 | 81.7 | 72.6 | 72.4 | |
+
+## The family of specifications
+
+The sizer is held to a family of specifications besides the shipped one, in `tests/cases/specs/`, each
+differing from `specs/tia.yaml` in one item and saying why in its `reason`. `tests/cases/specs/family.yaml`
+lists them with what the sizer must do with each, and `tests/test_sizer_family.py`, in the crosscheck stage,
+sizes them all and simulates each design found at tt, ss and ff with its own source case, holding Zt,
+bandwidth, noise, supply current and the phase margin (`tests/cases/tia_loop_simulation.sp`) within 25% of the
+prediction. The times are from `taskset -c 0 make bench-sizer` at commit 28b2ccf, one specification after
+another on one core.
+
+| specification | what differs | result | time (s) | current at tt, worst (uA) | worst figures, or the bound |
+|---|---|---|---|---|---|
+| tia (shipped) | | sized | 27.8 | 29.0, 47.6 | noise 0.770 at ss_bcs, PM 68.8° at ss_bcs, ripple −42.3 dB at ss |
+| zt_30k | 30 kOhm, 3.3 MHz, 1.8 pA/rtHz | no design | 31.7 | | every row was met by some candidate; the closest missed PM with 59.4° at ss_bcs (`misses:sizer_family:zt_30k`) |
+| zt_50k | 50 kOhm, 2 MHz, 1.4 pA/rtHz | sized | 32.2 | 25.6, 42.0 | noise 1.146 at ss_bcs, PM 61.3° at ff, ripple −42.2 dB at ss; E3 57.9° at ff, over 55° but without the 8° margin |
+| zt_200k | 200 kOhm, 0.5 MHz, 0.71 pA/rtHz | sized | 107.3 | 31.9, 52.4 | noise 0.594 at ss, PM 65.1° at ff, ripple −44.9 dB at ss; E3 57.5° at ff, over 55° but without the 8° margin |
+| zt_300k | 300 kOhm, 0.33 MHz, 0.58 pA/rtHz | current bound | 8.5 | | candidates from 40.4 uA estimated draw 55.9 uA at ss, over 55.2 uA |
+| noise_floor | noise 0.4 pA/rtHz | ruled out | 4.6 | | Rf's own noise, 0.443 pA/rtHz at ss, over 0.34 pA/rtHz |
+| supply_20 | 20 uA | current bound | 6.6 | | candidates from 14.1 uA estimated draw 21.3 uA at ss, over 18.4 uA |
+| supply_30 | 30 uA | current bound | 7.9 | | candidates from 18.7 uA estimated draw 28.3 uA at ss, over 27.6 uA; below that the noise row was not met |
+| supply_40 | 40 uA | current bound | 17.1 | | candidates from 24 uA estimated draw 44.4 uA at ss_bcs, over 36.8 uA |
+| source_e2 | E2 as the source | sized | 38.0 | 11.2, 18.0 | noise 0.757 at ss_bcs, PM 63.4° at ss_bcs, ripple −42.2 dB at ss |
+| source_e3 | E3 as the source | sized | 33.2 | 10.6, 17.1 | noise 0.744 at ss_bcs, PM 62.8° at ff, ripple −42.3 dB at ss |
+| source_e4 | the own macro-electrode E4 | ruled out | 4.4 | | the noise row needs gm1 of 1.6 mS at ss, at least 261 uA at the tables' largest gm/ID |
+| source_e5 | the own microelectrode E5 | sized | 32.8 | 12.5, 20.3 | noise 0.749 at ss_bcs, PM 64.9° at ff, ripple −43.1 dB at ss |
+
+A ruled-out specification stops before the search on a bound that no op-amp of the topology passes. One at the
+current bound stops at the search's own bound, an estimate from the candidates seen, which is not a proof. The
+smaller electrodes need far less current than E1, because their admittance at 100 kHz is a fraction of E1's,
+so the op-amp's voltage noise reaches the input less. zt_30k is the one specification that the family expects
+to be met and that the search does not meet.
 
 ## Electrode model
 

@@ -2,15 +2,16 @@
 
 This study explains how the sized TIA of `designs/tia/sized.yaml` meets its rows, what extraction moves and
 where the margins lie. `doc/sizer.md` describes the circuit and the sizer, and `doc/layout.md` the
-layout. The sections before *Earlier designs* describe the design of commit e266fbd, sized after the corner
-crossings were added. Their figures come from these runs:
+layout. The sections before *Earlier designs* describe the design of commit 28b2ccf, sized by the search that
+covers the corner crossings and the family of specifications. Their figures come from these runs:
 
 | name | what was run | what it gives |
 |---|---|---|
 | *predicted* | the committed sized file, written by `make designs` and held equal to a fresh sizing by signoff's `rebuilt` check | the sizer's figures |
-| *schematic* | `signoff sim signoff/tia.toml dc ac noise psr loop loop_e3 --schematic` at commit e266fbd | each binding row at tt, ss, ff and ss_bcs, and its twin over tt's 40 mismatch samples |
-| *extracted* | the `signoff tia` stage of the clean-clone `.ci/run` of commit e266fbd on 2 cores | every row at every corner and over tt's 40 samples, on the netlist that Magic extracts with `parasitics = "rc"` |
-| *crossings* | `signoff sim tests/cases/study/crossings.toml dc ac noise psr loop loop_e3 powerup vref --samples 0` at commit e266fbd, at the four sign-off corners and the six crossings of that file | the extracted TIA at each crossing |
+| *schematic* | `signoff sim signoff/tia.toml dc ac noise psr loop loop_e3 --schematic` at commit ebfb135 | each binding row at tt, ss, ff and ss_bcs, and its twin over tt's 40 mismatch samples |
+| *extracted* | the `signoff tia` stage of the clean-clone `.ci/run` of commit ebfb135 on 2 cores | every row at every corner and over tt's 40 samples, on the netlist that Magic extracts with `parasitics = "rc"` |
+| *crossings* | `signoff sim tests/cases/study/crossings.toml dc ac noise psr loop loop_e3 powerup vref --samples 0` at commit ebfb135, at the four sign-off corners and the six crossings of that file | the extracted TIA at each crossing |
+| *first mend* | the same runs at commits e266fbd and 73ace27, on the design that the crossings were first mended with | the figures that design reached |
 | *crossings before* | the same benches at commit 875b5b7, with the same crossings in a scratch configuration and a scratch E3 loop bench like `benches/loop_e3.sp` | the extracted TIA before the mend |
 | *CIN sweep* | at commit 875b5b7, `signoff sim` of the loop, ac, noise and psr benches with E1, E2 and E3, on the schematic and on signoff's extracted netlist, each with a cap_cmim of 0 to 3 pF added from IN to VREF (and, to compare, to VSS) in a scratch copy | the input capacitor's effect on the design before the mend |
 
@@ -22,28 +23,28 @@ table gives each corner's figure and the worst of the 40 samples:
 
 | row | limit | schematic: tt / ss / ff / ss_bcs / 40 samples | extracted: tt / ss / ff / ss_bcs / 40 samples |
 |---|---|---|---|
-| supply current at 1.2 V (uA) | max 60 | 29.04 / 35.29 / 26.39 / 45.75 / 31.06 | 28.81 / 35.04 / 26.16 / 45.37 / 30.78 |
-| supply current at 1.2 V and 125 °C (uA) | max 60 | 40.88 / 35.29 / 48.25 / 45.75 / 43.21 | 40.57 / 35.04 / 47.84 / 45.37 / 42.61 |
-| transimpedance at 10 kHz (kOhm) | 80 to 120 | 99.68 / 111.73 / 88.95 / 91.42 / 99.28 | 99.74 / 111.79 / 89.02 / 91.48 / 99.17 |
-| bandwidth (MHz) | min 1 | 2.334 / 1.835 / 2.998 / 2.882 / 2.311 | 2.415 / 1.884 / 3.131 / 3.012 / 2.386 |
-| input noise at 100 kHz (pA/rtHz) | max 1 | 0.636 / 0.757 / 0.547 / 0.770 / 0.654 | 0.639 / 0.761 / 0.550 / 0.773 / 0.649 |
-| phase margin (deg) | min 55 | 80.87 / 84.35 / 76.68 / 74.27 / 77.81 | 74.86 / 79.45 / 69.46 / 68.68 / 73.21 |
-| supply ripple at 100 kHz (dB) | max −40 | −45.74 / −42.18 / −50.45 / −49.40 / −44.42 | −50.89 / −45.46 / −58.75 / −54.59 / −49.65 |
+| supply current at 1.2 V (uA) | max 60 | 29.04 / 35.29 / 26.39 / 45.75 / 31.06 | 28.72 / 34.95 / 26.06 / 45.22 / 31.02 |
+| supply current at 1.2 V and 125 °C (uA) | max 60 | 40.88 / 35.29 / 48.25 / 45.75 / 43.21 | 40.45 / 34.95 / 47.68 / 45.22 / 42.92 |
+| transimpedance at 10 kHz (kOhm) | 80 to 120 | 99.68 / 111.73 / 88.95 / 91.42 / 99.28 | 99.74 / 111.79 / 89.02 / 91.48 / 99.29 |
+| bandwidth (MHz) | min 1 | 2.345 / 1.842 / 3.015 / 2.893 / 2.322 | 2.450 / 1.905 / 3.191 / 3.060 / 2.417 |
+| input noise at 100 kHz (pA/rtHz) | max 1 | 0.636 / 0.757 / 0.548 / 0.770 / 0.654 | 0.640 / 0.762 / 0.551 / 0.775 / 0.648 |
+| phase margin (deg) | min 55 | 80.60 / 84.03 / 76.53 / 73.97 / 77.51 | 73.44 / 78.22 / 67.84 / 67.28 / 72.32 |
+| supply ripple at 100 kHz (dB) | max −40 | −45.73 / −42.16 / −50.44 / −49.38 / −44.40 | −53.00 / −46.94 / −56.50 / −53.83 / −51.62 |
 
 Every binding row is met after extraction at every corner and in every sample, and so are the four power-up
-rows (current ratio 0.99989 to 1, V(OUT) within 0.001 mV). The stretch rows after extraction:
+rows (current ratio within 0.0001 of 1, V(OUT) within 0.001 mV). The stretch rows after extraction:
 
 | stretch row | limit | extracted |
 |---|---|---|
-| offset sigma | 3 mV | 0.347 mV over 40 samples |
+| offset sigma | 3 mV | 0.275 mV over 40 samples |
 | output swing | at least 0.8 V | 0.894 V at ss_bcs, its worst corner |
-| area | at most 20,000 um² | 31,239 um²: not met |
-| digital disturbance | at most 1 mV | 0.037 mV at ff, its worst corner; the transient took 47.0, 43.8, 50.7 and 48.3 s at tt, ss, ff and ss_bcs |
-| phase margin with E2 | at least 55° | 63.16° at ff, its worst corner |
-| phase margin with E3 (own row) | at least 55° | 62.79° at ff, its worst corner |
+| area | at most 20,000 um² | 26,847 um²: not met |
+| digital disturbance | at most 1 mV | 0.037 mV at ff, its worst corner |
+| phase margin with E2 | at least 55° | 61.24° at ff, its worst corner |
+| phase margin with E3 (own row) | at least 55° | 60.82° at ff, its worst corner |
 
-Extraction lowers the phase margin with E1 by 5 to 7° and improves the ripple by 3 to 8 dB. The other
-binding rows move by less than 5%.
+Extraction lowers the phase margin with E1 by 6 to 9° and improves the ripple by 4 to 7 dB. The other
+binding rows move by less than 6%.
 
 ## Corner crossings
 
@@ -54,24 +55,24 @@ with the supply current at 1.2 V as its row states:
 | crossing | process, VDD, temp, passives | supply current (uA) | Zt (kOhm) | bandwidth (MHz) | noise (pA/rtHz) | PM with E1 / E2 / E3 (deg) | ripple (dB) |
 |---|---|---|---|---|---|---|---|
 | ss_cold, before | ss, 1.08 V, −40 °C, wcs | 27.81 | 108.8 | 2.347 | 0.603 | 72.2 / 28.9 / 25.6 | −52.63 |
-| ss_cold, after | | 19.12 | 108.7 | 1.988 | 0.573 | 77.1 / 72.9 / 72.6 | −44.51 |
+| ss_cold, after | | 19.07 | 108.7 | 2.014 | 0.574 | 75.7 / 71.4 / 71.2 | −46.29 |
 | ff_hot_low, before | ff, 1.08 V, 125 °C, bcs | **69.43** | 91.70 | 3.534 | 0.825 | 65.4 / 28.2 / 24.7 | −63.53 |
-| ff_hot_low, after | | 47.84 | 91.53 | 2.989 | 0.755 | 70.5 / 66.6 / 66.4 | −54.44 |
+| ff_hot_low, after | | 47.68 | 91.53 | 3.036 | 0.757 | 69.1 / 65.0 / 64.7 | −52.37 |
 | ss_bcs, before | ss, 1.08 V, 125 °C, bcs | **65.98** | 91.69 | 3.557 | 0.850 | 65.2 / 30.7 / 27.3 | −72.81 |
-| ss_bcs, after | | 45.37 | 91.48 | 3.012 | 0.773 | 68.7 / 65.4 / 65.3 | −54.59 |
+| ss_bcs, after | | 45.22 | 91.48 | 3.060 | 0.775 | 67.3 / 63.8 / 63.7 | −53.83 |
 | ff_wcs, before | ff, 1.32 V, −40 °C, wcs | 29.84 | 108.9 | 2.320 | 0.566 | 66.9 / 20.0 / 16.8 | −58.86 |
-| ff_wcs, after | | 20.61 | 108.8 | 1.951 | 0.538 | 80.1 / 71.6 / 71.0 | −47.91 |
+| ff_wcs, after | | 20.55 | 108.8 | 1.975 | 0.539 | 78.7 / 69.9 / 69.4 | −49.75 |
 | sf, before | sf, 1.2 V, 27 °C, typ | 42.10 | 99.90 | 2.837 | 0.687 | 68.5 / 25.9 / 22.6 | −63.81 |
-| sf, after | | 28.97 | 99.76 | 2.413 | 0.641 | 75.0 / 70.1 / 69.7 | −50.63 |
+| sf, after | | 28.88 | 99.75 | 2.447 | 0.642 | 73.6 / 68.6 / 68.2 | −52.77 |
 | fs, before | fs, 1.2 V, 27 °C, typ | 41.66 | 99.89 | 2.843 | 0.683 | 68.2 / 26.2 / 22.9 | −66.81 |
-| fs, after | | 28.65 | 99.73 | 2.416 | 0.638 | 74.7 / 70.0 / 69.7 | −51.14 |
+| fs, after | | 28.56 | 99.73 | 2.451 | 0.639 | 73.3 / 68.4 / 68.2 | −53.14 |
 | tt_hot, before | tt, 1.2 V, 125 °C, typ | 58.97 | 101.9 | 2.799 | 0.816 | 70.0 / 25.8 / 22.2 | −63.52 |
-| tt_hot, after | | 40.57 | 101.7 | 2.331 | 0.749 | 76.4 / 71.8 / 71.6 | −50.21 |
+| tt_hot, after | | 40.45 | 101.7 | 2.362 | 0.750 | 75.0 / 70.3 / 70.0 | −50.60 |
 
 Before the mend the supply current missed its 60 uA at the two crossings that are hot with bcs passives,
 and every other binding row was met at every crossing. After it every binding row and every power-up row is
-met at every crossing, and the margins with E2 and E3 hold 55° everywhere. The worst crossing for the ripple
-is now ss_cold, at −44.51 dB. The cases where a row missed are kept in `signoff/tia.toml`: the own corner
+met at every crossing, and the margins with E2 and E3 hold 55° everywhere. The worst crossings for the ripple
+are ss_cold and ss, at −46.29 and −46.94 dB. The cases where a row missed are kept in `signoff/tia.toml`: the own corner
 ss_bcs, at which every row runs, and the row `supply_current_hot` with `at = {vdd = 1.2, temp = 125}` and its
 twin over 40 samples at tt and 125 °C. At the ff corner that row is ff_hot_low's supply current, because the
 row is held at 1.2 V in any case. The other crossings stay in `tests/cases/study/crossings.toml`, which
@@ -99,10 +100,10 @@ The sizer's prediction of the hot row agreed with the extracted TIA of commit 87
 predicted against 69.43 uA at ff and 125 °C, 66.92 against 65.98 uA at ss_bcs and 59.55 against 58.97 uA at
 tt and 125 °C.
 
-The re-sized design draws 28.8 uA at tt and 47.8 uA at its worst crossing, where the earlier one drew
+The re-sized design draws 28.7 uA at tt and 47.7 uA at its worst crossing, where the earlier one drew
 41.9 uA and 69.4 uA. The input pair runs at gm/ID 24 with L 4 um, the mirror at gm/ID 12 with L 4 um, and the
 second stage at 1.25 times the pair's current. The noise row is met by the larger pair and the longer mirror:
-0.773 pA/rtHz at ss_bcs against the earlier 0.850 pA/rtHz.
+0.775 pA/rtHz at ss_bcs against the earlier 0.850 pA/rtHz.
 
 ## Stability with the small electrodes
 
@@ -128,14 +129,15 @@ on VSS, the schematic at tt read −35.3 dB at OUT with 2 pF to VREF against −
 bottom plate goes to VREF. CIN costs little noise at 100 kHz, where ωCIN is small against E1's admittance,
 but it raises the input noise at 1 MHz (0.735 to 0.894 pA/rtHz at tt with 2.5 pF).
 
-The sizer now sizes CIN from the source capacitance. It takes the high-frequency capacitance that the
-smallest stability case lacks against E1, CP in series with CL (1.96 pF here), and tries 1.5, 2 and 3 times
-it. The re-sized design has less current in its second stage, so the lowest-current candidate that holds
-E2 and E3 with the sizer's 8° margin needed 3 times, CIN = 5.9 pF. After extraction E1, E2 and E3 hold 68.7°,
-63.2° and 62.8° at their worst corners, and every gain margin is at least 18.4 dB.
+The sizer now sizes CIN from the source capacitance (`doc/sizer.md`). The re-sized design has less current in
+its second stage, so the lowest-current candidate that holds E2 and E3 with the sizer's 8° margin takes three
+times the lack, CIN = 6.0 pF in seven squares of 23.8 um. After extraction E1, E2 and E3 hold 67.3°, 61.2° and
+60.8° at their worst corners, and every gain margin is at least 17.8 dB. The *first mend* drew CIN as one
+square of 62.5 um and held 68.7°, 63.2° and 62.8°.
 
-The cost is area. CIN is a 62.5 um square on the passives' shelf, and the TIA's bounding box grows from
-18,390 um² to 31,239 um², over the 20,000 um² of the area stretch row (`misses:stretch:tia:area`).
+The cost is area. The TIA's bounding box grows from 18,390 um² before the mend to 26,847 um², over the
+20,000 um² of the area stretch row (`misses:stretch:tia:area`); the single square of the first mend gave
+31,239 um².
 
 ## What VREF must meet
 
@@ -146,18 +148,18 @@ VREF ripple, relative to VDD's, that keeps the ripple at −40 dB, adding in mag
 
 | corner | VREF to OUT at 10 kHz (dB) | at 100 kHz (dB) | VREF noise room (nV/rtHz) | VREF ripple room relative to VDD's (dB) |
 |---|---|---|---|---|
-| tt | 2.37 | 9.08 | 27.0 | −52.0 |
-| ss | 2.71 | 9.74 | 23.6 | −56.4 |
-| ff | 2.07 | 8.44 | 28.1 | −49.5 |
-| ss_bcs | 2.15 | 8.58 | 21.6 | −50.4 |
-| ss_cold | 2.62 | 9.59 | 29.5 | −57.4 |
-| ff_hot_low | 2.15 | 8.59 | 22.3 | −50.4 |
-| tt_hot | 2.43 | 9.19 | 23.4 | −52.4 |
+| tt | 2.37 | 9.08 | 26.9 | −51.3 |
+| ss | 2.71 | 9.75 | 23.6 | −54.9 |
+| ff | 2.07 | 8.44 | 28.1 | −49.8 |
+| ss_bcs | 2.15 | 8.59 | 21.5 | −50.6 |
+| ss_cold | 2.62 | 9.59 | 29.5 | −55.3 |
+| ff_hot_low | 2.15 | 8.59 | 22.3 | −51.0 |
+| tt_hot | 2.43 | 9.19 | 23.3 | −52.2 |
 
-VREF must therefore carry less than 21.6 nV/rtHz at 100 kHz and ripple at least 57.4 dB below VDD's at
-100 kHz. A VDD/2 divider alone, with its ripple 6 dB below VDD's, misses by about 51 dB. A hand calculation
+VREF must therefore carry less than 21.5 nV/rtHz at 100 kHz and ripple at least 55.3 dB below VDD's at
+100 kHz. A VDD/2 divider alone, with its ripple 6 dB below VDD's, misses by about 49 dB. A hand calculation
 at tt gives the gain at 100 kHz from Rf (100.0 kOhm), Cf (0.80 pF) and E1's elements: 1 + Zf/Zs =
-2.781 + j0.580, 9.07 dB at 11.8°, against 9.08 dB at 11.9° from the bench. Before the mend the same figures
+2.781 + j0.580, 9.07 dB at 11.8°, against 9.08 dB at 11.9° from the bench in the *crossings* run. Before the mend the same figures
 were checked by putting the room's noise on VREF as a resistor's thermal noise, which read 0.9994 to 0.9999
 pA/rtHz, and by driving VREF in phase with VDD at the largest ratio that the ripple row allowed in phase, which read
 −39.99 to −40.01 dB.
@@ -170,10 +172,10 @@ The input-referred noise adds as powers over its sources. The predicted share of
 | source | tt | ss | ff | ss_bcs |
 |---|---|---|---|---|
 | Rf thermal | 0.408 | 0.444 | 0.381 | 0.491 |
-| input pair thermal | 0.320 | 0.393 | 0.262 | 0.377 |
+| input pair thermal | 0.320 | 0.394 | 0.262 | 0.377 |
 | input pair flicker | 0.099 | 0.122 | 0.082 | 0.131 |
 | mirror thermal | 0.318 | 0.402 | 0.252 | 0.377 |
-| mirror flicker | 0.145 | 0.185 | 0.116 | 0.192 |
+| mirror flicker | 0.145 | 0.186 | 0.116 | 0.192 |
 | all other devices | 0.071 | 0.105 | 0.052 | 0.117 |
 | total | 0.637 | 0.758 | 0.548 | 0.770 |
 
