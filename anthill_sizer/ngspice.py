@@ -14,6 +14,8 @@ from anthill_sizer import kit as kits
 RUNS = Path("build/ngspice")
 MAX_OUTPUT_BYTES = 200 * 2**20
 
+PRINTED_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
 # ngspice prints these for a failed parse, a failed analysis or a run it gave up on; a warning passes
 ERROR_LINE = re.compile(r"^\s*error\b|\berror:|\baborted\b|\btimestep too small\b|\btoo many args\b",
                         re.IGNORECASE)
@@ -29,6 +31,8 @@ class Job:
     deck: str
     outputs: tuple = ("out.raw",)
     vectors: tuple = ()
+    osdi: tuple = ()
+    printed: bool = False
 
 
 def workers() -> int:
@@ -55,7 +59,8 @@ def run(job: Job, kit_name: str = "ihp-sg13g2", root: Path = RUNS) -> dict:
     deck.write_text(job.deck)
     # one thread a run; ngspice otherwise spreads device evaluation over every core
     spiceinit = (kit_folder / record.spiceinit).read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    loads = "".join(f"osdi {Path(path).resolve()}\n" for path in job.osdi)
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n" + loads)
 
     env = dict(os.environ, PDK_ROOT=str(kits.pdk_root()), PDK=kit_name, OMP_NUM_THREADS="1")
     log = folder / "ngspice.log"
@@ -72,7 +77,7 @@ def run(job: Job, kit_name: str = "ihp-sg13g2", root: Path = RUNS) -> dict:
     if errors:
         raise SpiceError(f"{deck}: {errors[0]}")
 
-    results = {}
+    results = {"printed": printed(text)} if job.printed else {}
     for name in job.outputs:
         path = folder / name
         if not path.is_file():
@@ -88,6 +93,11 @@ def run(job: Job, kit_name: str = "ihp-sg13g2", root: Path = RUNS) -> dict:
         # the raw files of a table build run to hundreds of MB; the deck and log stay
         path.unlink()
     return results
+
+
+def printed(text: str) -> dict:
+    """Every "name = number" line of a log; a name printed twice keeps its last value."""
+    return {match.group(1): float(match.group(2)) for match in map(PRINTED_LINE.match, text.splitlines()) if match}
 
 
 def check_plots(plots: list, vectors) -> None:

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILDS = ["tables", "size", "views", "gds", "lef", "primitives"]
+BUILDS = ["tables", "size", "views", "gds", "lef", "primitives", "model"]
 
 
 def configurations():

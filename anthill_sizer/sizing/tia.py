@@ -182,6 +182,12 @@ def build_network(design: Design, corner: Corner, values: dict, ops: dict, sourc
     for net, farad in (wiring or {}).items():
         circuit.capacitance(net, "VSS", farad)
 
+    stamp_parts(circuit, design, corner, values, ops)
+    return circuit
+
+
+def stamp_parts(circuit: network.Network, design: Design, corner: Corner, values: dict, ops: dict) -> None:
+    """Every device of the design into the network, with its noise."""
     for name, part in design.parts.items():
         if isinstance(part, Mos):
             d, g, s, b = (flat(name, net) for net in (part.d, part.g, part.s, part.b))
@@ -206,7 +212,6 @@ def build_network(design: Design, corner: Corner, values: dict, ops: dict, sourc
                              f"{name} thermal")
         else:
             circuit.capacitance(flat(name, part.top), flat(name, part.bottom), values[name])
-    return circuit
 
 
 def passive_values(design: Design, table, corner: str) -> dict:
