@@ -4,9 +4,9 @@ import time
 from pathlib import Path
 
 from anthill_sizer import kit as kits
-from anthill_sizer import electrode, lookup, ngspice, passives, predict, spec, tables, units
+from anthill_sizer import electrode, lookup, model, ngspice, passives, predict, spec, tables, units
 from anthill_sizer.sizing import devices, network, tia
-from anthill_sizer.views import netlist, xschem
+from anthill_sizer.views import datasheet, netlist, xschem
 
 
 class UsageError(ValueError):
@@ -78,6 +78,19 @@ def command_electrode(args) -> int:
                     for name, case in cases.items()) else 1
 
 
+def command_model(args) -> int:
+    written = model.write(Path(args.output), Path(args.sized), Path(args.spec), Path(args.tables))
+    print(f"model: {written}")
+    return 0
+
+
+def command_datasheet(args) -> int:
+    written = datasheet.write(Path(args.run), Path(args.vref_run), Path(args.config), Path(args.output),
+                              Path(args.output).with_suffix(""))
+    print(f"datasheet: {written} from {args.run}")
+    return 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="anthill-sizer", description="gm/ID sizing for IHP SG13G2")
     top.add_argument("--kit", default="ihp-sg13g2")
@@ -107,11 +120,22 @@ def parser() -> argparse.ArgumentParser:
     cases = commands.add_parser("electrode", help="the electrode model against ngspice .ac")
     cases.add_argument("--cases", default=str(electrode.CASES))
     cases.add_argument("--spice", metavar="FILE", help="write the cases as SPICE subcircuits instead")
+    behaviour = commands.add_parser("model", help="the Verilog-A model's parameters from a sized file")
+    behaviour.add_argument("sized", nargs="?", default=str(model.SIZED))
+    behaviour.add_argument("--spec", default=str(model.SPEC))
+    behaviour.add_argument("-o", "--output", default=str(model.PARAMS))
+
+    sheet = commands.add_parser("datasheet", help="the TIA's datasheet from a signoff run")
+    sheet.add_argument("--run", default=str(datasheet.RUN), help="the signoff run's folder")
+    sheet.add_argument("--vref-run", default=str(datasheet.VREF_RUN), help="the vref bench's signoff sim folder")
+    sheet.add_argument("--config", default=str(datasheet.CONFIG))
+    sheet.add_argument("-o", "--output", default=str(datasheet.DATASHEET), help="the datasheet; its plots go in a "
+                       "folder of the same name beside it")
     return top
 
 
 HANDLERS = {"tables": command_tables, "predict": command_predict, "size": command_size, "views": command_views,
-            "electrode": command_electrode}
+            "electrode": command_electrode, "model": command_model, "datasheet": command_datasheet}
 
 
 def main(argv=None) -> int:
@@ -121,7 +145,7 @@ def main(argv=None) -> int:
         return HANDLERS[args.command](args)
     except (UsageError, kits.KitError, tables.TableError, ngspice.SpiceError, predict.CaseError, lookup.OutOfGrid,
             spec.SpecError, units.UnitError, electrode.ElectrodeError, tia.SizingError, devices.DesignError,
-            network.NetworkError, xschem.ViewError) as error:
+            network.NetworkError, xschem.ViewError, model.ModelError, datasheet.DatasheetError) as error:
         print(f"anthill-sizer {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -17,5 +17,11 @@ meas ac bw when zt=level fall=1
 let zt_10k_kohm = zt_10k / 1e3
 let bw_mhz = bw / 1e6
 print zt_10k_kohm bw_mhz
+
+* |Zt| and its phase, I(IN) taken into IN, in the run's folder for the datasheet
+let zt_phase_deg = cph(-v(out) / i(vs)) * 180 / pi
+set wr_singlescale
+set wr_vecnames
+wrdata zt_sweep.txt zt zt_phase_deg
 .endc
 .end
