@@ -164,8 +164,12 @@ Findings
      - A model with Rf and Cf between OUT and IN leaves FB on the probe alone, and a VGA ladder inside the
        cell leaves no node for the probe.
      - major
-     - The model puts Rf and Cf between FB and IN; the VGA's ladder top is a port.
-     - Open: not built (``brief:tia_veriloga``, ``vga:spec``).
+     - ``veriloga/tia.va`` puts Rf and Cf between FB and IN, and CIN from IN to VREF, as the netlist has
+       them, so the loop bench's probe between OUT and FB works on the model. The VGA's ladder top is a
+       port.
+     - ``tests/test_model.py`` runs the loop bench on the model and on the schematic at tt, ss and ff and
+       holds the phase margin within 5°; the model's margins are 0.53° to 0.67° below the schematic's
+       (``pytest -m built tests/test_model.py -s``). The VGA's part is open (``vga:spec``).
    * - DR20
      - A VGA without a layout can never pass the release bar.
      - major
