@@ -147,7 +147,7 @@ def limit_text(row: dict) -> str:
 
 
 def figure(value: float) -> str:
-    return f"{value:.4g}"
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
 def read_sweep(path: Path, columns: int) -> np.ndarray:
@@ -189,7 +189,7 @@ def commit(root: Path = Path(".")) -> str:
         head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True, text=True,
                               check=True).stdout.strip()
         changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *TREE_INPUTS,
-                                  "signoff/", "layout/"], cwd=root, capture_output=True, text=True,
+                                  "signoff/*.toml", "layout/"], cwd=root, capture_output=True, text=True,
                                  check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git: the commit of the run can't be read: {error}") from None
@@ -217,7 +217,7 @@ def plot_all(run: Path, values: list, folder: Path) -> dict:
     canvas, (upper, lower) = pyplot.subplots(2, 1, figsize=(4.8, 4.0), sharex=True)
     for corner in CORNERS:
         sweep = read_sweep(run / "spec" / "ac" / corner / "zt_sweep.txt", 3)
-        upper.semilogx(sweep[:, 0], sweep[:, 1] / 1e3, label=corner)
+        upper.loglog(sweep[:, 0], sweep[:, 1] / 1e3, label=corner)
         lower.semilogx(sweep[:, 0], np.degrees(np.unwrap(np.radians(sweep[:, 2]))), label=corner)
     upper.set_ylabel("|Zt| (kOhm)")
     lower.set_ylabel("phase (deg)")
@@ -293,7 +293,8 @@ def render(run: Path = RUN, vref_run: Path = VREF_RUN, config: Path = CONFIG, pl
 
     out += ["", "## Figures", "",
             "Worst and best are taken by the margin to the limit, over corners or samples. Typical is the tt "
-            "value, or the mean of the samples.", "",
+            "value, or the mean of the samples. The status of a binding or own row is signoff's; a stretch row "
+            "gates nothing and is marked met or unmet by its worst value.", "",
             "| row | kind | limit | unit | worst | typical | best | status |", "|---|---|---|---|---|---|---|---|"]
     items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
     for row in rows:
@@ -301,7 +302,12 @@ def render(run: Path = RUN, vref_run: Path = VREF_RUN, config: Path = CONFIG, pl
         if name not in by_row:
             raise DatasheetError(f"{run / 'spec/values.csv'}: no values for row {name}")
         worst, typical, best = spread(row, by_row[name])
-        status = items.get(name, {}).get("status", "not judged")
+        if row["kind"] == "stretch":
+            status = "met" if margin(row, worst[1]) >= 0 else "unmet"
+        elif name in items and "status" in items[name]:
+            status = items[name]["status"]
+        else:
+            raise DatasheetError(f"{run / 'report.json'}: checks.spec: no item for row {name}")
         out.append(f"| {name} | {row['kind']} | {limit_text(row)} | {units[name]} | {figure(worst[1])} "
                    f"({worst[0]}) | {figure(typical[1])} | {figure(best[1])} ({best[0]}) | {status} |")
 

@@ -38,7 +38,9 @@ Every configuration is run even after one fails, and `make` fails when any verdi
 | lef | `build/lef/tia.lef`, the TIA's abstract, by Magic's `lef write` (`layout/lef.tcl`); the committed copy is `lef/tia.lef` |
 | guard ring | `make check-guard-ring`, the own rule on the input pair's tap ring |
 | primitives | `build/gds/CELL.gds` for each primitive: the fixed edge set, two tap rings and each parameter set the TIA uses |
+| osdi | `anthill-sizer model` into `build/rebuilt/veriloga/tia_params.va`, and `veriloga/tia.va` compiled by `openvaf` into `build/osdi/tia.osdi` |
 | signoff | `signoff run -v` of `signoff/tia.toml` (the TIA and the primitive cells) and `signoff/vga.toml`, each whole |
+| datasheet | `signoff sim` of the vref bench, then `anthill-sizer datasheet` from the TIA's signoff run into `build/datasheet/tia-datasheet.md` |
 | crosscheck | `pytest -m built`, the tests that read built files; a missing input fails them |
 
 It ends by printing `signoff/pending`, the one list of what is unmet.
@@ -61,7 +63,11 @@ signoff run.
     anthill-sizer views designs/tia/sized.yaml # xschem/ and netlist/tia.spice from the sized file (--out ROOT)
     anthill-sizer electrode                    # the electrode cases' Y(s), zeros and poles against ngspice .ac
     anthill-sizer electrode --spice FILE       # the cases as SPICE subcircuits, as benches/electrodes.inc
-    make designs                               # remakes the committed sized file, views, electrode include and LEF
+    anthill-sizer model                        # the Verilog-A model's parameters, veriloga/tia_params.va (-o elsewhere)
+    anthill-sizer datasheet                    # doc/tia-datasheet.md and its plots from build/signoff/tia (-o elsewhere)
+    make designs                               # remakes the committed sized file, views, electrode include, LEF and model parameters
+    make osdi                                  # compiles veriloga/tia.va into build/osdi/tia.osdi
+    make datasheet DATASHEET=doc/tia-datasheet.md   # refreshes the committed datasheet after signoff run signoff/tia.toml
     make netlist                               # redraws the views from designs/tia/sized.yaml alone
 
 `python -m anthill_sizer` is the same command. The Makefile uses that form, so that a fault's copy of the
@@ -75,10 +81,11 @@ names the file and the key.
   the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed is listed in `signoff/pending`, which is not signed off.
 - ngspice 45, KLayout (and its Python module `klayout.db`), Magic and Netgen, as signoff calls them.
+- OpenVAF (`openvaf`), which compiles the Verilog-A model.
 - xschem, which writes the netlist from the generated schematics.
 - The IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 - Python 3.11 (`python3.11`, else `python3`), from which `make` makes the environment; pip fetches NumPy,
-  PyYAML, lcapy (which brings SymPy and SciPy), KLayout's Python module and pytest into it.
+  PyYAML, lcapy (which brings SymPy and SciPy), Matplotlib, KLayout's Python module and pytest into it.
 
 ## Repository
 
@@ -91,10 +98,12 @@ names the file and the key.
     anthill_sizer/electrode.py  the electrode's Y(s) by lcapy, its zeros and pole, the .ac cross-check
     anthill_sizer/spec.py       the YAML specification reader; units.py reads values with units
     anthill_sizer/sizing/       the TIA sizer: devices, bias, op-amp, small-signal network, search
-    anthill_sizer/views/        xschem schematics and symbols, and the netlist by xschem -n
+    anthill_sizer/views/        xschem schematics and symbols, the netlist by xschem -n, and the datasheet
+    anthill_sizer/model.py      the Verilog-A model's parameters from the sized file, and its benches against the schematic
     specs/tia.yaml              the TIA's specification for the sizer
     designs/tia/sized.yaml      the sized TIA (generated)
     xschem/, netlist/tia.spice  its schematics and netlist (generated)
+    veriloga/tia.va             the TIA's behavioural model; veriloga/tia_params.va holds its parameters (generated)
     benches/                    the TIA's ngspice benches (dc, ac, noise, loop, loop_e3, psr, vref, swing, aggressor,
                                 powerup), the generated electrode include, and elapsed.py, which prints a run's wall time
     layout/tech.py              IHP SG13G2 layer numbers and rule values, each named by its rule and section
@@ -113,6 +122,8 @@ names the file and the key.
     doc/layout.md               the TIA's layout: floorplan, routing, sign-off
     doc/tia-study.md            the TIA's design study: the corner crossings, stability with every electrode, what
                                 VREF must meet, noise, ripple, compensation
+    doc/tia-model.md            the Verilog-A model and how closely it follows the transistor level
+    doc/tia-datasheet.md        the TIA's datasheet and its plots in doc/tia-datasheet/ (generated)
     doc/design_review.rst       each design-review finding, its severity, its fix and the test or run that covers it
     tests/                      pytest; tests marked `built` read what the builds made; tests/cases/study/ holds
                                 the study's inputs, among them crossings.toml, the crossings that signoff does not run
