@@ -1,8 +1,6 @@
 import math
 from pathlib import Path
 
-import numpy as np
-
 from anthill_sizer import files, ngspice, passives, spec, tables
 from anthill_sizer import kit as kits
 from anthill_sizer.sizing import network, tia

@@ -14,7 +14,10 @@ def configurations():
 
 
 def make(*arguments, path=None):
-    environment = dict(os.environ)
+    # Drop the calling make's flags and variables, or a PYTHON given to make test on its command line reaches
+    # this make too.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "PYTHON")}
     if path is not None:
         environment["PATH"] = path
     return subprocess.run(["make", "--no-print-directory", *arguments], cwd=ROOT, env=environment,
