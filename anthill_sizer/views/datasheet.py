@@ -362,6 +362,36 @@ def table_lines(text: str) -> list:
     return [line for line in text.splitlines() if line.startswith("|")]
 
 
+# Two signoff runs of one commit agree to about 0.3% in their least figures, the power-up outputs of tens of
+# nV, so a figure is held to this part of itself or to this amount in its own unit, whichever is larger.
+RELATIVE = 0.005
+ABSOLUTE = 1e-4
+CELL = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s+\(.*\))?\s*$")
+
+
+def differences(committed: str, fresh: str) -> list:
+    """Each table cell of the committed datasheet that the fresh one does not hold. Figures agree within
+    RELATIVE or ABSOLUTE, whatever corner or sample they name, since two samples may tie; words agree exactly."""
+    ours, theirs = table_lines(committed), table_lines(fresh)
+    if len(ours) != len(theirs):
+        return [f"{len(ours)} table lines against {len(theirs)}"]
+    found = []
+    for line, other in zip(ours, theirs):
+        cells, others = line.strip("|").split("|"), other.strip("|").split("|")
+        if len(cells) != len(others):
+            found.append(f"{line} against {other}")
+            continue
+        for cell, given in zip(cells, others):
+            first, second = CELL.match(cell), CELL.match(given)
+            if first and second:
+                a, b = float(first.group(1)), float(second.group(1))
+                if abs(a - b) > max(RELATIVE * max(abs(a), abs(b)), ABSOLUTE):
+                    found.append(f"{line.split('|')[1].strip()}: {cell.strip()} against {given.strip()}")
+            elif cell.strip() != given.strip():
+                found.append(f"{line.split('|')[1].strip()}: {cell.strip()} against {given.strip()}")
+    return found
+
+
 def write(run: Path = RUN, vref_run: Path = VREF_RUN, config: Path = CONFIG, datasheet: Path = DATASHEET,
           plots: Path = PLOTS) -> Path:
     values = read_values(run / "spec" / "values.csv")
