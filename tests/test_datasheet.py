@@ -265,6 +265,13 @@ def test_figures_past_the_tolerance_differ(first, second):
         assert datasheet.differences(SHEET.format(pair[0]), SHEET.format(pair[1]))
 
 
+@pytest.mark.parametrize("second, agree", [("0.03684", True), ("0.0380", False)])
+def test_the_disturbance_is_held_within_its_own_part(second, agree):
+    sheet = "| row | worst |\n|---|---|\n| digital_disturbance | {} | pass |\n"
+    for pair in (("0.03704", second), (second, "0.03704")):
+        assert (datasheet.differences(sheet.format(pair[0]), sheet.format(pair[1])) == []) == agree
+
+
 def test_a_missing_table_line_differs():
     assert datasheet.differences(SHEET.format("1"), SHEET.format("1") + "| area | 2 |\n")
 

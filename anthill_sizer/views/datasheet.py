@@ -366,6 +366,9 @@ def table_lines(text: str) -> list:
 # nV, so a figure is held to this part of itself or to this amount in its own unit, whichever is larger.
 RELATIVE = 0.005
 ABSOLUTE = 1e-4
+# The aggressor transient's disturbance, a small difference of large swings, moved by 0.54% between the CI
+# runs of one commit on 2 and 4 cores, so its rows are held within this part of themselves instead.
+TRANSIENT_ROWS = {"digital_disturbance": 0.02}
 CELL = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:\s+\(.*\))?\s*$")
 
 
@@ -381,11 +384,12 @@ def differences(committed: str, fresh: str) -> list:
         if len(cells) != len(others):
             found.append(f"{line} against {other}")
             continue
+        relative = TRANSIENT_ROWS.get(cells[0].strip(), RELATIVE)
         for cell, given in zip(cells, others):
             first, second = CELL.match(cell), CELL.match(given)
             if first and second:
                 a, b = float(first.group(1)), float(second.group(1))
-                if abs(a - b) > max(RELATIVE * max(abs(a), abs(b)), ABSOLUTE):
+                if abs(a - b) > max(relative * max(abs(a), abs(b)), ABSOLUTE):
                     found.append(f"{line.split('|')[1].strip()}: {cell.strip()} against {given.strip()}")
             elif cell.strip() != given.strip():
                 found.append(f"{line.split('|')[1].strip()}: {cell.strip()} against {given.strip()}")
