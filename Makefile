@@ -50,16 +50,16 @@ predict-check: tables
 	$(SIZER) predict --check
 
 # fresh copies of the committed generated files, which signoff's rebuilt check holds equal
-size: $(REBUILT)/designs/tia/sized.yaml
+size: $(REBUILT)/designs/tia/sized.yaml $(REBUILT)/designs/vga/sized.yaml
 
-$(REBUILT)/designs/tia/sized.yaml: specs/tia.yaml $(TABLES) $(SIZING_SOURCES) | $(VENV_READY)
-	$(SIZER) size specs/tia.yaml -o $@
+$(REBUILT)/designs/%/sized.yaml: specs/%.yaml $(TABLES) $(SIZING_SOURCES) | $(VENV_READY)
+	$(SIZER) size $< -o $@
 
-views: $(REBUILT)/netlist/tia.spice $(REBUILT)/benches/electrodes.inc $(REBUILT)/netlist/primitives/.tia \
-	benches/.spiceinit
+views: $(REBUILT)/netlist/tia.spice $(REBUILT)/netlist/vga.spice $(REBUILT)/benches/electrodes.inc \
+	$(REBUILT)/netlist/primitives/.tia benches/.spiceinit
 
-$(REBUILT)/netlist/tia.spice: designs/tia/sized.yaml $(VIEW_SOURCES) | $(VENV_READY)
-	$(SIZER) views designs/tia/sized.yaml --out $(REBUILT)
+$(REBUILT)/netlist/%.spice: designs/%/sized.yaml $(VIEW_SOURCES) | $(VENV_READY)
+	$(SIZER) views $< --out $(REBUILT)
 
 $(REBUILT)/benches/electrodes.inc: tests/cases/electrodes.yaml anthill_sizer/electrode.py | $(VENV_READY)
 	$(SIZER) electrode --spice $@
@@ -73,6 +73,7 @@ $(REBUILT)/netlist/primitives/.tia: designs/tia/sized.yaml layout/primitive_set.
 # does after patching the sized file
 designs: tables
 	$(SIZER) size specs/tia.yaml
+	$(SIZER) size specs/vga.yaml
 	$(MAKE) --no-print-directory netlist
 	$(SIZER) electrode --spice benches/electrodes.inc
 	rm -f netlist/primitives/tia_*.spice
@@ -82,6 +83,7 @@ designs: tables
 
 netlist: | $(VENV_READY)
 	$(SIZER) views designs/tia/sized.yaml
+	$(SIZER) views designs/vga/sized.yaml
 
 # the kit's .spiceinit beside the benches, so that a deck runs outside signoff; git ignores the copy
 benches/.spiceinit: $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit

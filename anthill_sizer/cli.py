@@ -5,8 +5,11 @@ from pathlib import Path
 
 from anthill_sizer import kit as kits
 from anthill_sizer import electrode, lookup, ngspice, passives, predict, spec, tables, units
-from anthill_sizer.sizing import devices, network, tia
+from anthill_sizer.sizing import devices, network, tia, vga
 from anthill_sizer.views import netlist, xschem
+
+
+SIZERS = {"tia": tia, "vga": vga}
 
 
 class UsageError(ValueError):
@@ -38,19 +41,21 @@ def command_size(args) -> int:
     specification = spec.load(Path(args.spec))
     if specification.kit != args.kit:
         raise UsageError(f"{args.spec}: kit: expected {args.kit}, as --kit gives, got {specification.kit}")
+    sizer = SIZERS[specification.block]
+    output = args.output or f"designs/{specification.block}/sized.yaml"
     try:
-        result = tia.size(specification, Path(args.tables), thin=args.thin)
+        result = sizer.size(specification, Path(args.tables), thin=args.thin)
     except tia.SizingError as error:
         raise tia.SizingError(f"{error}; stopped after {time.monotonic() - start:.1f} s") from None
-    content = tia.document(specification, result)
-    written = tia.write(Path(args.output), specification, content)
+    content = sizer.document(specification, result)
+    written = tia.write(Path(output), specification, content)
     corners = specification.size_at
-    print(f"{'row':<18} {'limit':>16} " + " ".join(f"{name:>9}" for name in corners))
+    print(f"{'row':<20} {'limit':>16} " + " ".join(f"{name:>9}" for name in corners))
     for row, entry in content["predicted"].items():
         if not all(isinstance(entry.get(name), float) for name in corners):
             continue
         bounds = " ".join(f"{side} {entry[side]:g}" for side in ("min", "max") if side in entry) or "-"
-        print(f"{row:<18} {bounds + ' ' + entry['unit']:>16} " + " ".join(f"{entry[name]:>9.4g}" for name in corners))
+        print(f"{row:<20} {bounds + ' ' + entry['unit']:>16} " + " ".join(f"{entry[name]:>9.4g}" for name in corners))
     if result["thin"]:
         print(f"size: thin on {', '.join(result['thin'])}: every limit is met, not every margin")
     print(f"size: {written}, {result['evaluated']} of {specification.candidates} candidates, "
@@ -95,7 +100,7 @@ def parser() -> argparse.ArgumentParser:
 
     size = commands.add_parser("size", help="size a block from its specification")
     size.add_argument("spec", help="the YAML specification, as specs/tia.yaml")
-    size.add_argument("-o", "--output", default="designs/tia/sized.yaml")
+    size.add_argument("-o", "--output", help="the sized file; designs/BLOCK/sized.yaml unless given")
     size.add_argument("--thin", action="store_true",
                       help="where no candidate meets every margin, write one that meets every limit")
 

@@ -64,16 +64,17 @@ class Spec:
     path: Path
     block: str
     kit: str
-    electrode_cases: tuple
-    electrode: str
-    stability: tuple
     load_f: float
     vref_ratio: float
     corners: dict
     size_at: tuple
     rows: dict
-    feedback_ohm: float
     candidates: int
+    electrode_cases: tuple = ()
+    electrode: str = None
+    stability: tuple = ()
+    feedback_ohm: float = None
+    ladder_ohm: float = None
     loop_gain_min: float = None
     loop_gain_corner: str = None
     margins: dict = field(default_factory=dict)
@@ -141,19 +142,15 @@ def load(path) -> Spec:
     except kits.KitError as error:
         reader.fail("kit", f"an installed kit ({error})")
 
-    electrode = reader.table(reader.take(data, "", "electrode"), "electrode")
-    reader.known(electrode, "electrode", ("cases", "case", "stability"))
-    given = reader.take(electrode, "electrode", "cases")
-    listed = given if isinstance(given, list) else [given]
-    if not listed:
-        reader.fail("electrode.cases", "a case file or a list of them", given)
-    cases = tuple(Path(reader.word(name, "electrode.cases")) for name in listed)
-    case = reader.word(reader.take(electrode, "electrode", "case"), "electrode.case")
-    given = reader.take(electrode, "electrode", "stability")
-    listed = given if isinstance(given, list) else [given]
-    if not listed:
-        reader.fail("electrode.stability", "a case name or a list of them", given)
-    stability = tuple(reader.word(name, "electrode.stability") for name in listed)
+    # the TIA sizes against an electrode and its feedback resistor, the VGA against its ladder
+    resistor = {"tia": "feedback_resistor", "vga": "ladder_resistor"}.get(block)
+    if resistor is None:
+        reader.fail("block", "a block that a sizer exists for (tia, vga)", block)
+    cases, case, stability = (), None, ()
+    if block == "tia":
+        cases, case, stability = electrodes(reader, reader.table(reader.take(data, "", "electrode"), "electrode"))
+    elif "electrode" in data:
+        reader.fail("electrode", f"no electrode for block {block}", data["electrode"])
 
     load_f = reader.quantity(reader.take(data, "", "load"), "load", "F")
     vref = reader.take(data, "", "vref")
@@ -186,9 +183,8 @@ def load(path) -> Spec:
         rows[name] = row(reader, f"rows.{name}", str(name), reader.table(given, f"rows.{name}"))
 
     design = reader.table(reader.take(data, "", "design"), "design")
-    reader.known(design, "design", ("feedback_resistor", "candidates", "loop_gain_100k", "margins", "wiring"))
-    feedback = reader.quantity(reader.take(design, "design", "feedback_resistor"), "design.feedback_resistor",
-                               "Ohm")
+    reader.known(design, "design", (resistor, "candidates", "loop_gain_100k", "margins", "wiring"))
+    ohm = reader.quantity(reader.take(design, "design", resistor), f"design.{resistor}", "Ohm")
     candidates = reader.take(design, "design", "candidates")
     if isinstance(candidates, bool) or not isinstance(candidates, int) or candidates < 1:
         reader.fail("design.candidates", "a whole number of at least 1", candidates)
@@ -217,8 +213,25 @@ def load(path) -> Spec:
 
     return Spec(path=path, block=block, kit=kit_name, electrode_cases=cases, electrode=case, stability=stability,
                 load_f=load_f, vref_ratio=float(vref), corners=corners, size_at=tuple(size_at), rows=rows,
-                feedback_ohm=feedback, candidates=candidates, loop_gain_min=loop_min,
+                feedback_ohm=ohm if block == "tia" else None, ladder_ohm=ohm if block == "vga" else None,
+                candidates=candidates, loop_gain_min=loop_min,
                 loop_gain_corner=loop_corner, margins=margins, wiring=wiring)
+
+
+def electrodes(reader: Reader, electrode: dict) -> tuple:
+    """The case files, the source's case and the stability cases."""
+    reader.known(electrode, "electrode", ("cases", "case", "stability"))
+    given = reader.take(electrode, "electrode", "cases")
+    listed = given if isinstance(given, list) else [given]
+    if not listed:
+        reader.fail("electrode.cases", "a case file or a list of them", given)
+    cases = tuple(Path(reader.word(name, "electrode.cases")) for name in listed)
+    case = reader.word(reader.take(electrode, "electrode", "case"), "electrode.case")
+    given = reader.take(electrode, "electrode", "stability")
+    listed = given if isinstance(given, list) else [given]
+    if not listed:
+        reader.fail("electrode.stability", "a case name or a list of them", given)
+    return cases, case, tuple(reader.word(name, "electrode.stability") for name in listed)
 
 
 @dataclass(frozen=True)

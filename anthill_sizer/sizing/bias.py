@@ -25,7 +25,8 @@ def resistor(name: str, role: str, plus: str, minus: str, ohm: float, passives, 
     raise DesignError(f"{name}: {ohm:.4g} ohm needs more than 40 bends")
 
 
-def size(nmos, pmos, unit: Mos, unit_current: float, vdd: float, passives, corner: str) -> list:
+def size(nmos, pmos, unit: Mos, unit_current: float, vdd: float, passives, corner: str,
+         pmos_gm_id: float = PMOS_GM_ID) -> list:
     """The constant-gm reference: MB1 a diode of the unit's fingers at unit_current each, MB2 the same
     MIRROR_RATIO times, RB between MB2's source and VSS, the PMOS mirror on top, and a start-up branch."""
     reference = Mos("MB1", "nmos", "reference diode", "NBIAS", "NBIAS", "VSS", "VSS",
@@ -36,7 +37,7 @@ def size(nmos, pmos, unit: Mos, unit_current: float, vdd: float, passives, corne
 
     # pmos mirror at a moderate gm/ID
     probe = Mos("MB4", "pmos", "reference mirror diode", "PBIAS", "PBIAS", "VDD", "VDD", 1.0, PMOS_L_UM, 1)
-    vsg = pmos.vgs_for_gm_id(PMOS_GM_ID, 1.0, PMOS_L_UM, 0.5, 0.0)
+    vsg = pmos.vgs_for_gm_id(pmos_gm_id, 1.0, PMOS_L_UM, 0.5, 0.0)
     per_finger = devices.current(pmos, probe, vsg, vsg)
     fingers = max(1, round(current / per_finger))
     diode = Mos("MB4", "pmos", "reference mirror diode", "PBIAS", "PBIAS", "VDD", "VDD", 1.0, PMOS_L_UM, fingers)

@@ -54,6 +54,25 @@ class Network:
         self.transcapacitances.append((self.node(out_p), self.node(out_n), self.node(in_p), self.node(in_n),
                                        float(value)))
 
+    def mos(self, name: str, d: str, g: str, s: str, b: str, op: dict) -> None:
+        """A MOS at its operating point: gm, gmb, gds, the reciprocal capacitances, the transcapacitances from
+        the gate to drain and source, and its thermal and flicker noise."""
+        self.transconductance(d, s, g, s, op["gm"])
+        self.transconductance(d, s, b, s, op["gmb"])
+        self.conductance(d, s, op["gds"])
+        self.capacitance(g, s, op["cgs"])
+        self.capacitance(g, d, op["cgd"])
+        self.capacitance(g, b, max(op["cgg"] - op["cgs"] - op["cgd"], 0.0))
+        junction = max(op["cdd"] - op["cgd"], 0.0)
+        self.capacitance(d, b, junction)
+        # the tables hold no source junction; the drain's stands in for it
+        self.capacitance(s, b, junction)
+        # drain and source charge follow the gate by cdg and csg, not by the reciprocal cgd and cgs
+        self.transcapacitance(d, b, g, b, -(op["cdg"] - op["cgd"]))
+        self.transcapacitance(s, b, g, b, -(op["csg"] - op["cgs"]))
+        self.noise_current(d, s, lambda f, white=op["sid"]: np.full_like(f, white), f"{name} thermal")
+        self.noise_current(d, s, lambda f, flicker=op["sfl"]: flicker / f, f"{name} flicker")
+
     def voltage_source(self, name: str, p: str, n: str) -> None:
         """v(p) - v(n) equals the source's drive; its current flows from p through the source to n."""
         self.sources[name] = (self.node(p), self.node(n))

@@ -147,3 +147,128 @@ def compensation(cc_f: float, gm6: float, factor: float, passives, corner: str) 
     resistor = bias.resistor("RZ", "nulling resistor", "N2", "NC", factor / gm6, passives, corner)
     return [resistor, Capacitor("CC", "compensation", "NC", "OUT", side, side)]
 
+
+
+@dataclass(frozen=True)
+class Complementary:
+    """The free choices of the op-amp with NMOS and PMOS input pairs; the rest follows from the tables."""
+    cc_f: float
+    pair_gm_id: float
+    pair_l_um: float
+    mirror_gm_id: float
+    mirror_l_um: float
+    out_ratio: float
+    sink_gm_id: float
+    sink_l_um: float
+
+
+def density(table, gm_id: float, l_um: float, vds: float, vsb: float = 0.0) -> float:
+    """Current per um of a 1 um finger at gm_id."""
+    vgs = table.vgs_for_gm_id(gm_id, 1.0, l_um, vds, vsb)
+    return table.at("id_w", w_um=1.0, l_um=l_um, vgs=vgs, vds=vds, vsb=vsb)
+
+
+def size_complementary(choice: Complementary, gm1: float, nmos, pmos, vdd: float, vref: float) -> tuple:
+    """The NMOS devices of the op-amp with a complementary input pair, and the unit NMOS finger current that
+    the bias must deliver, for a summed input transconductance gm1. Each pair's drains meet a diode of the
+    other type, and two mirror copies cross over, so that the summing node N2 gets the difference of both
+    pairs' currents whatever the common mode. The PMOS tail and the output source follow the bias."""
+    tail_current = gm1 / choice.pair_gm_id
+    half = tail_current / 2
+
+    # input pairs, each at half its tail
+    vsb = max(vref - 0.35, 0.0)
+    finger, count = fingers(half / density(nmos, choice.pair_gm_id, choice.pair_l_um, 0.4, vsb), PAIR_FINGER_MIN_UM)
+    pairs = [Mos("M1", "nmos", "NMOS input pair", "NA", "INP", "TAILN", "VSS", finger, choice.pair_l_um, count),
+             Mos("M2", "nmos", "NMOS input pair", "NP", "INN", "TAILN", "VSS", finger, choice.pair_l_um, count)]
+    finger, count = fingers(half / density(pmos, choice.pair_gm_id, choice.pair_l_um, 0.4, vsb), PAIR_FINGER_MIN_UM)
+    pairs += [Mos("M3", "pmos", "PMOS input pair", "NB", "INP", "TAILP", "VDD", finger, choice.pair_l_um, count),
+              Mos("M4", "pmos", "PMOS input pair", "NQ", "INN", "TAILP", "VDD", finger, choice.pair_l_um, count)]
+
+    # diodes at half the tail, the summing diodes NP and NQ twice that, each copied one to one
+    vsg = diode_gm_id(pmos, choice.mirror_gm_id, 1.0, choice.mirror_l_um)
+    finger, count = fingers(half / pmos.at("id_w", w_um=1.0, l_um=choice.mirror_l_um, vgs=vsg, vds=vsg, vsb=0.0))
+    mirrors = [Mos("M7", "pmos", "diode of NA", "NA", "NA", "VDD", "VDD", finger, choice.mirror_l_um, count),
+               Mos("M8", "pmos", "summing diode", "NP", "NP", "VDD", "VDD", finger, choice.mirror_l_um, 2 * count),
+               Mos("M9", "pmos", "copy of NA into NQ", "NQ", "NA", "VDD", "VDD", finger, choice.mirror_l_um, count),
+               Mos("M10", "pmos", "copy of NP into N2", "N2", "NP", "VDD", "VDD", finger, choice.mirror_l_um,
+                   2 * count)]
+    vgs = diode_gm_id(nmos, choice.mirror_gm_id, 1.0, choice.mirror_l_um)
+    finger, count = fingers(half / nmos.at("id_w", w_um=1.0, l_um=choice.mirror_l_um, vgs=vgs, vds=vgs, vsb=0.0))
+    mirrors += [Mos("M11", "nmos", "diode of NB", "NB", "NB", "VSS", "VSS", finger, choice.mirror_l_um, count),
+                Mos("M12", "nmos", "summing diode", "NQ", "NQ", "VSS", "VSS", finger, choice.mirror_l_um, 2 * count),
+                Mos("M13", "nmos", "copy of NB into NP", "NP", "NB", "VSS", "VSS", finger, choice.mirror_l_um, count),
+                Mos("M14", "nmos", "copy of NQ into N2", "N2", "NQ", "VSS", "VSS", finger, choice.mirror_l_um,
+                    2 * count)]
+
+    # nmos unit finger shared by the tail and the bias diode
+    sink_vgs = diode_gm_id(nmos, choice.sink_gm_id, 1.0, choice.sink_l_um)
+    unit_width = tail_current / nmos.at("id_w", w_um=1.0, l_um=choice.sink_l_um, vgs=sink_vgs, vds=sink_vgs, vsb=0.0)
+    unit_finger, tail_count = fingers(unit_width)
+    tail_count = max(tail_count, 2)
+    unit_current = tail_current / tail_count
+
+    # output device at the summing diode's density, so that N2 rests where NQ does
+    out_count = max(1, round(choice.out_ratio * 2 * count))
+    summing = mirrors[5]
+    rest = [Mos("M5", "nmos", "NMOS tail", "TAILN", "NBIAS", "VSS", "VSS", unit_finger, choice.sink_l_um, tail_count),
+            Mos("M15", "nmos", "second stage", "OUT", "N2", "VSS", "VSS", summing.finger_w_um, summing.l_um,
+                out_count)]
+    unit = Mos("unit", "nmos", "bias unit", "NBIAS", "NBIAS", "VSS", "VSS", unit_finger, choice.sink_l_um, 1)
+    return pairs + mirrors + rest, unit, unit_current
+
+
+def sources_complementary(diode: Mos, per_finger: float, tail_current: float, out_current: float) -> list:
+    """The PMOS tail and output source in whole fingers of the reference's PMOS diode, per_finger amperes each."""
+    return [Mos("M6", "pmos", "PMOS tail", "TAILP", "PBIAS", "VDD", "VDD", diode.finger_w_um, diode.l_um,
+                max(1, round(tail_current / per_finger))),
+            Mos("M16", "pmos", "output source", "OUT", "PBIAS", "VDD", "VDD", diode.finger_w_um, diode.l_um,
+                max(1, round(out_current / per_finger)))]
+
+
+def solve_complementary(nmos, pmos, parts: dict, nbias: float, pbias: float, vdd: float, vref: float) -> dict:
+    """Node voltages and device biases with OUT and both inputs at VREF; PMOS biases as magnitudes."""
+    p = parts
+
+    # nmos pair into its pmos diodes
+    tailn = 0.1
+    for _ in range(4):
+        half_n = devices.current(nmos, p["M5"], nbias, tailn) / 2
+        na = vdd - devices.vgs_for(pmos, p["M7"], half_n)
+        tailn = devices.root(lambda v: devices.current(nmos, p["M1"], vref - v, na - v, v) - half_n, 0.0,
+                             min(vref, na), tolerance=1e-6)
+
+    # pmos pair into its nmos diodes
+    tailp = vdd - 0.1
+    for _ in range(4):
+        half_p = devices.current(pmos, p["M6"], vdd - pbias, vdd - tailp) / 2
+        nb = devices.vgs_for(nmos, p["M11"], half_p)
+        tailp = devices.root(lambda v: devices.current(pmos, p["M3"], v - vref, v - nb, vdd - v) - half_p,
+                             max(vref, nb), vdd, tolerance=1e-6)
+
+    # crossed copies, each settling with its summing diode
+    np_, nq = vdd - 0.4, 0.4
+    for _ in range(4):
+        copy_b = devices.current(nmos, p["M13"], nb, np_)
+        np_ = vdd - devices.vgs_for(pmos, p["M8"], half_n + copy_b)
+        copy_a = devices.current(pmos, p["M9"], vdd - na, vdd - nq)
+        nq = devices.vgs_for(nmos, p["M12"], half_p + copy_a)
+
+    # output stage carries what its source gives
+    out_current = devices.current(pmos, p["M16"], vdd - pbias, vdd - vref)
+    n2 = devices.vgs_for(nmos, p["M15"], out_current, vds=vref)
+    pulled = devices.current(pmos, p["M10"], vdd - np_, vdd - n2)
+    pushed = devices.current(nmos, p["M14"], nq, n2)
+    gm1 = (devices.quantity(nmos, p["M1"], "gm", vref - tailn, na - tailn, tailn)
+           + devices.quantity(pmos, p["M3"], "gm", tailp - vref, tailp - nb, vdd - tailp))
+    nodes = dict(TAILN=tailn, TAILP=tailp, NA=na, NB=nb, NP=np_, NQ=nq, N2=n2, NC=n2, OUT=vref)
+    biases = {
+        "M1": (vref - tailn, na - tailn, tailn), "M2": (vref - tailn, np_ - tailn, tailn),
+        "M3": (tailp - vref, tailp - nb, vdd - tailp), "M4": (tailp - vref, tailp - nq, vdd - tailp),
+        "M5": (nbias, tailn, 0.0), "M6": (vdd - pbias, vdd - tailp, 0.0),
+        "M7": (vdd - na, vdd - na, 0.0), "M8": (vdd - np_, vdd - np_, 0.0), "M9": (vdd - na, vdd - nq, 0.0),
+        "M10": (vdd - np_, vdd - n2, 0.0), "M11": (nb, nb, 0.0), "M12": (nq, nq, 0.0), "M13": (nb, np_, 0.0),
+        "M14": (nq, n2, 0.0), "M15": (n2, vref, 0.0), "M16": (vdd - pbias, vdd - vref, 0.0),
+    }
+    # the copies into N2 disagree by their drain voltages; the loop closes it with an input offset
+    return dict(nodes=nodes, biases=biases, out_current=out_current, gm1=gm1, systematic_offset=(pulled - pushed) / gm1)

@@ -185,22 +185,7 @@ def build_network(design: Design, corner: Corner, values: dict, ops: dict, sourc
     for name, part in design.parts.items():
         if isinstance(part, Mos):
             d, g, s, b = (flat(name, net) for net in (part.d, part.g, part.s, part.b))
-            op = ops[name]
-            circuit.transconductance(d, s, g, s, op["gm"])
-            circuit.transconductance(d, s, b, s, op["gmb"])
-            circuit.conductance(d, s, op["gds"])
-            circuit.capacitance(g, s, op["cgs"])
-            circuit.capacitance(g, d, op["cgd"])
-            circuit.capacitance(g, b, max(op["cgg"] - op["cgs"] - op["cgd"], 0.0))
-            junction = max(op["cdd"] - op["cgd"], 0.0)
-            circuit.capacitance(d, b, junction)
-            # the tables hold no source junction; the drain's stands in for it
-            circuit.capacitance(s, b, junction)
-            # drain and source charge follow the gate by cdg and csg, not by the reciprocal cgd and cgs
-            circuit.transcapacitance(d, b, g, b, -(op["cdg"] - op["cgd"]))
-            circuit.transcapacitance(s, b, g, b, -(op["csg"] - op["cgs"]))
-            circuit.noise_current(d, s, lambda f, white=op["sid"]: np.full_like(f, white), f"{name} thermal")
-            circuit.noise_current(d, s, lambda f, flicker=op["sfl"]: flicker / f, f"{name} flicker")
+            circuit.mos(name, d, g, s, b, ops[name])
         elif isinstance(part, Resistor):
             circuit.resistor(flat(name, part.plus), flat(name, part.minus), values[name], corner.temp,
                              f"{name} thermal")
