@@ -105,6 +105,7 @@ names the file and the key.
     anthill_sizer/views/        xschem schematics and symbols, the netlist by xschem -n, and the datasheet
     anthill_sizer/model.py      the Verilog-A model's parameters from the sized file, and its benches against the schematic
     specs/tia.yaml              the TIA's specification for the sizer
+    specs/vga.yaml              the VGA's specification; anthill_sizer/sizing/vga.py sizes it into designs/vga/sized.yaml
     designs/tia/sized.yaml      the sized TIA (generated)
     xschem/, netlist/tia.spice  its schematics and netlist (generated)
     veriloga/tia.va             the TIA's behavioural model; veriloga/tia_params.va holds its parameters (generated)
@@ -129,6 +130,7 @@ names the file and the key.
                                 VREF must meet, noise, ripple, compensation
     doc/tia-model.md            the Verilog-A model and how closely it follows the transistor level
     doc/tia-datasheet.md        the TIA's datasheet and its plots in doc/tia-datasheet/ (generated)
+    doc/vga.md                  the VGA: circuit, pins, sizing and its figures on the schematic
     doc/design_review.rst       each design-review finding, its severity, its fix and the test or run that covers it
     tests/                      pytest; tests marked `built` read what the builds made; tests/cases/study/ holds
                                 the study's inputs, among them crossings.toml, the crossings that signoff does not run;
