@@ -169,12 +169,13 @@ Findings
        port.
      - ``tests/test_model.py`` runs the loop bench on the model and on the schematic at tt, ss and ff and
        holds the phase margin within 5°; the model's margins are 0.53° to 0.67° below the schematic's
-       (``pytest -m built tests/test_model.py -s``). The VGA's part is open (``vga:spec``).
+       (``pytest -m built tests/test_model.py -s``). The VGA's loop bench puts its probe between OUT and
+       FB at each code (``doc/vga.md``).
    * - DR20
      - A VGA without a layout can never pass the release bar.
      - major
      - The VGA's layout follows its schematic directly.
-     - Open: not built (``vga:spec``).
+     - Open: the VGA's schematic is built (``doc/vga.md``) and its layout is not (``vga:spec``).
    * - DR21
      - Tables at every crossing with narrow widths grow to 176 runs, about 350 s and 370 MB.
      - major
@@ -206,13 +207,17 @@ Findings
      - The VGA's ripple row needs about 80 MHz of GBW at code 3, and code 0 then crosses higher with no row
        on stability.
      - major
-     - The VGA must be stable at all four codes.
-     - Open: not built (``vga:spec``).
+     - The VGA must be stable at all four codes: an own row of 55° at each code, held by the sizer, and a
+       loop bench with the probe between OUT and the ladder's top FB at every code.
+     - ``signoff sim signoff/vga.toml ... --schematic`` at commit 9e02b82: 62.9° to 86.3° over the codes
+       and corners (``doc/vga.md``). The VGA's ripple row, a stretch row, reads −25.1 dB at ss and stays
+       open (``vga:spec``).
    * - R2.3
      - At code 0 both inputs of the VGA follow the TIA's 0.8 Vpp swing, beyond one pair's range.
      - major
-     - A complementary input pair.
-     - Open: not built (``vga:spec``).
+     - A complementary input pair, each pair on diodes of the other device type, summed by crossed copies.
+     - Open (``vga:spec``): the code-0 swing row holds at tt and ff (1.17 and 1.41 mV) and misses at ss
+       with 17.0 mV against 4 mV, in ``signoff sim signoff/vga.toml ... --schematic`` at commit 9e02b82.
    * - T3.1
      - PSP's capacitances are intrinsic, so ft from the table read high.
      - major
