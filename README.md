@@ -19,7 +19,7 @@ the GDS and the LEF, and runs `signoff run` on every configuration in `signoff/`
 to `build/signoff/CONFIG.txt`, and `make` prints the verdict line of each, as in:
 
     tia: SIGNOFF PASS tia: 8 passed; not applicable: goals   (log build/signoff/tia.txt)
-    vga: SIGNOFF OPEN vga (not signed off): 1 passed; open: spec; ...   (log build/signoff/vga.txt)
+    vga: SIGNOFF OPEN vga (not signed off): 2 passed; open: spec; ...   (log build/signoff/vga.txt)
 
 Every configuration is run even after one fails, and `make` fails when any verdict is FAIL or ERROR.
 `PYTHON=...` on the command line replaces the project's environment with another interpreter.
@@ -46,14 +46,15 @@ Every configuration is run even after one fails, and `make` fails when any verdi
 
 It ends by printing `signoff/pending`, the one list of what is unmet.
 
-On a fresh clone of commit 875b5b7 in a new folder, on 2 cores with nothing installed by hand, `make` took
-734 s and ended with the two verdict lines above. `make test` then took 789 s, of which the TIA's signoff run
-took 748 s, and passed. Most of `make`'s time is the same signoff run, so `make test` after `make` repeats it.
+On a fresh clone of commit 459e3dd in a new folder, on 2 cores with no environment made beforehand, `make`
+took 868 s and ended with the two verdict lines above. `make test` then took 1062 s, of which the TIA's signoff
+run took 690 s and the cross-checks 234 s, and passed. Most of `make`'s time is the same signoff run, so
+`make test` after `make` repeats it.
 
 `.ci/run` is CI. It installs the Debian packages it needs, gives an empty or unwritable HOME a fresh folder,
 checks that the machine's own tools and the kit are present, and runs `make test`. On a clean clone of commit
-875b5b7 on 2 cores it took 711 s: 56 s for the environment, 88 s for the tables and 494 s for the TIA's
-signoff run.
+459e3dd on 2 cores it took 1267 s: 52 s for the environment, 128 s for the tables, 631 s for the TIA's signoff
+run and 268 s for the cross-checks.
 
 ## Commands
 
