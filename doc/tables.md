@@ -116,8 +116,9 @@ machine. The same build varies by about 15% from run to run on this machine, and
 |---|---|---|---|---|
 | six finger widths | 1546307 | 36 | 105 s | 89.0 MB |
 | eight finger widths | 14129d9 | 48 | 135 to 155 s, of which 118 s simulation; 145 s in the CI of commit 5efadd7 | 118.6 MB |
+| eight finger widths, with the hot pairs | 459e3dd | 80 | 128 s in the CI of commit 459e3dd; 109 to 134 s in the CI runs of 73ace27 and d36a4ce | 144.1 MB |
 
 The build stays inside its budget of 3 min on two cores and under the 150 MB ceiling that `tables.build`
-enforces. Its peak memory was 614 MB. A grid with a ninth column at 0.4 um took 140 to 163 s and 133.4 MB,
+enforces, the hot pairs included, because they store the DC quantities alone. Its peak memory was 614 MB. A grid with a ninth column at 0.4 um took 140 to 163 s and 133.4 MB,
 and 186 s in the tables stage of a CI run while other jobs shared the machine. Note that the swap_gm_gds
 fault rebuilds the tables in its copy, so signoff's faults check pays the build time again.
