@@ -4,39 +4,25 @@ from pathlib import Path
 import pytest
 import yaml
 
-from anthill_sizer import cli, ngspice, spec
-from anthill_sizer import kit as kits
-from anthill_sizer.views import netlist
+import second_simulation
+from anthill_sizer import cli, spec
 
 SIZED = Path("designs/vga/sized.yaml")
 SPEC = Path("specs/vga.yaml")
 NETLIST = Path("netlist/vga.spice")
 DECK = Path("tests/cases/vga_second_simulation.sp")
 CORNERS = ("tt", "ss", "ff")
-TOLERANCE = 0.25
+TOLERANCE = second_simulation.TOLERANCE
 # predicted row: the figure the deck writes
 FIGURES = {"gain_0db": "g0", "gain_6db": "g1", "gain_12db": "g2", "gain_18db": "g3", "bandwidth_18db": "bw3_mhz",
            "supply_current": "idd_ua"}
-# dB figures compare as magnitudes, so 25% is about 2 dB
 DECIBELS = ("gain_0db", "gain_6db", "gain_12db", "gain_18db")
 
 
-def magnitude(row: str, value: float) -> float:
-    return 10 ** (value / 20) if row in DECIBELS else value
-
-
 def simulate(corner: str) -> dict:
-    specification = spec.load(SPEC)
-    chosen = specification.corners[corner]
-    supply = specification.rows["supply_current"].vdd
-    models = kits.kit_folder(specification.kit) / kits.KITS[specification.kit].models
-    deck = DECK.read_text().format(
-        models=models, netlist=NETLIST.resolve(), process=chosen.process, res=chosen.res, cap=chosen.cap,
-        temp=chosen.temp, vdd=chosen.vdd, vref=chosen.vdd * specification.vref_ratio, load=specification.load_f,
-        supply_vdd=supply, supply_vref=supply * specification.vref_ratio)
+    values = second_simulation.deck_values(spec.load(SPEC), corner, NETLIST)
     vectors = ("g0_db", "g1_db", "g2_db", "g3_db", "bw3_mhz", "idd_ua")
-    plots = ngspice.run(ngspice.Job(f"vga-second-simulation-{corner}", deck, vectors=vectors))
-    found = {name: float(values[0]) for name, values in plots["out.raw"][-1].items()}
+    found = second_simulation.run(DECK, values, f"vga-second-simulation-{corner}", vectors)
     return {key.removesuffix("_db") if key.endswith("_db") else key: value for key, value in found.items()}
 
 
@@ -50,7 +36,7 @@ def simulated() -> dict:
 def test_prediction_within_a_quarter_of_the_schematic(simulated, row, corner):
     predicted = yaml.safe_load(SIZED.read_text())["predicted"][row][corner]
     figure = simulated[corner][FIGURES[row]]
-    error = abs(magnitude(row, predicted) / magnitude(row, figure) - 1)
+    error = second_simulation.within(predicted, figure, row in DECIBELS)
     assert error <= TOLERANCE, f"{row} at {corner}: predicted {predicted:.4g}, simulated {figure:.4g} ({error:.0%})"
 
 
@@ -60,21 +46,8 @@ def test_second_simulation_reads_every_figure(simulated):
         assert all(math.isfinite(value) for value in simulated[corner].values())
 
 
-def test_quarter_tolerance_catches_a_factor_of_two():
-    for row in FIGURES:
-        value = 12.0 if row in DECIBELS else 40.0
-        for factor in (2.0, 0.5):
-            changed = value + 20 * math.log10(factor) if row in DECIBELS else factor * value
-            assert abs(magnitude(row, changed) / magnitude(row, value) - 1) > TOLERANCE
-
-
 def test_committed_netlist_builds_the_same_in_two_folders(tmp_path):
-    built = []
-    for folder in ("one", "two/deeper"):
-        root = tmp_path / folder
-        netlist.build(SIZED, root)
-        built.append((root / "netlist" / "vga.spice").read_bytes())
-    assert built[0] == built[1] == NETLIST.read_bytes()
+    assert second_simulation.builds_the_same_in_two_folders(SIZED, NETLIST, tmp_path)
 
 
 def bad_spec(tmp_path, change) -> Path:

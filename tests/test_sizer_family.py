@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from anthill_sizer import kit as kits
-from anthill_sizer import ngspice, spec, tables
+import second_simulation
+from anthill_sizer import spec, tables
 from anthill_sizer.sizing import tia
 from anthill_sizer.views import netlist
 
@@ -20,7 +20,7 @@ SECOND = Path("tests/cases/tia_second_simulation.sp")
 LOOP = Path("tests/cases/tia_loop_simulation.sp")
 PENDING = Path("signoff/pending")
 CORNERS = ("tt", "ss", "ff")
-TOLERANCE = 0.25
+TOLERANCE = second_simulation.TOLERANCE
 FIGURES = {"transimpedance": "zt_10k_kohm", "bandwidth": "bw_mhz", "input_noise": "in_100k_pa",
            "supply_current": "idd_ua", "phase_margin": "pm_deg"}
 
@@ -65,18 +65,11 @@ def simulate(specification, document: dict, folder: Path, corner: str) -> dict:
         sized_path.write_text(yaml.safe_dump(document, sort_keys=False))
         netlist.build(sized_path, folder)
     case = tia.load_sources(specification)[specification.electrode]
-    chosen = specification.corners[corner]
-    supply = specification.rows["supply_current"].vdd
-    models = kits.kit_folder(specification.kit) / kits.KITS[specification.kit].models
-    values = dict(models=models, netlist=(folder / "netlist/tia.spice").resolve(), process=chosen.process,
-                  res=chosen.res, cap=chosen.cap, temp=chosen.temp, vdd=chosen.vdd,
-                  vref=chosen.vdd * specification.vref_ratio, load=specification.load_f, cp=case.cp_f,
-                  rl=case.rl_ohm, cl=case.cl_f, supply_vdd=supply, supply_vref=supply * specification.vref_ratio)
+    values = second_simulation.deck_values(specification, corner, folder / "netlist/tia.spice", cp=case.cp_f,
+                                           rl=case.rl_ohm, cl=case.cl_f)
     found = {}
     for deck, vectors in ((SECOND, ("zt_10k_kohm", "bw_mhz", "in_100k_pa", "idd_ua")), (LOOP, ("pm_deg",))):
-        job = ngspice.Job(f"family-{folder.name}-{corner}-{deck.stem}", deck.read_text().format(**values),
-                          vectors=vectors)
-        found.update({name: float(value[0]) for name, value in ngspice.run(job)["out.raw"][-1].items()})
+        found.update(second_simulation.run(deck, values, f"family-{folder.name}-{corner}-{deck.stem}", vectors))
     return found
 
 
@@ -109,7 +102,7 @@ def test_each_design_found_holds_to_a_second_simulation(sized, entry, tmp_path):
         for row, figure in FIGURES.items():
             value = simulated[figure]
             assert math.isfinite(value), f"{row} at {corner} did not simulate"
-            error = abs(predicted[row][corner] / value - 1)
+            error = second_simulation.within(predicted[row][corner], value)
             print(f"{name_of(entry)} {corner} {row}: predicted {predicted[row][corner]:.4g}, simulated {value:.4g}")
             if error > TOLERANCE:
                 errors.append(f"{row} at {corner}: predicted {predicted[row][corner]:.4g}, simulated {value:.4g}")
