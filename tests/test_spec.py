@@ -10,10 +10,23 @@ from anthill_sizer.sizing import tia
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/tia.yaml"
-LIMITS = ROOT / "signoff/tia.limits.toml"
-CONFIGURATION = ROOT / "signoff/tia.toml"
+BLOCKS = ("tia", "vga")
 TOP_KEYS = ("block", "kit", "electrode", "load", "vref", "corners", "size_at", "rows", "design")
 MISSING = object()
+
+# Rows of the configuration that the sizer does not predict, each with its reason. A _mismatch row repeats its
+# row over tt's samples, which only signoff runs, and is skipped by its suffix.
+UNPREDICTED = {
+    "tia": {
+        "powerup_current_fast": "a transient from every node at 0 V, which only signoff simulates",
+        "powerup_current_slow": "a transient from every node at 0 V, which only signoff simulates",
+        "powerup_output_fast": "a transient from every node at 0 V, which only signoff simulates",
+        "powerup_output_slow": "a transient from every node at 0 V, which only signoff simulates",
+    },
+    "vga": {
+        "swing_code0": "a transient the sizer does not model, held instead by the headroom check of design.swing",
+    },
+}
 
 
 @pytest.fixture(scope="module")
@@ -21,21 +34,21 @@ def loaded():
     return spec.load(SPEC)
 
 
-@pytest.fixture(scope="module")
-def limits():
-    return tomllib.loads(LIMITS.read_text())
+def locked(block) -> dict:
+    return tomllib.loads((ROOT / f"signoff/{block}.limits.toml").read_text())
 
 
-@pytest.fixture(scope="module")
-def configured(limits):
+def configured(block) -> dict:
     """The locked rows and corners with the configuration's own."""
-    own = tomllib.loads(CONFIGURATION.read_text())
+    own = tomllib.loads((ROOT / f"signoff/{block}.toml").read_text())
+    assert own["include"] == f"signoff/{block}.limits.toml"
+    limits = locked(block)
     return {"spec": limits["spec"] + own.get("spec", []), "corner": limits["corner"] + own.get("corner", [])}
 
 
-def edited(tmp_path, where, value) -> Path:
-    """A copy of specs/tia.yaml with one key set to value, or removed when value is MISSING."""
-    data = yaml.safe_load(SPEC.read_text())
+def edited(tmp_path, where, value, block="tia") -> Path:
+    """A copy of the block's specification with one key set to value, or removed when value is MISSING."""
+    data = yaml.safe_load((ROOT / f"specs/{block}.yaml").read_text())
     *parents, last = where
     place = data
     for key in parents:
@@ -44,7 +57,7 @@ def edited(tmp_path, where, value) -> Path:
         del place[last]
     else:
         place[last] = value
-    path = tmp_path / "tia.yaml"
+    path = tmp_path / f"{block}.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
     return path
 
@@ -63,36 +76,158 @@ def refused(capsys, tmp_path, path, key, words=()) -> None:
     assert not (tmp_path / "sized.yaml").exists()
 
 
-# the locked table
+# comparisons with the signoff tables
 
-# The sizer sizes at the corners; each binding row's _mismatch twin is the same row over tt's samples,
-# which only signoff runs, so the specification holds the row once. Of the own rows, the sizer holds the
-# supply current at 125 C; the power-up and E3 rows are simulated only.
-def test_rows_equal_the_locked_and_own_tables(loaded, limits, configured):
-    locked = {row["name"] for row in limits["spec"] if not row["name"].endswith("_mismatch")}
-    rows = {row["name"]: row for row in configured["spec"] if not row["name"].endswith("_mismatch")}
-    assert loaded.kit == limits["kit"]
-    assert locked <= set(loaded.rows) <= set(rows)
-    assert "supply_current_hot" in loaded.rows
+def row_differences(loaded, rows) -> list:
+    """Each key of a specification row that differs from the configuration row of its name."""
+    expected = {row["name"]: row for row in rows}
+    found = []
     for name, row in loaded.rows.items():
-        expected = rows[name]
-        assert (row.name, row.figure, row.unit) == (expected["name"], expected["figure"], expected["unit"])
-        assert row.minimum == expected.get("min"), name
-        assert row.maximum == expected.get("max"), name
-        assert row.stretch == expected.get("stretch", False), name
-        assert row.vdd == expected.get("at", {}).get("vdd"), name
-        assert row.temp == expected.get("at", {}).get("temp"), name
+        if name not in expected:
+            found.append(f"{name}: not a row of the configuration")
+            continue
+        given = expected[name]
+        at = given.get("at", {})
+        pairs = {"figure": (row.figure, given["figure"]), "unit": (row.unit, given["unit"]),
+                 "min": (row.minimum, given.get("min")), "max": (row.maximum, given.get("max")),
+                 "stretch": (row.stretch, given.get("stretch", False)),
+                 "vdd": (row.vdd, at.get("vdd")), "temp": (row.temp, at.get("temp"))}
+        found += [f"{name}.{key}: {ours!r} against {theirs!r}" for key, (ours, theirs) in pairs.items()
+                  if ours != theirs]
+    return found
 
 
-def test_own_hot_row_has_its_twin(configured):
-    rows = {row["name"]: row for row in configured["spec"]}
+def unlisted_rows(loaded, rows, unpredicted) -> list:
+    """Configuration rows that are neither in the specification nor listed, and listed rows that are."""
+    names = {row["name"] for row in rows if not row["name"].endswith("_mismatch")}
+    found = [f"{name}: neither predicted nor listed" for name in sorted(names - set(loaded.rows) - set(unpredicted))]
+    found += [f"{name}: listed but predicted" for name in sorted(set(unpredicted) & set(loaded.rows))]
+    found += [f"{name}: listed but not a row of the configuration" for name in sorted(set(unpredicted) - names)]
+    return found
+
+
+def corner_differences(loaded, corners) -> list:
+    """Corners found on one side only, and each value that differs between the two."""
+    expected = {corner["name"]: corner for corner in corners}
+    found = [f"{name}: missing from the specification" for name in sorted(set(expected) - set(loaded.corners))]
+    found += [f"{name}: not a corner of the configuration" for name in sorted(set(loaded.corners) - set(expected))]
+    for name in sorted(set(expected) & set(loaded.corners)):
+        corner = loaded.corners[name]
+        found += [f"{name}.{key}: {getattr(corner, key)!r} against {expected[name][key]!r}"
+                  for key in spec.CORNER_KEYS if getattr(corner, key) != expected[name][key]]
+    return found
+
+
+def supply_difference(loaded, limits) -> list:
+    """The supply row's vdd against the locked row's at table."""
+    held = loaded.rows["supply_current"].vdd if "supply_current" in loaded.rows else None
+    wanted = next(row for row in limits["spec"] if row["name"] == "supply_current")["at"]["vdd"]
+    return [] if held == wanted else [f"supply_current.vdd: {held!r} against {wanted!r}"]
+
+
+# the signoff tables
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_rows_equal_the_configured_table(block):
+    loaded = spec.load(ROOT / f"specs/{block}.yaml")
+    assert loaded.kit == locked(block)["kit"]
+    assert row_differences(loaded, configured(block)["spec"]) == []
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_every_row_is_predicted_or_listed(block):
+    loaded = spec.load(ROOT / f"specs/{block}.yaml")
+    assert unlisted_rows(loaded, configured(block)["spec"], UNPREDICTED[block]) == []
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_corners_equal_the_configured_table(block):
+    loaded = spec.load(ROOT / f"specs/{block}.yaml")
+    assert corner_differences(loaded, configured(block)["corner"]) == []
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_supply_row_is_held_at_the_locked_vdd(block):
+    assert supply_difference(spec.load(ROOT / f"specs/{block}.yaml"), locked(block)) == []
+
+
+@pytest.mark.parametrize("block, where, value, reported", [
+    ("vga", ("rows", "gain_6db", "figure"), "gain.g2_db", "gain_6db.figure"),
+    ("vga", ("rows", "bandwidth_18db"), {"figure": "gain.bw3_mhz", "unit": "kHz", "min": "1000 kHz",
+                                         "stretch": True}, "bandwidth_18db.unit"),
+    ("vga", ("rows", "gain_12db", "min"), "11.7 dB", "gain_12db.min"),
+    ("vga", ("rows", "supply_ripple", "max"), "-41 dB", "supply_ripple.max"),
+    ("vga", ("rows", "gain_0db", "stretch"), MISSING, "gain_0db.stretch"),
+    ("vga", ("rows", "phase_margin_code3", "stretch"), True, "phase_margin_code3.stretch"),
+    ("vga", ("rows", "supply_current", "vdd"), "1.08 V", "supply_current.vdd"),
+    ("vga", ("rows", "supply_current", "vdd"), MISSING, "supply_current.vdd"),
+    ("vga", ("rows", "phase_margin_code0", "temp"), "125 degC", "phase_margin_code0.temp"),
+    ("vga", ("rows", "gain_24db"), {"figure": "gain.g4_db", "unit": "dB", "min": "23.8 dB", "stretch": True},
+     "gain_24db"),
+    ("tia", ("rows", "input_noise", "figure"), "noise.in_10k_pa", "input_noise.figure"),
+    ("tia", ("rows", "supply_current_hot", "temp"), "85 degC", "supply_current_hot.temp"),
+], ids=lambda item: "missing" if item is MISSING else None)
+def test_changed_row_is_reported(tmp_path, block, where, value, reported):
+    found = row_differences(spec.load(edited(tmp_path, where, value, block)), configured(block)["spec"])
+    assert any(item.startswith(f"{reported}:") for item in found), found
+
+
+@pytest.mark.parametrize("block, where, value, reported", [
+    ("vga", ("rows", "supply_current", "vdd"), "1.08 V", "supply_current.vdd"),
+    ("vga", ("rows", "supply_current", "vdd"), MISSING, "supply_current.vdd"),
+    ("tia", ("rows", "supply_current", "vdd"), "1.32 V", "supply_current.vdd"),
+], ids=lambda item: "missing" if item is MISSING else None)
+def test_changed_supply_vdd_is_reported(tmp_path, block, where, value, reported):
+    found = supply_difference(spec.load(edited(tmp_path, where, value, block)), locked(block))
+    assert [item.split(":")[0] for item in found] == [reported], found
+
+
+@pytest.mark.parametrize("block, where, value, reported", [
+    ("vga", ("corners", "ss", "process"), "ff", "ss.process"),
+    ("vga", ("corners", "ff", "vdd"), "1.2 V", "ff.vdd"),
+    ("vga", ("corners", "ss", "temp"), "85 degC", "ss.temp"),
+    ("vga", ("corners", "ff", "res"), "typ", "ff.res"),
+    ("vga", ("corners", "tt", "cap"), "wcs", "tt.cap"),
+    ("vga", ("corners", "ss_bcs"), {"process": "ss", "vdd": "1.08 V", "temp": "125 degC", "res": "bcs",
+                                    "cap": "bcs"}, "ss_bcs"),
+    ("tia", ("corners", "ss_bcs", "res"), "wcs", "ss_bcs.res"),
+])
+def test_changed_corner_is_reported(tmp_path, block, where, value, reported):
+    found = corner_differences(spec.load(edited(tmp_path, where, value, block)), configured(block)["corner"])
+    assert [item.split(":")[0] for item in found] == [reported], found
+
+
+def test_missing_corner_is_reported():
+    loaded = spec.load(ROOT / "specs/vga.yaml")
+    corners = configured("vga")["corner"] + [dict(configured("vga")["corner"][0], name="tt_hot", temp=125)]
+    assert corner_differences(loaded, corners) == ["tt_hot: missing from the specification"]
+
+
+@pytest.mark.parametrize("block, dropped", [("vga", "swing_code0"), ("tia", "powerup_output_slow")])
+def test_unlisted_row_is_reported(block, dropped):
+    loaded = spec.load(ROOT / f"specs/{block}.yaml")
+    listed = {name: why for name, why in UNPREDICTED[block].items() if name != dropped}
+    assert unlisted_rows(loaded, configured(block)["spec"], listed) == [f"{dropped}: neither predicted nor listed"]
+
+
+def test_listed_row_that_is_predicted_or_gone_is_reported(tmp_path):
+    row = {"figure": "swing.err_mv", "unit": "mV", "max": "4 mV"}
+    loaded = spec.load(edited(tmp_path, ("rows", "swing_code0"), row, "vga"))
+    listed = dict(UNPREDICTED["vga"], swing_code1="no such row")
+    assert unlisted_rows(loaded, configured("vga")["spec"], listed) == [
+        "swing_code0: listed but predicted", "swing_code1: listed but not a row of the configuration"]
+
+
+def test_own_hot_row_has_its_twin():
+    rows = {row["name"]: row for row in configured("tia")["spec"]}
     base, twin = rows["supply_current_hot"], rows["supply_current_hot_mismatch"]
     assert twin.get("samples") == 40 and not base.get("samples")
     for key in ("figure", "min", "max", "unit", "cell", "at"):
         assert twin.get(key) == base.get(key), key
 
 
-def test_each_mismatch_row_twins_a_binding_row(limits):
+def test_each_mismatch_row_twins_a_binding_row():
+    limits = locked("tia")
     rows = {row["name"]: row for row in limits["spec"]}
     twins = [row for row in limits["spec"] if row["name"].endswith("_mismatch")]
     binding = [row for row in limits["spec"] if not row.get("stretch") and not row["name"].endswith("_mismatch")]
@@ -102,20 +237,6 @@ def test_each_mismatch_row_twins_a_binding_row(limits):
         assert row.get("samples") == 40 and not base.get("samples"), row["name"]
         for key in ("figure", "min", "max", "unit", "cell", "at"):
             assert row.get(key) == base.get(key), f"{row['name']}: {key}"
-
-
-def test_corners_equal_the_locked_and_own_tables(loaded, configured):
-    locked = {corner["name"]: corner for corner in configured["corner"]}
-    assert set(loaded.corners) == set(locked)
-    for name, corner in loaded.corners.items():
-        expected = locked[name]
-        assert (corner.process, corner.vdd, corner.temp, corner.res, corner.cap) == \
-            (expected["process"], expected["vdd"], expected["temp"], expected["res"], expected["cap"]), name
-
-
-def test_supply_row_is_held_at_the_locked_vdd(loaded, limits):
-    locked = next(row for row in limits["spec"] if row["name"] == "supply_current")
-    assert loaded.rows["supply_current"].vdd == locked["at"]["vdd"]
 
 
 def test_negative_decibels_and_degrees_are_accepted(tmp_path):
