@@ -134,7 +134,8 @@ names the file and the key.
     doc/vga.md                  the VGA: circuit, pins, sizing and its figures on the schematic
     doc/design_review.rst       each design-review finding, its severity, its fix and the test or run that covers it
     tests/                      pytest; tests marked `built` read what the builds made; tests/cases/study/ holds
-                                the study's inputs, among them crossings.toml, the crossings that signoff does not run;
+                                the study's inputs, among them crossings.toml and vga_crossings.toml, the TIA's and the
+                                VGA's crossings that signoff does not run;
                                 tests/cases/specs/ the sizer's family of specifications
 
 The locked specification is copied, unchanged, from the shared lock with
