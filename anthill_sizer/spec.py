@@ -75,6 +75,7 @@ class Spec:
     stability: tuple = ()
     feedback_ohm: float = None
     ladder_ohm: float = None
+    swing_v: float = None
     loop_gain_min: float = None
     loop_gain_corner: str = None
     margins: dict = field(default_factory=dict)
@@ -183,7 +184,8 @@ def load(path) -> Spec:
         rows[name] = row(reader, f"rows.{name}", str(name), reader.table(given, f"rows.{name}"))
 
     design = reader.table(reader.take(data, "", "design"), "design")
-    reader.known(design, "design", (resistor, "candidates", "loop_gain_100k", "margins", "wiring"))
+    reader.known(design, "design", (resistor, "candidates", "loop_gain_100k", "margins", "wiring")
+                 + (("swing",) if block == "vga" else ()))
     ohm = reader.quantity(reader.take(design, "design", resistor), f"design.{resistor}", "Ohm")
     candidates = reader.take(design, "design", "candidates")
     if isinstance(candidates, bool) or not isinstance(candidates, int) or candidates < 1:
@@ -204,6 +206,13 @@ def load(path) -> Spec:
             reader.fail(f"design.margins.{name}", f"the name of a row ({', '.join(rows)})", name)
         margins[name] = margin(reader, f"design.margins.{name}", rows[name], text)
 
+    swing = None
+    if "swing" in design:
+        swing = reader.quantity(design["swing"], "design.swing", "V")
+        if swing >= min(vref, 1 - vref) * min(corner.vdd for corner in corners.values()):
+            reader.fail("design.swing", "an amplitude about VREF that stays inside the rails at every corner",
+                        design["swing"])
+
     wiring = {}
     for net, text in reader.table(design.get("wiring", {}), "design.wiring").items():
         farad = reader.quantity(text, f"design.wiring.{net}", "F", positive=False)
@@ -214,7 +223,7 @@ def load(path) -> Spec:
     return Spec(path=path, block=block, kit=kit_name, electrode_cases=cases, electrode=case, stability=stability,
                 load_f=load_f, vref_ratio=float(vref), corners=corners, size_at=tuple(size_at), rows=rows,
                 feedback_ohm=ohm if block == "tia" else None, ladder_ohm=ohm if block == "vga" else None,
-                candidates=candidates, loop_gain_min=loop_min,
+                swing_v=swing, candidates=candidates, loop_gain_min=loop_min,
                 loop_gain_corner=loop_corner, margins=margins, wiring=wiring)
 
 

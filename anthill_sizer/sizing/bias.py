@@ -19,7 +19,10 @@ SECANT_STEPS = 12
 def resistor(name: str, role: str, plus: str, minus: str, ohm: float, passives, corner: str) -> Resistor:
     """An rppd of RESISTOR_W_UM in as few segments of at most SEGMENT_MAX_UM as give ohm at corner."""
     for bends in range(0, 40):
-        length = passives.rppd_length_um(corner, ohm, RESISTOR_W_UM, bends)
+        try:
+            length = passives.rppd_length_um(corner, ohm, RESISTOR_W_UM, bends)
+        except ValueError as error:
+            raise DesignError(f"{name}: {error}") from None
         if length <= SEGMENT_MAX_UM:
             return Resistor(name, role, plus, minus, "VSS", RESISTOR_W_UM, round(length, 2), bends)
     raise DesignError(f"{name}: {ohm:.4g} ohm needs more than 40 bends")

@@ -208,6 +208,17 @@ def crossover(frequencies: np.ndarray, gain: np.ndarray):
     return frequency, phase[low] + fraction * (phase[high] - phase[low])
 
 
+def gain_margin(frequencies: np.ndarray, gain: np.ndarray, crossing: float, margin_deg: float) -> float:
+    """How far in dB |gain| stays below 1 above crossing wherever the phase margin there is under margin_deg;
+    the classic gain margin at -180 degrees is one such point. Infinite where the phase never gets there, and
+    negative where the gain rises through 1 again."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    late = (frequencies > crossing) & (180.0 + phase < margin_deg)
+    if not late.any():
+        return math.inf
+    return -20 * math.log10(float(np.abs(gain[late]).max()))
+
+
 def falls_below(frequencies: np.ndarray, magnitude: np.ndarray, level: float):
     """The first frequency at which magnitude falls below level, interpolated in log-log (linearly in the
     magnitude where it reaches zero); None if never."""
