@@ -169,13 +169,16 @@ Findings
        port.
      - ``tests/test_model.py`` runs the loop bench on the model and on the schematic at tt, ss and ff and
        holds the phase margin within 5°; the model's margins are 0.53° to 0.67° below the schematic's
-       (``pytest -m built tests/test_model.py -s``). The VGA's loop bench puts its probe between OUT and
-       FB at each code (``doc/vga.md``).
+       (``pytest -m built tests/test_model.py -s``). ``benches/vga_loop.sp`` puts its probe between OUT and
+       FB at each code and reads 60.6° to 83.2° at tt, ss and ff, and 59.8° to 84.0° at the crossings
+       (``doc/vga.md``, runs at commit a42cb3b).
    * - DR20
      - A VGA without a layout can never pass the release bar.
      - major
      - The VGA's layout follows its schematic directly.
-     - Open: the VGA's schematic is built (``doc/vga.md``) and its layout is not (``vga:spec``).
+     - Open: every row of ``signoff/vga.toml`` is met on the schematic at tt, ss and ff (``doc/vga.md``,
+       ``signoff sim signoff/vga.toml gain psr dc loop swing --schematic`` at commit a42cb3b), and
+       ``vga:spec`` in ``signoff/pending`` is narrowed to the missing layout.
    * - DR21
      - Tables at every crossing with narrow widths grow to 176 runs, about 350 s and 370 MB.
      - major
@@ -209,15 +212,19 @@ Findings
      - major
      - The VGA must be stable at all four codes: an own row of 55° at each code, held by the sizer, and a
        loop bench with the probe between OUT and the ladder's top FB at every code.
-     - ``signoff sim signoff/vga.toml ... --schematic`` at commit 9e02b82: 62.9° to 86.3° over the codes
-       and corners (``doc/vga.md``). The VGA's ripple row, a stretch row, reads −25.1 dB at ss and stays
-       open (``vga:spec``).
+     - Own rows ``phase_margin_code0`` to ``phase_margin_code3`` in ``signoff/vga.toml``, and a gain margin
+       of 10 dB held by the sizer at every code. ``signoff sim signoff/vga.toml gain psr dc loop swing
+       --schematic`` at commit a42cb3b: 60.6° to 83.2° over the codes at tt, ss and ff, and the ripple row
+       at −43.8 dB at ss; the crossings run at the same commit: 59.8° to 84.0° (``doc/vga.md``).
    * - R2.3
      - At code 0 both inputs of the VGA follow the TIA's 0.8 Vpp swing, beyond one pair's range.
      - major
-     - A complementary input pair, each pair on diodes of the other device type, summed by crossed copies.
-     - Open (``vga:spec``): the code-0 swing row holds at tt and ff (1.17 and 1.41 mV) and misses at ss
-       with 17.0 mV against 4 mV, in ``signoff sim signoff/vga.toml ... --schematic`` at commit 9e02b82.
+     - A complementary input pair, each pair on diodes of the other device type, summed by crossed copies;
+       the sizer holds both pairs and their tails in saturation at VREF plus and minus 0.4 V, and the
+       output stage's headroom at both ends.
+     - Own row ``swing_code0`` (at most 4 mV): 1.89 / 3.25 / 1.12 mV at tt, ss and ff in ``signoff sim
+       signoff/vga.toml gain psr dc loop swing --schematic`` at commit a42cb3b. At the crossing ff_hot_low
+       it reads 5.14 mV, listed as ``misses:crossings:vga:swing_code0``.
    * - T3.1
      - PSP's capacitances are intrinsic, so ft from the table read high.
      - major

@@ -131,7 +131,7 @@ names the file and the key.
                                 VREF must meet, noise, ripple, compensation
     doc/tia-model.md            the Verilog-A model and how closely it follows the transistor level
     doc/tia-datasheet.md        the TIA's datasheet and its plots in doc/tia-datasheet/ (generated)
-    doc/vga.md                  the VGA: circuit, pins, sizing and its figures on the schematic
+    doc/vga.md                  the VGA: circuit, pins, sizing, its figures on the schematic and at the crossings
     doc/design_review.rst       each design-review finding, its severity, its fix and the test or run that covers it
     tests/                      pytest; tests marked `built` read what the builds made; tests/cases/study/ holds
                                 the study's inputs, among them crossings.toml and vga_crossings.toml, the TIA's and the
