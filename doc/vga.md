@@ -121,7 +121,13 @@ The gains lie within 0.08 dB of 0, 6.02, 12.04 and 18.06 dB, and the step error 
 Every row holds at every crossing but the code-0 swing at ff_hot_low, which reads 5.14 mV against 4 mV.
 Both ends of the swing lose about 3.5 mV there. It stays in `signoff/pending` as
 `misses:crossings:vga:swing_code0`. The sizer cannot size against this crossing, because its tables at ff and
-125 C hold DC quantities alone. The current at ff_hot_low, 57.6 uA, and the ripple at ff_hot_low and ss_bcs
+125 C hold DC quantities alone.
+
+A DC sweep of the follower at ff_hot_low shows the cause. The offset moves by 5.1 mV between 0.54 and 0.14 V
+at the input while the NMOS tail leaves saturation, and by 0.4 mV once the NMOS tail is replaced by an ideal
+source. As one pair fades, the summing diodes M8 and M12 carry half their current at rest, and the copies M10
+and M14 no longer sit at their diodes' voltages. The remaining pair's own systematic offset then shows at the
+output. A width of M15 of two or four times moves the offset at rest but not this difference. The current at ff_hot_low, 57.6 uA, and the ripple at ff_hot_low and ss_bcs
 lie within 2.4 uA and 0.9 dB of their limits.
 
 In a run before commit c545fe2, a candidate of an earlier grid met every row at tt, ss and ff but read 21 deg
