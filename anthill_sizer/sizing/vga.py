@@ -36,8 +36,8 @@ MEMBERS = {"vga_opamp": OPAMP + ("RZ", "CC"),
            "vga_ladder": LADDER,
            "vga_switches": SWITCHES}
 SUPPLY = ("M6", "M7", "M8", "M9", "M10", "M15", "MB3", "MB4", "MS1", "MB5", "MB10")
-# The NMOS tail is left out. Its current ripple reaches N2 only through the pairs' common mode, while the
-# PMOS tail must stay saturated, because at VREF its current would follow VDD.
+# The NMOS tail is left out, because at VREF on 1.08 V it sits near its VDSS, and its current reaches N2 only
+# through the pairs' common mode. The PMOS tail must stay saturated, or its current would follow VDD.
 SATURATED = ("M1", "M2", "M3", "M4", "M6", "M9", "M10", "M13", "M14", "M15", "M16", "M17", "M18", "M19", "MB7",
              "MB10")
 
@@ -47,9 +47,7 @@ FIGURES = {"supply_current": "idd_ua", "gain_0db": "g0_db", "gain_6db": "g1_db",
            "supply_ripple": "ripple_100k_db", "phase_margin_code0": "pm_c0_deg", "phase_margin_code1": "pm_c1_deg",
            "phase_margin_code2": "pm_c2_deg", "phase_margin_code3": "pm_c3_deg"}
 IDEAL_STEP_DB = 20 * math.log10(2)
-# The search holds the binding rows and the supply current. The other stretch rows are predicted and written
-# only: no candidate of the grid met the step error with its margin and the phase margin at code 0 together,
-# and none came within 15 dB of the ripple, because the PMOS tail sits within 0.2 V of VDD at VREF.
+# the stretch rows that the search holds, every one it predicts
 HELD_STRETCH = ("supply_current", "bandwidth_18db", "gain_0db", "gain_6db", "gain_12db", "gain_18db",
                 "supply_ripple", "gain_step_error")
 
