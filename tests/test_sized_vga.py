@@ -9,6 +9,7 @@ from anthill_sizer import cli, spec
 
 SIZED = Path("designs/vga/sized.yaml")
 SPEC = Path("specs/vga.yaml")
+TIA_SPEC = Path("specs/tia.yaml")
 NETLIST = Path("netlist/vga.spice")
 DECK = Path("tests/cases/vga_second_simulation.sp")
 CORNERS = ("tt", "ss", "ff")
@@ -58,6 +59,12 @@ def bad_spec(tmp_path, change) -> Path:
     return path
 
 
+def tia_with_swing(data):
+    data.clear()
+    data.update(yaml.safe_load(TIA_SPEC.read_text()))
+    data["design"]["swing"] = "0.4 V"
+
+
 @pytest.mark.parametrize("change, words", [
     (lambda data: data["design"].pop("ladder_resistor"), ["design.ladder_resistor", "missing"]),
     (lambda data: data["design"].update(ladder_resistor="-5 kOhm"), ["design.ladder_resistor"]),
@@ -66,6 +73,11 @@ def bad_spec(tmp_path, change) -> Path:
     (lambda data: (data["rows"].pop("bandwidth_18db"), data["design"]["margins"].pop("bandwidth_18db")),
      ["rows.bandwidth_18db"]),
     (lambda data: data["rows"]["gain_0db"].update(max="-0.5 dB"), ["rows.gain_0db.max"]),
+    # 0.5 of the ss corner's 1.08 V leaves 0.54 V to either rail
+    (lambda data: data["design"].update(swing="0.541 V"), ["design.swing", "inside the rails"]),
+    (lambda data: data["design"].update(swing="0.4"), ["design.swing", "unit V"]),
+    (lambda data: data["design"].update(swing="-0.4 V"), ["design.swing", "above zero"]),
+    (tia_with_swing, ["design.swing", "known key"]),
 ])
 def test_bad_specification_stops_with_exit_2(tmp_path, capsys, change, words):
     path = bad_spec(tmp_path, change)
@@ -75,3 +87,8 @@ def test_bad_specification_stops_with_exit_2(tmp_path, capsys, change, words):
     for word in words:
         assert word in error, f"{word!r} not in {error!r}"
     assert not (tmp_path / "sized.yaml").exists()
+
+
+def test_swing_just_inside_the_rails_is_accepted(tmp_path):
+    path = bad_spec(tmp_path, lambda data: data["design"].update(swing="0.539 V"))
+    assert spec.load(path).swing_v == pytest.approx(0.539)
