@@ -62,12 +62,8 @@ def test_gain_margin_at_the_edge_of_the_phase_margin(offset, expected):
 
 @pytest.mark.parametrize("frequencies, gain", [
     pytest.param(np.logspace(5, 8, 5), loop([10, 1, 0.5, 0.2], [-90, -90, -170, -170]), id="five_and_four"),
-    pytest.param(np.array([1e7]), loop([10, 1, 0.5, 0.2], [-90, -90, -170, -170]), id="one_and_four",
-                 marks=pytest.mark.xfail(strict=True, reason="a single frequency broadcasts against four gain "
-                                                             "points, so gain_margin returns a number")),
-    pytest.param(np.array([]), np.array([], dtype=complex), id="empty",
-                 marks=pytest.mark.xfail(strict=True, reason="gain_margin returns inf for empty arrays, as if the "
-                                                             "phase never reached the margin")),
+    pytest.param(np.array([1e7]), loop([10, 1, 0.5, 0.2], [-90, -90, -170, -170]), id="one_and_four"),
+    pytest.param(np.array([]), np.array([], dtype=complex), id="empty"),
 ])
 def test_gain_margin_refuses_garbled_arrays(frequencies, gain):
     with pytest.raises(ValueError):

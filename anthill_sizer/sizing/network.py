@@ -212,6 +212,9 @@ def gain_margin(frequencies: np.ndarray, gain: np.ndarray, crossing: float, marg
     """How far in dB |gain| stays below 1 above crossing wherever the phase margin there is under margin_deg;
     the classic gain margin at -180 degrees is one such point. Infinite where the phase never gets there, and
     negative where the gain rises through 1 again."""
+    if len(frequencies) == 0 or len(frequencies) != len(gain):
+        raise ValueError(f"gain_margin: expected as many gains as frequencies, at least one, got "
+                         f"{len(gain)} and {len(frequencies)}")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     late = (frequencies > crossing) & (180.0 + phase < margin_deg)
     if not late.any():
