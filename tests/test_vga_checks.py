@@ -105,17 +105,20 @@ def short_at(shipped, corner: str, swing: float) -> list:
     return vga.operating_point(design.parts, found, found.vdd, spec.vref_ratio * found.vdd, values, swing)["short"]
 
 
+@pytest.mark.built
 def test_built_parts_are_the_shipped_devices(shipped):
     devices = {entry["name"]: entry for cell in yaml.safe_load(SIZED.read_text())["cells"] for entry in cell["devices"]}
     parts = shipped[1].parts
     assert {name: tia.device_entry(part) for name, part in parts.items()} == {name: devices[name] for name in parts}
 
 
+@pytest.mark.built
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_shipped_design_holds_the_spec_swing(shipped, corner):
     assert short_at(shipped, corner, shipped[0].swing_v) == []
 
 
+@pytest.mark.built
 def test_swing_limit_at_ss_is_sharp_and_names_the_device(shipped):
     low, high = shipped[0].swing_v, 0.45
     assert short_at(shipped, "ss", low) == [] and short_at(shipped, "ss", high)
