@@ -127,7 +127,9 @@ A DC sweep of the follower at ff_hot_low shows the cause. The offset moves by 5.
 at the input while the NMOS tail leaves saturation, and by 0.4 mV once the NMOS tail is replaced by an ideal
 source. As one pair fades, the summing diodes M8 and M12 carry half their current at rest, and the copies M10
 and M14 no longer sit at their diodes' voltages. The remaining pair's own systematic offset then shows at the
-output. A width of M15 of two or four times moves the offset at rest but not this difference. The current at ff_hot_low, 57.6 uA, and the ripple at ff_hot_low and ss_bcs
+output. A width of M15 of two or four times moves the offset at rest but not this difference. NMOS mirrors of
+10 um, whose output resistance would hold M14's current better, leave the sizer with no candidate: the closest
+read 46.2 deg at code 0 at tt. The current at ff_hot_low, 57.6 uA, and the ripple at ff_hot_low and ss_bcs
 lie within 2.4 uA and 0.9 dB of their limits.
 
 In a run before commit c545fe2, a candidate of an earlier grid met every row at tt, ss and ff but read 21 deg
