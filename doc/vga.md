@@ -129,7 +129,9 @@ source. As one pair fades, the summing diodes M8 and M12 carry half their curren
 and M14 no longer sit at their diodes' voltages. The remaining pair's own systematic offset then shows at the
 output. A width of M15 of two or four times moves the offset at rest but not this difference. NMOS mirrors of
 10 um, whose output resistance would hold M14's current better, leave the sizer with no candidate: the closest
-read 46.2 deg at code 0 at tt. The current at ff_hot_low, 57.6 uA, and the ripple at ff_hot_low and ss_bcs
+read 46.2 deg at code 0 at tt. The five designs that the sizer accepts when its grid is narrowed to one NMOS
+pair gm/ID, cascode length, M15 gm/ID and output ratio at a time, the shipped one among them, read 3.95 to
+5.14 mV there and 3.03 to 3.25 mV at ss. The grid holds no design with a margin at ff_hot_low. The current at ff_hot_low, 57.6 uA, and the ripple at ff_hot_low and ss_bcs
 lie within 2.4 uA and 0.9 dB of their limits.
 
 In a run before commit c545fe2, a candidate of an earlier grid met every row at tt, ss and ff but read 21 deg
