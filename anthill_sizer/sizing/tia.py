@@ -723,6 +723,12 @@ def device_entry(part) -> dict:
             "w_um": part.w_um, "l_um": part.l_um, "m": part.m}
 
 
+def operating_entry(op: dict) -> dict:
+    """One device's operating point as the sized file writes it."""
+    return {"id_ua": rounded(op["id"] * 1e6), "gm_id": rounded(op["gm"] / op["id"], 3), "vgs": round(op["vgs"], 3),
+            "vds": round(op["vds"], 3), "vdss": round(op["vdss"], 3)}
+
+
 def document(spec, result: dict) -> dict:
     """The sized file's content: cells and devices for the views, the search, and each predicted figure
     beside its limit at every corner."""
@@ -766,9 +772,7 @@ def document(spec, result: dict) -> dict:
     predicted["noise_budget"] = {"figure": "input noise at 100 kHz by source, adding as powers", "unit": "pA/rtHz",
                                  **{group: {name: rounded(budgets[name][group], 3) for name in spec.size_at}
                                     for group in budgets[spec.size_at[0]]}}
-    operating = {corner: {name: {"id_ua": rounded(op["id"] * 1e6), "gm_id": rounded(op["gm"] / op["id"], 3),
-                                 "vgs": round(op["vgs"], 3), "vds": round(op["vds"], 3), "vdss": round(op["vdss"], 3)}
-                          for name, op in design.operating[corner]["ops"].items()}
+    operating = {corner: {name: operating_entry(op) for name, op in design.operating[corner]["ops"].items()}
                  for corner in spec.size_at}
     return {
         "format": FORMAT,

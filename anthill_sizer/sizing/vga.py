@@ -449,9 +449,8 @@ def document(spec, result: dict) -> dict:
             **{name: rounded(design.figures[name][f"ugf_c{code}_mhz"]) for name in spec.size_at}}
     predicted["loop_gain_100k_code3"] = {"figure": "|T(100 kHz)| at code 3", "unit": "1",
                                          **{name: rounded(design.figures[name]["loop_100k"]) for name in spec.size_at}}
-    operating = {corner: {name: {"id_ua": rounded(op["id"] * 1e6), "gm_id": rounded(op["gm"] / op["id"], 3),
-                                 "vgs": round(op["vgs"], 3), "vds": round(op["vds"], 3), "vdss": round(op["vdss"], 3)}
-                          for name, op in design.operating[corner]["ops"].items() if "@" not in name}
+    operating = {corner: {name: tia.operating_entry(op) for name, op in design.operating[corner]["ops"].items()
+                          if "@" not in name}
                  for corner in spec.size_at}
     choice = design.choice
     return {
