@@ -58,6 +58,9 @@ def command_size(args) -> int:
         print(f"{row:<20} {bounds + ' ' + entry['unit']:>16} " + " ".join(f"{entry[name]:>9.4g}" for name in corners))
     if result["thin"]:
         print(f"size: thin on {', '.join(result['thin'])}: every limit is met, not every margin")
+    if result.get("stretch"):
+        print(f"size: no candidate meets {', '.join(result['stretch'])} as well; the first that meets every binding "
+              f"row is written")
     print(f"size: {written}, {result['evaluated']} of {specification.candidates} candidates, "
           f"{time.monotonic() - start:.1f} s")
     return 0

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import yaml
 
 from anthill_sizer import passives, tables
 from anthill_sizer import spec as spec_module
-from anthill_sizer.sizing import network, opamp, tia, vga
+from anthill_sizer.sizing import folded, network, tia, vga
 
 SPEC = Path("specs/vga.yaml")
 SIZED = Path("designs/vga/sized.yaml")
@@ -74,7 +75,8 @@ def test_gain_margin_refuses_garbled_arrays(frequencies, gain):
 def shipped():
     """The parts of designs/vga/sized.yaml built as vga.size builds its chosen candidate."""
     spec = spec_module.load(SPEC)
-    chosen = yaml.safe_load(SIZED.read_text())["search"]["choice"]
+    search = yaml.safe_load(SIZED.read_text())["search"]
+    chosen = search["choice"]
     corners = tia.corners_of(spec, tables.ROOT)
     table = passives.load(spec.kit, tables.ROOT)
     first = corners[spec.size_at[0]]
@@ -84,17 +86,14 @@ def shipped():
     need = vga.gbw_need(spec)
     factor = min(vga.GBW_FACTOR, key=lambda each: abs(2 * math.pi * need * cc_f * each - chosen["gm1_us"] * 1e-6))
     gm1 = 2 * math.pi * need * cc_f * factor
-    free = {key: value for key, value in chosen.items() if key not in ("cc_pf", "gm1_us", "rz_gm15", "ladder_kohm")}
-    choice = opamp.Complementary(cc_f=cc_f, **free)
+    free = {key: value for key, value in chosen.items()
+            if key not in ("cc_pf", "gm1_us", "rz_gm15", "ladder_kohm", "lead_pf")}
+    choice = folded.Folded(cc_f=cc_f, lead_f=round(chosen["lead_pf"] * 1e-12, 15), **free)
     vref = spec.vref_ratio * first.vdd
-    parts = vga.build(choice, gm1, first, table, vref, spec.ladder_ohm / len(vga.LADDER))
-    design = vga.Design(choice, gm1, parts, chosen["rz_gm15"])
-
-    # compensation from gm15 at the first corner
-    values = tia.passive_values(design, table, first.passives)
-    gm15 = vga.operating_point(parts, first, first.vdd, vref, values)["ops"]["M15"]["gm"]
-    for part in opamp.compensation(cc_f, gm15, design.rz_factor, table, spec.size_at[0], node=vga.COMPENSATED):
-        parts[part.name] = part
+    parts, currents = vga.build(choice, gm1, first, table, vref, spec.ladder_ohm / len(vga.LADDER),
+                                vga.ladder_current(spec))
+    design = vga.Design(choice, gm1, parts, currents, chosen["rz_gm15"])
+    vga.compensate(design, spec, table, vga.corner_state(design, spec, first, table, spec.size_at[0], {}))
     return spec, design, corners, table
 
 
@@ -102,7 +101,8 @@ def short_at(shipped, corner: str, swing: float) -> list:
     spec, design, corners, table = shipped
     found = corners[corner]
     values = tia.passive_values(design, table, found.passives)
-    return vga.operating_point(design.parts, found, found.vdd, spec.vref_ratio * found.vdd, values, swing)["short"]
+    swung = dataclasses.replace(spec, swing_v=swing)
+    return vga.operating_point(design.parts, found, found.vdd, spec.vref_ratio * found.vdd, values, swung)["short"]
 
 
 @pytest.mark.built
@@ -110,6 +110,7 @@ def test_built_parts_are_the_shipped_devices(shipped):
     devices = {entry["name"]: entry for cell in yaml.safe_load(SIZED.read_text())["cells"] for entry in cell["devices"]}
     parts = shipped[1].parts
     assert {name: tia.device_entry(part) for name, part in parts.items()} == {name: devices[name] for name in parts}
+    assert set(devices) == set(parts)
 
 
 @pytest.mark.built
@@ -120,9 +121,9 @@ def test_shipped_design_holds_the_spec_swing(shipped, corner):
 
 @pytest.mark.built
 def test_swing_limit_at_ss_is_sharp_and_names_the_device(shipped):
-    low, high = shipped[0].swing_v, 0.45
+    low, high = shipped[0].swing_v, 0.53
     assert short_at(shipped, "ss", low) == [] and short_at(shipped, "ss", high)
-    while high - low > 1e-4:
+    while high - low > 1e-3:
         middle = (low + high) / 2
         if short_at(shipped, "ss", middle):
             high = middle
@@ -132,21 +133,40 @@ def test_swing_limit_at_ss_is_sharp_and_names_the_device(shipped):
     assert short_at(shipped, "ss", high - 0.002) == []
     said = short_at(shipped, "ss", high + 0.002)
     assert said
-    device = said[0].split(", ")[1].split()[0]
+    device = said[0].split(", ")[-1].split()[0]
     assert device in shipped[1].parts, said[0]
 
 
-def test_relative_slack_of_a_gain_margin_and_of_a_row():
+def test_relative_slack_of_a_loop_gain_and_of_a_row():
     spec = spec_module.load(SPEC)
-    assert vga.relative_slack(spec, "gain_margin_code0", 12.0) == pytest.approx(
-        (12.0 - vga.GAIN_MARGIN_DB) / vga.GAIN_MARGIN_DB)
+    assert vga.relative_slack(spec, "loop_gain_code0_top", 300.0) == pytest.approx(
+        (300.0 - vga.END_LOOP_GAIN) / vga.END_LOOP_GAIN)
     # phase_margin_code0 is at least 55 deg with 5 deg of margin
     assert vga.relative_slack(spec, "phase_margin_code0", 70.0) == pytest.approx((70.0 - 55.0 - 5.0) / 55.0)
 
 
+@pytest.mark.parametrize("state", ["rest", "top", "bottom"])
 @pytest.mark.parametrize("offset, short", [(-1e-6, True), (1e-6, False)])
-def test_short_gain_margins_at_the_limit(offset, short):
-    values = {f"gm_c{code}_db": 20.0 for code in vga.CODES}
-    values["gm_c0_db"] = vga.GAIN_MARGIN_DB + offset
-    expected = [("gain_margin_code0", values["gm_c0_db"])] if short else []
-    assert vga.short_gain_margins(values) == expected
+def test_short_end_gains_at_the_limit(state, offset, short):
+    values = {f"t_c0_{each}": 1e3 for each in ("rest",) + vga.ENDS}
+    values[f"t_c0_{state}"] = vga.END_LOOP_GAIN + offset
+    expected = [(f"loop_gain_code0_{state}", values[f"t_c0_{state}"])] if short else []
+    assert vga.short_end_gains(values) == expected
+
+
+@pytest.mark.parametrize("gains", [(150.0, 190.0), (190.0, 150.0)])
+def test_short_end_gains_names_both_ends_in_either_order(gains):
+    values = {"t_c0_rest": 1e3, "t_c0_top": gains[0], "t_c0_bottom": gains[1]}
+    assert vga.short_end_gains(values) == [("loop_gain_code0_top", gains[0]), ("loop_gain_code0_bottom", gains[1])]
+
+
+def test_short_end_gains_refuses_a_missing_state():
+    with pytest.raises(KeyError):
+        vga.short_end_gains({"t_c0_rest": 1e3, "t_c0_top": 1e3})
+
+
+def test_binding_rows_are_the_locked_and_own_binding_rows_and_the_loop_gains():
+    spec = spec_module.load(SPEC)
+    assert vga.binding(spec, "input_noise_code1") and vga.binding(spec, "gain_margin_code0_top")
+    assert vga.binding(spec, "loop_gain_code0_bottom")
+    assert not vga.binding(spec, "supply_current") and not vga.binding(spec, "bandwidth_18db")

@@ -16,20 +16,21 @@ GUESS_V, GUESS_SPAN = 0.08, math.log(4)
 SECANT_STEPS = 12
 
 
-def resistor(name: str, role: str, plus: str, minus: str, ohm: float, passives, corner: str) -> Resistor:
-    """An rppd of RESISTOR_W_UM in as few segments of at most SEGMENT_MAX_UM as give ohm at corner."""
+def resistor(name: str, role: str, plus: str, minus: str, ohm: float, passives, corner: str,
+             width_um: float = RESISTOR_W_UM) -> Resistor:
+    """An rppd of width_um in as few segments of at most SEGMENT_MAX_UM as give ohm at corner."""
     for bends in range(0, 40):
         try:
-            length = passives.rppd_length_um(corner, ohm, RESISTOR_W_UM, bends)
+            length = passives.rppd_length_um(corner, ohm, width_um, bends)
         except ValueError as error:
             raise DesignError(f"{name}: {error}") from None
         if length <= SEGMENT_MAX_UM:
-            return Resistor(name, role, plus, minus, "VSS", RESISTOR_W_UM, round(length, 2), bends)
+            return Resistor(name, role, plus, minus, "VSS", width_um, round(length, 2), bends)
     raise DesignError(f"{name}: {ohm:.4g} ohm needs more than 40 bends")
 
 
 def size(nmos, pmos, unit: Mos, unit_current: float, vdd: float, passives, corner: str,
-         pmos_gm_id: float = PMOS_GM_ID) -> list:
+         pmos_gm_id: float = PMOS_GM_ID, pmos_finger_um: float = 1.0) -> list:
     """The constant-gm reference: MB1 a diode of the unit's fingers at unit_current each, MB2 the same
     MIRROR_RATIO times, RB between MB2's source and VSS, the PMOS mirror on top, and a start-up branch."""
     reference = Mos("MB1", "nmos", "reference diode", "NBIAS", "NBIAS", "VSS", "VSS",
@@ -39,12 +40,14 @@ def size(nmos, pmos, unit: Mos, unit_current: float, vdd: float, passives, corne
     current = unit_current * unit.ng
 
     # pmos mirror at a moderate gm/ID
-    probe = Mos("MB4", "pmos", "reference mirror diode", "PBIAS", "PBIAS", "VDD", "VDD", 1.0, PMOS_L_UM, 1)
-    vsg = pmos.vgs_for_gm_id(pmos_gm_id, 1.0, PMOS_L_UM, 0.5, 0.0)
+    probe = Mos("MB4", "pmos", "reference mirror diode", "PBIAS", "PBIAS", "VDD", "VDD", pmos_finger_um, PMOS_L_UM, 1)
+    vsg = pmos.vgs_for_gm_id(pmos_gm_id, pmos_finger_um, PMOS_L_UM, 0.5, 0.0)
     per_finger = devices.current(pmos, probe, vsg, vsg)
     fingers = max(1, round(current / per_finger))
-    diode = Mos("MB4", "pmos", "reference mirror diode", "PBIAS", "PBIAS", "VDD", "VDD", 1.0, PMOS_L_UM, fingers)
-    mirror = Mos("MB3", "pmos", "reference mirror", "NBIAS", "PBIAS", "VDD", "VDD", 1.0, PMOS_L_UM, fingers)
+    diode = Mos("MB4", "pmos", "reference mirror diode", "PBIAS", "PBIAS", "VDD", "VDD", pmos_finger_um, PMOS_L_UM,
+                fingers)
+    mirror = Mos("MB3", "pmos", "reference mirror", "NBIAS", "PBIAS", "VDD", "VDD", pmos_finger_um, PMOS_L_UM,
+                 fingers)
 
     # resistor that sets the current at this corner
     gate = devices.vgs_for(nmos, reference, current)

@@ -182,12 +182,22 @@ class Solution:
 def loop_gain(network: Network, frequencies, probe: str, node: str) -> np.ndarray:
     """Tian's loop gain from a voltage injection by the probe source (from its n side, the driver, to its p
     side, the load) and a current injection into node, its p side."""
-    voltage = network.solve(frequencies, drives={probe: 1.0})
-    current = network.solve(frequencies, currents={node: 1.0})
     p, n = network.sources[probe]
     if network.node(node) != p:
         raise NetworkError(f"loop gain: {node} is not the p side of {probe}")
     driver = [name for name, index in network.nodes.items() if index == n][0]
+
+    # both injections against one set of matrices
+    frequencies = np.asarray(frequencies, dtype=float)
+    excitations = np.zeros((network.size(), 2))
+    excitations[len(network.nodes) + list(network.sources).index(probe), 0] = 1.0
+    excitations[p, 1] = 1.0
+    try:
+        values = np.linalg.solve(network.matrices(frequencies),
+                                 np.broadcast_to(excitations, (len(frequencies),) + excitations.shape))
+    except np.linalg.LinAlgError:
+        raise NetworkError("the small-signal network is singular: a node floats") from None
+    voltage, current = Solution(network, values[..., 0]), Solution(network, values[..., 1])
     voltage_gain = -voltage.v(driver) / voltage.v(node)
     through = current.i(probe)
     current_gain = through / (1 - through)

@@ -7,97 +7,115 @@ from pathlib import Path
 import numpy as np
 
 from anthill_sizer import passives, tables
-from anthill_sizer.sizing import bias, devices, network, opamp, tia
-from anthill_sizer.sizing.devices import DesignError, Mos, Resistor
+from anthill_sizer.sizing import bias, devices, folded, network, opamp, tia
+from anthill_sizer.sizing.devices import Capacitor, DesignError, Mos, Resistor
 from anthill_sizer.sizing.tia import SizingError, inside, meets, rounded
 
 PORTS = ("VDD", "VSS", "VREF", "IN", "OUT", "FB", "S0", "S1", "S2", "S3")
 CODES = (0, 1, 2, 3)
 TAPS = ("FB", "T1", "T2", "T3")
+BIASES = ("NBIAS", "PBIAS", "PCAS", "NCAS", "NSINK")
 CELLS = {
-    "vga_opamp": ("xopamp", "two-stage Miller op-amp with NMOS and PMOS input pairs",
-                  {"VDD": "VDD", "VSS": "VSS", "INP": "IN", "INN": "INN", "OUT": "OUT", "NBIAS": "NBIAS",
-                   "PBIAS": "PBIAS", "PCAS": "PCAS", "NCAS": "NCAS"}),
-    "vga_bias": ("xbias", "constant-gm reference with start-up and the cascodes' gate voltages",
-                 {"VDD": "VDD", "VSS": "VSS", "NBIAS": "NBIAS", "PBIAS": "PBIAS", "PCAS": "PCAS", "NCAS": "NCAS"}),
+    "vga_opamp": ("xopamp", "two-stage op-amp, NMOS and PMOS input pairs folded into one cascode branch",
+                  {"VDD": "VDD", "VSS": "VSS", "INP": "IN", "INN": "INN", "OUT": "OUT",
+                   **{name: name for name in BIASES}}),
+    "vga_bias": ("xbias", "constant-gm reference with start-up, the cascodes' stacks and the sinks' diode",
+                 {"VDD": "VDD", "VSS": "VSS", **{name: name for name in BIASES}}),
     "vga_ladder": ("xladder", "gain ladder of eight equal rppd units from FB to VREF",
                    {"FB": "FB", "T1": "T1", "T2": "T2", "T3": "T3", "VREF": "VREF", "VSS": "VSS"}),
     "vga_switches": ("xswitches", "one transmission gate from each tap to INN, each with its inverter",
                      {"VDD": "VDD", "VSS": "VSS", "S0": "S0", "S1": "S1", "S2": "S2", "S3": "S3", "FB": "FB",
                       "T1": "T1", "T2": "T2", "T3": "T3", "INN": "INN"}),
 }
-OPAMP = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16",
-         "M17", "M18", "M19")
+OPAMP = tuple(f"M{index}" for index in range(1, 17))
+REFERENCE = ("MB1", "MB2", "MB3", "MB4", "RB", "MS1", "MS2", "MS3")
+STACKS = ("MB5", "MB6", "MB7", "MB8", "MB9", "MB10", "MB11", "MB12")
 LADDER = tuple(f"RL{index}" for index in range(1, 9))
 SWITCHES = tuple(name for code in CODES for name in (f"MT{code}N", f"MT{code}P", f"MI{code}N", f"MI{code}P"))
 MEMBERS = {"vga_opamp": OPAMP + ("RZ", "CC"),
-           "vga_bias": ("MB1", "MB2", "MB3", "MB4", "RB", "MS1", "MS2", "MS3", "MB5", "MB6", "MB7", "MB8", "MB9",
-                        "MB10"),
-           "vga_ladder": LADDER,
+           "vga_bias": REFERENCE + STACKS,
+           "vga_ladder": LADDER + ("CL",),
            "vga_switches": SWITCHES}
-SUPPLY = ("M6", "M7", "M8", "M9", "M10", "M15", "MB3", "MB4", "MS1", "MB5", "MB10")
-# The NMOS tail is left out, because at VREF on 1.08 V it sits near its VDSS, and its current reaches N2 only
-# through the pairs' common mode. The PMOS tail must stay saturated, or its current would follow VDD.
-SATURATED = ("M1", "M2", "M3", "M4", "M6", "M9", "M10", "M13", "M14", "M15", "M16", "M17", "M18", "M19", "MB7",
-             "MB10")
+SUPPLY = ("M6", "M7", "M8", "M16", "MB3", "MB4", "MS1", "MB5", "MB10", "MB12")
+# Devices that must stay saturated. At a swing end the pair on the far side and its tail fade by design.
+SATURATED = OPAMP + ("MB7", "MB10", "MB12")
+# At a swing end only the pair on that side and its tail must stay saturated. What the other devices lose
+# there is held at code 0 by the loop gain: the swing row's 4 mV of 0.4 V needs 100, twice that is asked,
+# at GAIN_HZ at rest, where the input's slope is steepest, and at LOW_HZ at each end, where it is flat.
+ACTIVE = {"top": ("M1", "M2", "M5"), "bottom": ("M3", "M4", "M6")}
+END_LOOP_GAIN = 200.0
+LOW_HZ = 100.0
+ENDS = ("top", "bottom")
 
 # row: the figure the sizer predicts
 FIGURES = {"supply_current": "idd_ua", "gain_0db": "g0_db", "gain_6db": "g1_db", "gain_12db": "g2_db",
            "gain_18db": "g3_db", "gain_step_error": "step_err_db", "bandwidth_18db": "bw3_mhz",
-           "supply_ripple": "ripple_100k_db", "phase_margin_code0": "pm_c0_deg", "phase_margin_code1": "pm_c1_deg",
-           "phase_margin_code2": "pm_c2_deg", "phase_margin_code3": "pm_c3_deg"}
+           "supply_ripple": "ripple_100k_db"}
+for _code in CODES:
+    FIGURES[f"input_noise_code{_code}"] = f"in_c{_code}_nv"
+    for _state, _tag in (("", ""), ("_top", "_top"), ("_bottom", "_bottom")):
+        FIGURES[f"phase_margin_code{_code}{_state}"] = f"pm_c{_code}{_tag}_deg"
+        FIGURES[f"gain_margin_code{_code}{_state}"] = f"gm_c{_code}{_tag}_db"
 IDEAL_STEP_DB = 20 * math.log10(2)
 # the stretch rows that the search holds, every one it predicts
 HELD_STRETCH = ("supply_current", "bandwidth_18db", "gain_0db", "gain_6db", "gain_12db", "gain_18db",
                 "supply_ripple", "gain_step_error")
-
-SINK_HEADROOM = 2.0
-# Cc returns to the source of N2's NMOS cascode rather than to N2. Tied to N2 it would hold the PMOS second
-# stage's gate to its drain above the dominant pole, so that OUT followed VDD.
-COMPENSATED = "N2C"
+NOISE_ROWS = tuple(f"input_noise_code{code}" for code in CODES)
 
 # the candidate grid, walked in the order of estimated supply current
-# Cc in parts of the load; gm1 is the pair sum that puts GBW at the bandwidth row's need times a factor
-CC_LOAD = (0.75, 1.0)
-NMOS_PAIR_GM_ID = (16.0, 20.0)
-PMOS_PAIR_GM_ID = (24.0,)
-PAIR_L_UM = (0.5,)
-MIRROR = ((22.0, 0.5),)
-NMOS_MIRROR_L_UM = (4.0,)
-# The NMOS cascodes are long, because the drain of the one into N2 follows VDD, and a short NMOS passes a
-# supply ripple into N2 through its output conductance.
-NMOS_CASCODE_L_UM = (3.0, 2.0)
-SECOND_GM_ID = (8.0, 12.0)
-OUT_RATIO = (3.0, 4.0, 6.0)
-GBW_FACTOR = (1.3, 1.45)
-SINK = ((14.0, 4.0),)
-# RZ in parts of 1/gm15; a small RZ suits Cc returned to the cascode's source
-RZ_FACTOR = (0.2, 0.35, 0.5, 0.1)
-# the PMOS unit of the reference at a higher gm/ID than the TIA's, so that the PMOS tail keeps its drain
-# voltage near the top of the swing
+# Cc in parts of the load; gm1 is the pairs' sum that puts GBW at the bandwidth row's need times a factor
+CC_LOAD = (2.4, 2.6, 2.8, 3.0)
+GBW_FACTOR = (1.7, 1.8, 1.9, 2.0)
+# NMOS and PMOS pairs, gm/ID and L
+PAIRS = ((22.0, 2.0, 25.0, 1.0),)
+# mirror over the NMOS pair and sinks under the PMOS pair, gm/ID and L
+# The mirror is 5 um long for the crossing ss_cold, which the tables do not hold. At 4 um the schematic's
+# code-0 gain margin there was 6.0 dB.
+MIRROR = ((11.0, 5.0),)
+SINK = ((11.0, 8.0),)
+FOLD = (0.15, 0.25)
+# both cascodes' gm/ID, the PMOS and the NMOS L
+CASCODE = ((24.0, 0.5, 1.0),)
+SECOND = ((9.0, 1.0),)
+LOAD_RATIO = (2.75, 3.0)
+UNIT = ((14.0, 4.0),)
+STACK_RATIO = (1.3,)
+NMOS_SHARE = (0.5,)
+LEAD_PF = (0.4,)
+# RZ in parts of 1/gm15
+RZ_FACTOR = (2.6, 3.0, 2.2)
+# the reference's PMOS unit, wide enough that the tail and the load need few fingers
 PMOS_GM_ID = 20.0
+PMOS_FINGER_UM = 5.0
+# bias branches outside the op-amp, in NMOS unit currents, for the estimate that orders the search
+BIAS_UNITS = 6
 
-# a transmission gate of two 2 um fingers at the shortest L, and inverters of one finger
-SWITCH_FINGER_UM, SWITCH_L_UM, SWITCH_FINGERS = 2.0, 0.13, 2
+# The ladder's units are twice the usual rppd width, because the gain step is a ratio of units and its
+# mismatch falls with their area.
+LADDER_W_UM = 1.0
+# a transmission gate of eight 2 um fingers at the shortest L, and inverters of one finger
+SWITCH_FINGER_UM, SWITCH_L_UM, SWITCH_FINGERS = 2.0, 0.13, 8
 INVERTER_N_UM, INVERTER_P_UM, INVERTER_L_UM = 0.5, 1.0, 0.13
 
 GAIN_HZ = 1e4
+NOISE_HZ = 1e5
 BANDWIDTH_HZ = np.logspace(4, 9, 5 * 20 + 1)
-LOOP_HZ = np.logspace(0, 10, 10 * 10 + 1)
+LOOP_HZ = np.logspace(0, 10, 10 * 40 + 1)
 RIPPLE_HZ = 1e5
 LOOP_PHASE_AT_1HZ_DEG = 10.0
-# Above the crossover, wherever the phase margin falls under 45 deg, the loop gain must stay 10 dB below
-# unity. The phase margin alone missed a loop at ff and -40 C with wcs passives whose gain rose through
-# unity again near 30 MHz.
-GAIN_MARGIN_DB = 10.0
+# Above the crossover, wherever the phase margin falls under 45 deg, the loop gain must stay below unity by
+# the gain-margin rows' limit.
 GAIN_MARGIN_PHASE_DEG = 45.0
+# corners most likely to fail go first, so a poor candidate costs one corner
+EVALUATION_ORDER = ("ss", "ff", "tt")
 
 
 @dataclass
 class Design:
-    choice: opamp.Complementary
+    choice: folded.Folded
     gm1: float
     parts: dict
+    currents: dict
     rz_factor: float = None
     figures: dict = field(default_factory=dict)
     operating: dict = field(default_factory=dict)
@@ -116,7 +134,7 @@ def ladder(unit_ohm: float, table, corner: str) -> list:
     """Eight equal rppd units from FB down to VREF: four to T1, two to T2, one to T3 and one to VREF, so that
     the taps sit at one half, one quarter and one eighth of V(FB) about VREF at every corner."""
     nets = ("FB", "L1", "L2", "L3", "T1", "L5", "T2", "T3", "VREF")
-    unit = bias.resistor("RL1", "ladder unit", "FB", "L1", unit_ohm, table, corner)
+    unit = bias.resistor("RL1", "ladder unit", "FB", "L1", unit_ohm, table, corner, LADDER_W_UM)
     return [Resistor(name, "ladder unit", nets[index], nets[index + 1], "VSS", unit.w_um, unit.l_um, unit.b)
             for index, name in enumerate(LADDER)]
 
@@ -138,96 +156,153 @@ def switches() -> list:
     return found
 
 
-def build(choice: opamp.Complementary, gm1: float, sizing, table, vref: float, unit_ohm: float) -> dict:
-    """Every device but RZ and CC, sized at the first corner."""
-    core, unit, unit_current = opamp.size_complementary(choice, gm1, sizing.nmos, sizing.pmos, sizing.vdd, vref)
-    parts = {part.name: part for part in core}
+def ladder_current(spec) -> float:
+    """The ladder's current with OUT at the end of the swing, which the second stage must carry."""
+    return spec.swing_v / spec.ladder_ohm
+
+
+def build(choice: folded.Folded, gm1: float, sizing, table, vref: float, unit_ohm: float, load: float) -> tuple:
+    """Every device but RZ and CC, sized at the first corner, and the currents at rest."""
+    core, unit, unit_current, currents = folded.size(choice, gm1, sizing.nmos, sizing.pmos, sizing.vdd, vref,
+                                                     choice.load_ratio * load)
+    parts = dict(core)
     for part in bias.size(sizing.nmos, sizing.pmos, unit, unit_current, sizing.vdd, table, sizing.name,
-                          pmos_gm_id=PMOS_GM_ID):
+                          pmos_gm_id=PMOS_GM_ID, pmos_finger_um=PMOS_FINGER_UM):
         parts[part.name] = part
     diode = parts["MB4"]
     per_finger = unit_current * unit.ng / diode.ng
-    tail_current = opamp.tail_of(choice, gm1)
-    for part in opamp.sources_complementary(diode, per_finger, tail_current):
-        parts[part.name] = part
-    for part in opamp.cascode_references(parts, unit, unit_current, diode, per_finger, tail_current / 2):
+    for part in folded.sources(diode, per_finger, currents) + folded.stacks(
+            parts, currents, sizing.nmos, sizing.pmos, unit, unit_current, diode, per_finger, choice.stack_ratio):
         parts[part.name] = part
     for part in ladder(unit_ohm, table, sizing.name) + switches():
         parts[part.name] = part
-    return parts
+    if choice.lead_f:
+        side = round(table.cmim_side_um(sizing.name, choice.lead_f), 2)
+        parts["CL"] = Capacitor("CL", "lead across the ladder's upper half", "T1", "FB", side, side)
+    return parts, currents
 
 
-def biases_of(parts: dict, corner, vdd: float, vref: float, values: dict) -> tuple:
-    reference = bias.solve(corner.nmos, corner.pmos, parts, values["RB"], vdd)
-    nbias, pbias, nr, st = reference["nbias"], reference["pbias"], reference["nr"], reference["st"]
-    cascodes = opamp.solve_cascode_references(corner.nmos, corner.pmos, parts, nbias, pbias, vdd)
-    ps, pcas, ns, ncas = cascodes["PS"], cascodes["PCAS"], cascodes["NS"], cascodes["NCAS"]
-    amplifier = opamp.solve_complementary(corner.nmos, corner.pmos, parts, nbias, pbias, vdd, vref, cascodes)
-    biases = dict(amplifier["biases"])
-    biases.update({
-        "MB1": (nbias, nbias, 0.0), "MB2": (nbias - nr, pbias - nr, nr), "MB3": (vdd - pbias, vdd - nbias, 0.0),
-        "MB4": (vdd - pbias, vdd - pbias, 0.0), "MS1": (vdd, vdd - st, 0.0), "MS2": (nbias, st, 0.0),
-        "MS3": (st, pbias, 0.0),
-        "MB5": (vdd - ps, vdd - ps, 0.0), "MB6": (ps - pcas, ps - pcas, vdd - ps), "MB7": (nbias, pcas, 0.0),
-        "MB8": (ns, ns, 0.0), "MB9": (ncas - ns, ncas - ns, ns), "MB10": (vdd - pbias, vdd - ncas, 0.0),
-    })
-    amplifier["nodes"].update(cascodes)
-    return biases, reference, amplifier
-
-
-def switch_biases(code: int, vdd: float, vref: float) -> dict:
-    """The gates at the rails, the channels at VREF; an off gate counts as VGS 0, below the tables' grid."""
+def switch_biases(code: int, vdd: float, channel: float) -> dict:
+    """The gates at the rails, the channels at the input's level; an off gate counts as VGS 0. Near a rail
+    the body bias is held at the tables' end, which only a switch that barely conducts reaches."""
     found = {}
     for other in CODES:
         on = other == code
-        found[f"MT{other}N"] = ((vdd - vref) if on else 0.0, 0.0, vref)
-        found[f"MT{other}P"] = (vref if on else 0.0, 0.0, vdd - vref)
+        found[f"MT{other}N"] = ((vdd - channel) if on else 0.0, 0.0, min(channel, devices.VSB_MAX))
+        found[f"MT{other}P"] = (channel if on else 0.0, 0.0, min(vdd - channel, devices.VSB_MAX))
     return found
 
 
-def supply_current(parts: dict, corner, vdd: float, vref: float, values: dict) -> float:
-    biases = biases_of(parts, corner, vdd, vref, values)[0]
-    return sum(devices.current(corner.table(parts[name].device), parts[name], *biases[name]) for name in SUPPLY)
+def reference_biases(reference: dict, vdd: float) -> dict:
+    nbias, pbias, nr, st = reference["nbias"], reference["pbias"], reference["nr"], reference["st"]
+    return {"MB1": (nbias, nbias, 0.0), "MB2": (nbias - nr, pbias - nr, nr), "MB3": (vdd - pbias, vdd - nbias, 0.0),
+            "MB4": (vdd - pbias, vdd - pbias, 0.0), "MS1": (vdd, vdd - st, 0.0), "MS2": (nbias, st, 0.0),
+            "MS3": (st, pbias, 0.0)}
 
 
-def operating_point(parts: dict, corner, vdd: float, vref: float, values: dict, swing: float = None) -> dict:
-    biases, reference, amplifier = biases_of(parts, corner, vdd, vref, values)
+def bias_of(parts: dict, corner, vdd: float, values: dict) -> tuple:
+    """The reference and the stacks at one supply: their solved nodes and their devices' operating points."""
+    reference = bias.solve(corner.nmos, corner.pmos, parts, values["RB"], vdd)
+    nodes = dict(NBIAS=reference["nbias"], PBIAS=reference["pbias"], NR=reference["nr"], ST=reference["st"])
+    nodes.update(folded.solve_stacks(corner.nmos, corner.pmos, parts, nodes["NBIAS"], nodes["PBIAS"], vdd))
+    biases = reference_biases(reference, vdd)
+    biases.update(folded.stack_biases(nodes, vdd))
+    return nodes, {name: (point, devices.operating(corner.table(parts[name].device), parts[name], *point))
+                   for name, point in biases.items()}
+
+
+def state_of(parts: dict, corner, vdd: float, nodes: dict, biases: dict, vin: float, vout: float,
+             ladder_ohm: float, vref: float, code: int, start: dict = None) -> dict:
+    """Every device's operating point with the inputs at vin and OUT at vout."""
+    amplifier = folded.solve(corner.nmos, corner.pmos, parts, nodes, vdd, vin, vout, (vout - vref) / ladder_ohm,
+                             start)
+    found = {name: point for name, (point, _) in biases.items()}
+    found.update(amplifier["biases"])
+    ops = {name: op for name, (_, op) in biases.items()}
+    ops.update({name: devices.operating(corner.table(parts[name].device), parts[name], *point)
+                for name, point in amplifier["biases"].items()})
+    for name, point in switch_biases(code, vdd, vin).items():
+        ops[name] = devices.operating(corner.table(parts[name].device), parts[name], *point)
+    return dict(ops=ops, biases=found, nodes=dict(nodes, **amplifier["nodes"]),
+                offset=amplifier["systematic_offset"])
+
+
+def saturation_misses(parts: dict, corner, state: dict, names) -> list:
     table_of = {"nmos": corner.nmos, "pmos": corner.pmos}
-    short = opamp.saturation(table_of, {name: parts[name] for name in SATURATED},
-                             {name: biases[name] for name in SATURATED})
-    if swing and not short:
-        ends = opamp.swing_ends(corner.nmos, corner.pmos, parts, reference["nbias"], reference["pbias"], vdd,
-                                vref + swing, vref - swing)
-        short = [f"at {vref + swing:.3f} V / {vref - swing:.3f} V, {said}"
-                 for said in opamp.saturation(table_of, {name: parts[name] for name in ends}, ends)]
-
-        # the sink alone pulls the ladder's current at the bottom of the swing
-        ladder_current = swing / sum(values[name] for name in LADDER)
-        sink = devices.current(corner.nmos, parts["M16"], reference["nbias"], vref - swing)
-        if sink < SINK_HEADROOM * ladder_current:
-            short.append(f"M16 sinks {sink * 1e6:.3g} uA at {vref - swing:.3f} V, under {SINK_HEADROOM} times the "
-                         f"ladder's {ladder_current * 1e6:.3g} uA")
-
-        # at the top M15 sources the sink's current and the ladder's with little drain voltage, which pulls
-        # N2 down onto the NMOS cascode
-        top = vref + swing
-        sourced = devices.current(corner.nmos, parts["M16"], reference["nbias"], top) + ladder_current
-        n2 = vdd - devices.vgs_for(corner.pmos, parts["M15"], sourced, vds=vdd - top)
-        short += [f"at {top:.3f} V, {said}" for said in opamp.cascode_headroom(corner.nmos, parts, biases, n2,
-                                                                            amplifier["nodes"]["NCAS"])]
-    ops = {name: devices.operating(corner.table(parts[name].device), parts[name], *biases[name]) for name in biases}
-    for code in CODES:
-        for name, bias_point in switch_biases(code, vdd, vref).items():
-            ops[f"{name}@{code}"] = devices.operating(corner.table(parts[name].device), parts[name], *bias_point)
-    return dict(ops=ops, supply=sum(ops[name]["id"] for name in SUPPLY), short=short,
-                offset=amplifier["systematic_offset"],
-                nodes=dict(amplifier["nodes"], NBIAS=reference["nbias"], PBIAS=reference["pbias"],
-                           NR=reference["nr"], ST=reference["st"]))
+    return opamp.saturation(table_of, {name: parts[name] for name in names},
+                            {name: state["biases"][name] for name in names})
 
 
-def build_network(parts: dict, values: dict, ops: dict, code: int, load_f: float, wiring: dict = None):
+def supply_of(ops: dict) -> float:
+    return sum(ops[name]["id"] for name in SUPPLY)
+
+
+def corner_state(design: Design, spec, corner, table, name: str, cache: dict) -> dict:
+    """One corner's bias and its state at rest, kept in cache; the swing ends are added by corner_ends."""
+    if name in cache:
+        return cache[name]
+    vdd, vref = corner.vdd, spec.vref_ratio * corner.vdd
+    values = tia.passive_values(design, table, corner.passives)
+    nodes, biases = bias_of(design.parts, corner, vdd, values)
+    ladder_ohm = sum(values[part] for part in LADDER)
+    rest = state_of(design.parts, corner, vdd, nodes, biases, vref, vref, ladder_ohm, vref, CODES[0])
+    short = [f"at rest, {said}" for said in saturation_misses(design.parts, corner, rest, SATURATED)]
+    switched = {code: {part: devices.operating(corner.table(design.parts[part].device), design.parts[part], *point)
+                       for part, point in switch_biases(code, vdd, vref).items()}
+                for code in CODES}
+    supply_vdd = spec.rows["supply_current"].vdd if "supply_current" in spec.rows else None
+    at_row = supply_of(rest["ops"]) if supply_vdd is None or abs(supply_vdd - vdd) < 1e-9 else \
+        supply_current(design.parts, corner, supply_vdd, supply_vdd * spec.vref_ratio, values)
+    cache[name] = dict(rest=rest, ends=None, short=short, switches=switched, supply_at_row=at_row,
+                       bias=(nodes, biases, ladder_ohm), ops=rest["ops"], nodes=rest["nodes"], offset=rest["offset"])
+    return cache[name]
+
+
+def corner_ends(design: Design, spec, corner, state: dict) -> None:
+    """Each code's two swing ends: the inputs at VREF plus or minus the swing over the code's gain and OUT at
+    VREF plus or minus the swing. A short at an end goes into the state's list."""
+    if state["ends"] is not None:
+        return
+    vdd, vref = corner.vdd, spec.vref_ratio * corner.vdd
+    nodes, biases, ladder_ohm = state["bias"]
+    ends = {}
+    for code, (end, sign) in itertools.product(CODES, zip(ENDS, (1, -1))):
+        vin, vout = vref + sign * spec.swing_v / 2 ** code, vref + sign * spec.swing_v
+        where = f"code {code} at the {end} of the swing, IN {vin:.3f} V, OUT {vout:.3f} V"
+        try:
+            found = state_of(design.parts, corner, vdd, nodes, biases, vin, vout, ladder_ohm, vref, code,
+                             state["rest"]["nodes"])
+        except DesignError as error:
+            state["short"].append(f"{where}, {error}")
+            break
+        state["short"] += [f"{where}, {said}" for said in saturation_misses(design.parts, corner, found, ACTIVE[end])]
+        ends[code, end] = found
+    state["ends"] = ends
+
+
+def operating_point(parts: dict, corner, vdd: float, vref: float, values: dict, spec) -> dict:
+    """The states of one corner, at rest and at each code's swing ends, with every device short of VDSS."""
+    design = Design(None, None, parts, {})
+    nodes, biases = bias_of(parts, corner, vdd, values)
+    ladder_ohm = sum(values[name] for name in LADDER)
+    rest = state_of(parts, corner, vdd, nodes, biases, vref, vref, ladder_ohm, vref, CODES[0])
+    state = dict(rest=rest, ends=None, bias=(nodes, biases, ladder_ohm),
+                 short=[f"at rest, {said}" for said in saturation_misses(parts, corner, rest, SATURATED)])
+    corner_ends(design, spec, corner, state)
+    return dict(state, supply=supply_of(rest["ops"]), ops=rest["ops"], nodes=rest["nodes"], offset=rest["offset"])
+
+
+def supply_current(parts: dict, corner, vdd: float, vref: float, values: dict) -> float:
+    nodes, biases = bias_of(parts, corner, vdd, values)
+    ladder_ohm = sum(values[name] for name in LADDER)
+    return supply_of(state_of(parts, corner, vdd, nodes, biases, vref, vref, ladder_ohm, vref, CODES[0])["ops"])
+
+
+def build_network(parts: dict, values: dict, ops: dict, code: int, load_f: float, wiring: dict = None,
+                  temp_c: float = None):
     """The VGA's small-signal network at one code: the input by source VIN, the supply by source VDD, VREF and
-    the select lines quiet, and Tian's probe VP from OUT to FB."""
+    the select lines quiet, and Tian's probe VP from OUT to FB. With temp_c, every resistor has its thermal
+    noise at that temperature."""
     circuit = network.Network(grounds=("VSS", "VREF", "S0", "S1", "S2", "S3", "SB0", "SB1", "SB2", "SB3"))
     circuit.voltage_source("VDD", "VDD", "VSS")
     circuit.voltage_source("VIN", "IN", "VSS")
@@ -240,39 +315,71 @@ def build_network(parts: dict, values: dict, ops: dict, code: int, load_f: float
         if isinstance(part, Mos):
             if name.startswith("MI"):
                 continue
-            op = ops[f"{name}@{code}"] if name.startswith("MT") else ops[name]
-            circuit.mos(name, *(flat(name, net) for net in (part.d, part.g, part.s, part.b)), op)
+            circuit.mos(name, *(flat(name, net) for net in (part.d, part.g, part.s, part.b)), ops[name])
         elif isinstance(part, Resistor):
-            circuit.resistor(flat(name, part.plus), flat(name, part.minus), values[name])
+            circuit.resistor(flat(name, part.plus), flat(name, part.minus), values[name], temp_c, f"{name} thermal")
         else:
             circuit.capacitance(flat(name, part.top), flat(name, part.bottom), values[name])
     return circuit
 
 
-def figures(parts: dict, values: dict, ops: dict, supply: float, load_f: float, wiring: dict) -> dict:
+def loop_figures(circuit, tag: str) -> dict:
+    """Phase margin, gain margin and crossover of the loop that Tian's probe sees."""
+    loop = network.loop_gain(circuit, LOOP_HZ, "VP", "FB")
+    start = math.degrees(np.angle(loop[0]))
+    if abs(start) > LOOP_PHASE_AT_1HZ_DEG:
+        raise DesignError(f"{tag}: arg T at 1 Hz is {start:.1f} deg, not near 0")
+    crossing, phase = network.crossover(LOOP_HZ, loop)
+    if crossing is None:
+        raise DesignError(f"{tag}: the loop gain never crosses 1 between 1 Hz and 10 GHz")
+    return {"pm": 180.0 + phase, "ugf": crossing / 1e6,
+            "gm": network.gain_margin(LOOP_HZ, loop, crossing, GAIN_MARGIN_PHASE_DEG), "loop": loop}
+
+
+def input_noise(circuit) -> float:
+    """The output noise density at NOISE_HZ over the gain from IN there, in nV/rtHz."""
+    gain = abs(circuit.solve([NOISE_HZ], drives={"VIN": 1.0}).v("OUT")[0])
+    return math.sqrt(circuit.output_noise([NOISE_HZ], "OUT")[0]) / gain * 1e9
+
+
+def noise_figures(parts: dict, values: dict, state: dict, load_f: float, wiring: dict, temp_c: float) -> dict:
+    """The input-referred noise at NOISE_HZ at each code, in nV/rtHz."""
+    return {f"in_c{code}_nv": input_noise(build_network(parts, values, rest_ops(state, code), code, load_f, wiring,
+                                                        temp_c))
+            for code in CODES}
+
+
+def rest_ops(state: dict, code: int) -> dict:
+    """The rest state's operating points with the switches of one code."""
+    return state["rest"]["ops"] if code == CODES[0] else dict(state["rest"]["ops"], **state["switches"][code])
+
+
+def figures(parts: dict, values: dict, state: dict, supply: float, load_f: float, wiring: dict,
+            temp_c: float) -> dict:
     """The predicted figures of one corner in each row's unit."""
     found = {"idd_ua": supply * 1e6}
     for code in CODES:
-        circuit = build_network(parts, values, ops, code, load_f, wiring)
-        gain = np.abs(circuit.solve(BANDWIDTH_HZ, drives={"VIN": 1.0}).v("OUT"))
-        found[f"g{code}_db"] = 20 * math.log10(np.interp(math.log(GAIN_HZ), np.log(BANDWIDTH_HZ), gain))
-        loop = network.loop_gain(circuit, LOOP_HZ, "VP", "FB")
-        start = math.degrees(np.angle(loop[0]))
-        if abs(start) > LOOP_PHASE_AT_1HZ_DEG:
-            raise DesignError(f"code {code}: arg T at 1 Hz is {start:.1f} deg, not near 0")
-        crossing, phase = network.crossover(LOOP_HZ, loop)
-        if crossing is None:
-            raise DesignError(f"code {code}: the loop gain never crosses 1 between 1 Hz and 10 GHz")
-        found[f"pm_c{code}_deg"] = 180.0 + phase
-        found[f"ugf_c{code}_mhz"] = crossing / 1e6
-        found[f"gm_c{code}_db"] = network.gain_margin(LOOP_HZ, loop, crossing, GAIN_MARGIN_PHASE_DEG)
+        ops = rest_ops(state, code)
+        circuit = build_network(parts, values, ops, code, load_f, wiring, temp_c)
+        gain = circuit.solve(BANDWIDTH_HZ, drives={"VIN": 1.0}).v("OUT")
+        found[f"g{code}_db"] = 20 * math.log10(np.interp(math.log(GAIN_HZ), np.log(BANDWIDTH_HZ), np.abs(gain)))
+        found[f"in_c{code}_nv"] = input_noise(circuit)
+        rest = loop_figures(circuit, f"code {code} at rest")
+        found[f"t_c{code}_rest"] = np.interp(math.log(GAIN_HZ), np.log(LOOP_HZ), np.abs(rest["loop"]))
+        found[f"pm_c{code}_deg"], found[f"gm_c{code}_db"], found[f"ugf_c{code}_mhz"] = (
+            rest["pm"], rest["gm"], rest["ugf"])
         if code == CODES[-1]:
-            bandwidth = network.falls_below(BANDWIDTH_HZ, gain, gain[0] / math.sqrt(2))
+            magnitude = np.abs(gain)
+            bandwidth = network.falls_below(BANDWIDTH_HZ, magnitude, magnitude[0] / math.sqrt(2))
             found["bw3_mhz"] = (bandwidth or BANDWIDTH_HZ[-1]) / 1e6
             ripple = circuit.solve([RIPPLE_HZ], drives={"VDD": 1.0}).v("OUT")[0]
             found["ripple_100k_db"] = 20 * math.log10(abs(ripple))
-            at_ripple = int(np.argmin(np.abs(LOOP_HZ - RIPPLE_HZ)))
-            found["loop_100k"] = abs(loop[at_ripple])
+            found["loop_100k"] = abs(rest["loop"][int(np.argmin(np.abs(LOOP_HZ - RIPPLE_HZ)))])
+        for end in ENDS:
+            circuit = build_network(parts, values, state["ends"][code, end]["ops"], code, load_f, wiring)
+            swung = loop_figures(circuit, f"code {code} at the {end} of the swing")
+            found[f"pm_c{code}_{end}_deg"], found[f"gm_c{code}_{end}_db"] = swung["pm"], swung["gm"]
+            found[f"t_c{code}_{end}"] = np.interp(math.log(LOW_HZ), np.log(LOOP_HZ), np.abs(swung["loop"]))
     found["step_err_db"] = max(abs(found[f"g{code + 1}_db"] - found[f"g{code}_db"] - IDEAL_STEP_DB)
                                for code in CODES[:-1])
     return found
@@ -282,24 +389,34 @@ def rows(spec) -> tuple:
     return tuple(row for row in FIGURES if row in spec.rows)
 
 
+def held(spec, row: str) -> bool:
+    """A row the search holds: a binding row, or a stretch row it predicts well enough to hold."""
+    return not spec.rows[row].stretch or row in HELD_STRETCH
+
+
 def missed(spec, values: dict) -> list:
-    return [row for row in rows(spec) if (not spec.rows[row].stretch or row in HELD_STRETCH)
-            and FIGURES[row] in values and not meets(spec, row, values[FIGURES[row]])]
+    return [row for row in rows(spec) if held(spec, row) and FIGURES[row] in values
+            and not meets(spec, row, values[FIGURES[row]])]
 
 
-def short_gain_margins(values: dict) -> list:
-    """The codes whose loop comes nearer than GAIN_MARGIN_DB to unity again above its crossover."""
-    return [(f"gain_margin_code{code}", values[f"gm_c{code}_db"]) for code in CODES
-            if values[f"gm_c{code}_db"] < GAIN_MARGIN_DB]
+def short_end_gains(values: dict) -> list:
+    """The code-0 states whose loop gain falls under END_LOOP_GAIN: at rest at GAIN_HZ, at the ends at LOW_HZ."""
+    return [(f"loop_gain_code0_{state}", values[f"t_c0_{state}"]) for state in ("rest",) + ENDS
+            if values[f"t_c0_{state}"] < END_LOOP_GAIN]
+
+
+def binding(spec, row: str) -> bool:
+    """A row that a design must meet: the specification's binding rows and the swing's loop gains."""
+    return row not in spec.rows or not spec.rows[row].stretch
 
 
 def choices(load_f: float) -> list:
-    grid = itertools.product(CC_LOAD, NMOS_PAIR_GM_ID, PMOS_PAIR_GM_ID, PAIR_L_UM, MIRROR, NMOS_MIRROR_L_UM,
-                             NMOS_CASCODE_L_UM, SECOND_GM_ID, OUT_RATIO, GBW_FACTOR, SINK)
-    return [(opamp.Complementary(round(part * load_f, 15), nmos_gm_id, pmos_gm_id, pair_l, mirror[0], mirror[1],
-                                 nmos_l, cascode_l, second_gm_id, ratio, sink[0], sink[1]), factor)
-            for part, nmos_gm_id, pmos_gm_id, pair_l, mirror, nmos_l, cascode_l, second_gm_id, ratio, factor, sink
-            in grid]
+    grid = itertools.product(CC_LOAD, PAIRS, MIRROR, SINK, FOLD, CASCODE, SECOND, LOAD_RATIO, UNIT, STACK_RATIO,
+                             NMOS_SHARE, LEAD_PF, GBW_FACTOR)
+    return [(folded.Folded(round(part * load_f, 15), pairs[0], pairs[2], pairs[1], pairs[3], mirror[0], mirror[1],
+                           sink[0], sink[1], fold, cascode[0], cascode[1], cascode[2], second[0], second[1], ratio,
+                           unit[0], unit[1], stack, share, round(lead * 1e-12, 15)), factor)
+            for part, pairs, mirror, sink, fold, cascode, second, ratio, unit, stack, share, lead, factor in grid]
 
 
 def gbw_need(spec) -> float:
@@ -311,114 +428,133 @@ def gbw_need(spec) -> float:
 
 
 def relative_slack(spec, row: str, value: float) -> float:
-    """How far inside its limit a figure lies, in parts of the limit; a gain margin in parts of its own."""
+    """How far inside its limit a figure lies, in parts of the limit; a swing state's loop gain in parts of
+    END_LOOP_GAIN."""
     if row not in spec.rows:
-        return (value - GAIN_MARGIN_DB) / GAIN_MARGIN_DB
+        return (value - END_LOOP_GAIN) / END_LOOP_GAIN
     bounds = (spec.rows[row].minimum, spec.rows[row].maximum)
     return inside(spec, row, value) / max(abs(bound) for bound in bounds if bound is not None)
 
 
-def estimated_current(choice: opamp.Complementary, gm1: float) -> float:
-    return opamp.tail_of(choice, gm1) * (5 + choice.out_ratio)
+def estimated_current(choice: folded.Folded, gm1: float, load: float) -> float:
+    n_half, p_half = folded.pair_currents(choice, gm1)
+    return 2 * (n_half + p_half) * (1 + choice.fold / 2) + choice.load_ratio * load + BIAS_UNITS * folded.UNIT_CURRENT
 
 
-def evaluate(design: Design, spec, corners: dict, table, states: dict) -> list:
-    """The rows that miss their margin, corner by corner, stopping at the first corner that misses one."""
-    supply_vdd = spec.rows["supply_current"].vdd if "supply_current" in spec.rows else None
-    # every corner's bias and swing before any figure
+def compensate(design: Design, spec, table, first: dict) -> None:
+    """Cc and RZ from gm15 at rest at the first corner to size at."""
+    gm15 = first["rest"]["ops"]["M15"]["gm"]
+    for part in opamp.compensation(design.choice.cc_f, gm15, design.rz_factor, table, spec.size_at[0], node="N2"):
+        design.parts[part.name] = part
+
+
+def evaluate(design: Design, spec, corners: dict, table, cache: dict) -> list:
+    """The rows that miss their margin, cheapest first at each corner: the bias at rest, the noise, the swing
+    ends, then every figure. A binding miss ends the walk at its corner; stretch misses are gathered over
+    every corner. A device short of VDSS is a DesignError."""
+    first = spec.size_at[0]
+    compensate(design, spec, table, corner_state(design, spec, corners[first], table, first, cache))
+    found = []
     for name, corner in corners.items():
-        if name in states:
-            continue
-        vref = spec.vref_ratio * corner.vdd
-        values = tia.passive_values(design, table, corner.passives)
-        state = operating_point(design.parts, corner, corner.vdd, vref, values, spec.swing_v)
+        state = corner_state(design, spec, corner, table, name, cache)
         if state["short"]:
             raise DesignError(f"{name}: {state['short'][0]}")
-        state["supply_at_row"] = state["supply"] if supply_vdd is None or abs(supply_vdd - corner.vdd) < 1e-9 \
-            else supply_current(design.parts, corner, supply_vdd, supply_vdd * spec.vref_ratio, values)
-        states[name] = state
-
-    for name, corner in corners.items():
         values = tia.passive_values(design, table, corner.passives)
-        state = states[name]
-        if "CC" not in design.parts:
-            gm15 = states[next(iter(corners))]["ops"]["M15"]["gm"]
-            for part in opamp.compensation(design.choice.cc_f, gm15, design.rz_factor, table, spec.size_at[0],
-                                           node=COMPENSATED):
-                design.parts[part.name] = part
-            values = tia.passive_values(design, table, corner.passives)
-        design.figures[name] = figures(design.parts, values, state["ops"], state["supply_at_row"], spec.load_f,
-                                       spec.wiring)
+        noise = noise_figures(design.parts, values, state, spec.load_f, spec.wiring, corner.temp)
+        noisy = [(row, name, noise[FIGURES[row]]) for row in missed(spec, noise)]
+        if noisy:
+            design.figures[name] = noise
+            return found + noisy
+        corner_ends(design, spec, corner, state)
+        if state["short"]:
+            raise DesignError(f"{name}: {state['short'][0]}")
+        design.figures[name] = figures(design.parts, values, state, state["supply_at_row"], spec.load_f, spec.wiring,
+                                       corner.temp)
         design.operating[name] = state
         short = [(row, name, design.figures[name][FIGURES[row]]) for row in missed(spec, design.figures[name])]
-        short += [(row, name, value) for row, value in short_gain_margins(design.figures[name])]
-        if short:
-            return short
-    return []
+        short += [(row, name, value) for row, value in short_end_gains(design.figures[name])]
+        found += short
+        if any(binding(spec, row) for row, _, _ in short):
+            return found
+    return found
 
 
 def size(spec, root: Path = tables.ROOT, thin: bool = False) -> dict:
     """The first candidate, in the order of estimated current, that meets every row that the sizer predicts
-    with its margin at every corner."""
+    with its margin at every corner; else the first that meets every binding row, with the stretch rows it
+    leaves unmet."""
     if spec.block != "vga":
         raise SizingError(f"{spec.path}: block: expected vga, got {spec.block}")
     for row in ("supply_current", "bandwidth_18db"):
         if row not in spec.rows:
             raise SizingError(f"{spec.path}: rows.{row}: expected the row, which the search needs")
     corners = tia.corners_of(spec, root)
+    order = sorted(corners, key=lambda name: EVALUATION_ORDER.index(name) if name in EVALUATION_ORDER else 99)
+    corners = {name: corners[name] for name in order}
     table = passives.load(spec.kit, root)
     sizing = corners[spec.size_at[0]]
     vref = spec.vref_ratio * sizing.vdd
     need = gbw_need(spec)
     unit_ohm = spec.ladder_ohm / len(LADDER)
+    load = ladder_current(spec)
 
-    ordered = sorted(choices(spec.load_f),
-                     key=lambda item: estimated_current(item[0], 2 * math.pi * need * item[0].cc_f * item[1]))
-    evaluated, chosen, closest = 0, None, None
+    def gm1_of(choice, factor):
+        return 2 * math.pi * need * choice.cc_f * factor
+
+    ordered = sorted(choices(spec.load_f), key=lambda item: estimated_current(item[0], gm1_of(*item), load))
+    evaluated, chosen, fallback, closest = 0, None, None, None
     rejected = collections.Counter()
     for choice, factor in ordered:
         if evaluated >= spec.candidates or chosen:
             break
-        gm1 = 2 * math.pi * need * choice.cc_f * factor
+        gm1 = gm1_of(choice, factor)
         try:
-            parts = build(choice, gm1, sizing, table, vref, unit_ohm)
+            parts, currents = build(choice, gm1, sizing, table, vref, unit_ohm, load)
         except DesignError as error:
             evaluated += 1
             rejected[f"sizing: {error}"] += 1
             continue
-        states = {}
+        cache = {}
         for rz_factor in RZ_FACTOR:
             if evaluated >= spec.candidates:
                 break
             evaluated += 1
-            design = Design(choice, gm1, dict(parts), rz_factor)
+            design = Design(choice, gm1, dict(parts), currents, rz_factor)
             try:
-                misses = evaluate(design, spec, corners, table, states)
+                misses = evaluate(design, spec, corners, table, cache)
             except DesignError as error:
                 rejected[str(error)] += 1
                 break
             if not misses:
                 chosen = design
                 break
-            slack = min(relative_slack(spec, row, value) for row, _, value in misses)
-            if closest is None or (len(design.figures), slack) > closest[0]:
-                closest = ((len(design.figures), slack), misses)
+            bound = [miss for miss in misses if binding(spec, miss[0])]
+            if not bound and len(design.figures) == len(corners) and fallback is None:
+                fallback = design
+            slack = min(relative_slack(spec, row, value) for row, _, value in bound or misses)
+            if closest is None or (not bound, len(design.figures), slack) > closest[0]:
+                closest = ((not bound, len(design.figures), slack), misses)
             # only the phase and gain margins move with RZ
-            if any(not row.startswith(("phase_margin", "gain_margin")) for row, _, _ in misses):
+            if any(not row.startswith(("phase_margin", "gain_margin")) for row, _, _ in bound or misses):
                 break
+    stretch = []
+    if chosen is None and fallback is not None:
+        chosen = fallback
+        stretch = sorted({row for row in rows(spec) if held(spec, row) and spec.rows[row].stretch
+                          for values in chosen.figures.values() if not meets(spec, row, values[FIGURES[row]])})
     if chosen is None:
         if closest is None:
             common, count = rejected.most_common(1)[0] if rejected else ("nothing", 0)
             raise SizingError(f"{spec.path}: rows: none of {evaluated} candidates could be biased at every corner; "
                               f"{count} failed as {common}")
         said = "; ".join(f"rows.{row} reached {value:.4g} {spec.rows[row].unit} at {corner}" if row in spec.rows
-                         else f"the {row.replace('_', ' ')} reached {value:.3g} dB at {corner} (at least "
-                              f"{GAIN_MARGIN_DB:g} dB)" for row, corner, value in closest[1])
+                         else f"the {row.replace('_', ' ')} reached {value:.4g} at {corner} (at least "
+                              f"{END_LOOP_GAIN:g})" for row, corner, value in closest[1])
         raise SizingError(f"{spec.path}: no candidate of {evaluated} meets every row with its margin; the closest "
                           f"missed {said}")
     chosen.figures = {name: chosen.figures[name] for name in spec.size_at}
     return dict(design=chosen, evaluated=evaluated, need_gbw=need, corners=corners, passives=table,
-                rejected=rejected, thin=[])
+                rejected=rejected, thin=[], stretch=stretch)
 
 
 def document(spec, result: dict) -> dict:
@@ -426,7 +562,7 @@ def document(spec, result: dict) -> dict:
     beside its limit at every corner."""
     design = result["design"]
     cells = [{"name": name, "instance": instance, "about": about, "ports": dict(ports),
-              "devices": [tia.device_entry(design.parts[member]) for member in MEMBERS[name]]}
+              "devices": [tia.device_entry(design.parts[member]) for member in MEMBERS[name] if member in design.parts]}
              for name, (instance, about, ports) in CELLS.items()]
     predicted = {}
     for row in rows(spec):
@@ -450,7 +586,7 @@ def document(spec, result: dict) -> dict:
     predicted["loop_gain_100k_code3"] = {"figure": "|T(100 kHz)| at code 3", "unit": "1",
                                          **{name: rounded(design.figures[name]["loop_100k"]) for name in spec.size_at}}
     operating = {corner: {name: tia.operating_entry(op) for name, op in design.operating[corner]["ops"].items()
-                          if "@" not in name}
+                          if name in design.parts and not name.startswith("MT")}
                  for corner in spec.size_at}
     choice = design.choice
     return {
@@ -463,17 +599,19 @@ def document(spec, result: dict) -> dict:
         "search": {
             "candidates": result["evaluated"],
             "bound": spec.candidates,
+            **({"stretch_unmet": result["stretch"]} if result.get("stretch") else {}),
             "gbw_need_mhz": rounded(result["need_gbw"] / 1e6),
             "choice": {"cc_pf": rounded(choice.cc_f * 1e12), "nmos_pair_gm_id": choice.nmos_pair_gm_id,
-                       "pmos_pair_gm_id": choice.pmos_pair_gm_id,
-                       "pair_l_um": choice.pair_l_um, "mirror_gm_id": choice.mirror_gm_id,
-                       "mirror_l_um": choice.mirror_l_um, "nmos_mirror_l_um": choice.nmos_mirror_l_um,
-                       "nmos_cascode_l_um": choice.nmos_cascode_l_um,
-                       "second_gm_id": choice.second_gm_id,
-                       "out_ratio": choice.out_ratio,
-                       "sink_gm_id": choice.sink_gm_id, "sink_l_um": choice.sink_l_um,
-                       "gm1_us": rounded(design.gm1 * 1e6), "rz_gm15": design.rz_factor,
-                       "ladder_kohm": rounded(spec.ladder_ohm / 1e3)},
+                       "pmos_pair_gm_id": choice.pmos_pair_gm_id, "nmos_pair_l_um": choice.nmos_pair_l_um,
+                       "pmos_pair_l_um": choice.pmos_pair_l_um, "mirror_gm_id": choice.mirror_gm_id,
+                       "mirror_l_um": choice.mirror_l_um, "sink_gm_id": choice.sink_gm_id,
+                       "sink_l_um": choice.sink_l_um, "fold": choice.fold, "cascode_gm_id": choice.cascode_gm_id,
+                       "pcascode_l_um": choice.pcascode_l_um, "ncascode_l_um": choice.ncascode_l_um,
+                       "second_gm_id": choice.second_gm_id, "second_l_um": choice.second_l_um,
+                       "load_ratio": choice.load_ratio, "unit_gm_id": choice.unit_gm_id,
+                       "unit_l_um": choice.unit_l_um, "stack_ratio": choice.stack_ratio,
+                       "nmos_share": choice.nmos_share, "lead_pf": rounded(choice.lead_f * 1e12), "gm1_us": rounded(design.gm1 * 1e6),
+                       "rz_gm15": design.rz_factor, "ladder_kohm": rounded(spec.ladder_ohm / 1e3)},
         },
         "predicted": predicted,
         "nodes_v": {corner: {name: round(value, 3) for name, value in design.operating[corner]["nodes"].items()}
