@@ -25,6 +25,8 @@ UNPREDICTED = {
     },
     "vga": {
         "swing_code0": "a transient the sizer does not model, held instead by the headroom check of design.swing",
+        "ringing_code0": "a transient the sizer does not model; gain_margin_code0_top holds its loop at that input",
+        "offset_sigma": "a statistic of mismatch samples, which the sizer's tables do not hold",
     },
 }
 

@@ -63,3 +63,20 @@ vdd = 1.2
 temp = 125
 res = "typ"
 cap = "typ"
+
+# fs low and hot, with either passives
+[[corner]]
+name = "fs_hot_low"
+process = "fs"
+vdd = 1.08
+temp = 125
+res = "wcs"
+cap = "wcs"
+
+[[corner]]
+name = "fs_hot_low_bcs"
+process = "fs"
+vdd = 1.08
+temp = 125
+res = "bcs"
+cap = "bcs"

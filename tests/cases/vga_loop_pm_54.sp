@@ -1,0 +1,12 @@
+* ideal vga loop of 54 deg phase margin: gain 1000, poles at 1 kHz and 1.11 MHz
+.subckt vga VDD VSS VREF IN OUT FB S0 S1 S2 S3
+esense sensed vref vref fb 1000
+r1 sensed pole1 1k
+c1 pole1 vref 159.155n
+ebuffer buffered vref pole1 vref 1
+r2 buffered pole2 1k
+c2 pole2 vref 143.444p
+eout drive vref pole2 vref 1
+rout drive out 1
+rl fb vref 10k
+.ends
