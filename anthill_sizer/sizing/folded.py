@@ -153,24 +153,24 @@ def stacks(parts: dict, currents: dict, nmos, pmos, unit: Mos, unit_current: flo
     stack = unit_current
     found = []
 
+    def stack_over(names, net, node, rail, device, table, cascode, under, under_current):
+        copy = copy_of(names[1], f"{net} stack cascode", net, net, node, cascode, stack / currents["fold"])
+        drop = stack_ratio * vdss_at(table, under, under_current)
+        gate = drop + devices.vgs_for(table, copy, stack, vsb=drop)
+        return [triode(names[0], f"{net} stack triode", node, net, rail, rail, device, table, under.l_um, stack,
+                       gate, drop),
+                copy]
+
     # pcas over M7
-    copy = copy_of("MB6", "PCAS stack cascode", "PCAS", "PCAS", "PS", p["M9"], stack / currents["fold"])
-    drop = stack_ratio * vdss_at(pmos, p["M7"], currents["n_half"] + currents["fold"])
-    gate = drop + devices.vgs_for(pmos, copy, stack, vsb=drop)
-    found += [triode("MB5", "PCAS stack triode", "PS", "PCAS", "VDD", "VDD", "pmos", pmos, p["M7"].l_um, stack, gate,
-                     drop),
-              copy,
-              Mos("MB7", "nmos", "PCAS stack sink", "PCAS", "NBIAS", "VSS", "VSS", unit.finger_w_um, unit.l_um, 1)]
+    found += stack_over(("MB5", "MB6"), "PCAS", "PS", "VDD", "pmos", pmos, p["M9"], p["M7"],
+                        currents["n_half"] + currents["fold"])
+    found.append(Mos("MB7", "nmos", "PCAS stack sink", "PCAS", "NBIAS", "VSS", "VSS", unit.finger_w_um, unit.l_um, 1))
 
     # ncas over M11
-    copy = copy_of("MB9", "NCAS stack cascode", "NCAS", "NCAS", "NS", p["M13"], stack / currents["fold"])
-    drop = stack_ratio * vdss_at(nmos, p["M11"], currents["p_half"] + currents["fold"])
-    gate = drop + devices.vgs_for(nmos, copy, stack, vsb=drop)
-    found += [triode("MB8", "NCAS stack triode", "NS", "NCAS", "VSS", "VSS", "nmos", nmos, p["M11"].l_um, stack, gate,
-                     drop),
-              copy,
-              Mos("MB10", "pmos", "NCAS stack source", "NCAS", "PBIAS", "VDD", "VDD", pmos_unit.finger_w_um,
-                  pmos_unit.l_um, max(1, round(stack / per_finger)))]
+    found += stack_over(("MB8", "MB9"), "NCAS", "NS", "VSS", "nmos", nmos, p["M13"], p["M11"],
+                        currents["p_half"] + currents["fold"])
+    found.append(Mos("MB10", "pmos", "NCAS stack source", "NCAS", "PBIAS", "VDD", "VDD", pmos_unit.finger_w_um,
+                     pmos_unit.l_um, max(1, round(stack / per_finger))))
 
     # nsink from one finger of M11 as a diode
     finger_current = (currents["p_half"] + currents["fold"]) / p["M11"].ng

@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from anthill_sizer.sizing.devices import DesignError
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
@@ -216,6 +218,18 @@ def crossover(frequencies: np.ndarray, gain: np.ndarray):
     fraction = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
     frequency = math.exp(math.log(frequencies[low]) + fraction * math.log(frequencies[high] / frequencies[low]))
     return frequency, phase[low] + fraction * (phase[high] - phase[low])
+
+
+def feedback_crossover(frequencies: np.ndarray, gain: np.ndarray, start_limit_deg: float) -> tuple:
+    """The crossover of a loop gain that starts as negative feedback, within start_limit_deg of 0 at its first
+    frequency; anything else stops the design."""
+    start = math.degrees(np.angle(gain[0]))
+    if abs(start) > start_limit_deg:
+        raise DesignError(f"arg T at 1 Hz is {start:.1f} deg, not near 0: the loop is not negative feedback")
+    frequency, phase = crossover(frequencies, gain)
+    if frequency is None:
+        raise DesignError("the loop gain never crosses 1 between 1 Hz and 10 GHz")
+    return frequency, phase
 
 
 def gain_margin(frequencies: np.ndarray, gain: np.ndarray, crossing: float, margin_deg: float) -> float:

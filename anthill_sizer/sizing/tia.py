@@ -251,12 +251,7 @@ def operating_point(design: Design, corner: Corner, vdd: float, vref: float, val
 def phase_margin(design, corner, values, ops, source, load_f, wiring=None) -> tuple:
     circuit = build_network(design, corner, values, ops, source, load_f, wiring)
     gain = network.loop_gain(circuit, LOOP_HZ, "VP", "FB")
-    start = math.degrees(np.angle(gain[0]))
-    if abs(start) > LOOP_PHASE_AT_1HZ_DEG:
-        raise DesignError(f"arg T at 1 Hz is {start:.1f} deg, not near 0: the loop is not negative feedback")
-    frequency, phase = network.crossover(LOOP_HZ, gain)
-    if frequency is None:
-        raise DesignError("the loop gain never crosses 1 between 1 Hz and 10 GHz")
+    frequency, phase = network.feedback_crossover(LOOP_HZ, gain, LOOP_PHASE_AT_1HZ_DEG)
     at_ripple = int(np.argmin(np.abs(LOOP_HZ - RIPPLE_HZ)))
     return 180.0 + phase, frequency, abs(gain[at_ripple])
 

@@ -326,12 +326,10 @@ def build_network(parts: dict, values: dict, ops: dict, code: int, load_f: float
 def loop_figures(circuit, tag: str) -> dict:
     """Phase margin, gain margin and crossover of the loop that Tian's probe sees."""
     loop = network.loop_gain(circuit, LOOP_HZ, "VP", "FB")
-    start = math.degrees(np.angle(loop[0]))
-    if abs(start) > LOOP_PHASE_AT_1HZ_DEG:
-        raise DesignError(f"{tag}: arg T at 1 Hz is {start:.1f} deg, not near 0")
-    crossing, phase = network.crossover(LOOP_HZ, loop)
-    if crossing is None:
-        raise DesignError(f"{tag}: the loop gain never crosses 1 between 1 Hz and 10 GHz")
+    try:
+        crossing, phase = network.feedback_crossover(LOOP_HZ, loop, LOOP_PHASE_AT_1HZ_DEG)
+    except DesignError as error:
+        raise DesignError(f"{tag}: {error}") from None
     return {"pm": 180.0 + phase, "ugf": crossing / 1e6,
             "gm": network.gain_margin(LOOP_HZ, loop, crossing, GAIN_MARGIN_PHASE_DEG), "loop": loop}
 
