@@ -177,8 +177,9 @@ Findings
      - major
      - The VGA's layout follows its schematic directly.
      - Open: every row of ``signoff/vga.toml`` is met on the schematic at tt, ss and ff (``doc/vga.md``,
-       ``signoff sim signoff/vga.toml gain psr dc loop swing --schematic`` at commit a42cb3b), and
-       ``vga:spec`` in ``signoff/pending`` is narrowed to the missing layout.
+       ``signoff sim signoff/vga.toml gain psr dc loop swing step noise --schematic`` at commit ce945ea),
+       and ``signoff/pending`` holds one ``vga:spec:ROW`` row for each binding row, each waiting for the
+       layout.
    * - DR21
      - Tables at every crossing with narrow widths grow to 176 runs, about 350 s and 370 MB.
      - major
@@ -200,6 +201,59 @@ Findings
        43.7 s on 2 cores (``doc/layout.md``, *Own primitives against the kit's PCells*);
        ``tests/test_compare_pcells.py`` with the ``wider_last_finger`` patch, caught at W 10.005 against
        10 um.
+   * - DR23
+     - Code 0 with IN at VREF + 0.38 V: the loop gain falls through unity a second time with 3.2° at tt
+       and 0.5° at ff, and a step there rings at about 64 MHz. The loop bench biased IN at VREF only, and
+       the swing bench's 0.1 µs step could not resolve the ringing.
+     - critical
+     - ``benches/vga_loop.sp`` runs each code at rest and at both ends of its swing and prints the least
+       phase margin over every fall of \|T\| through unity and the gain margin; own rows hold 55° and
+       10 dB at all twelve states. ``benches/vga_step.sp`` steps code 0 by 10 mV near the top of its swing,
+       with time steps of at most 0.5 ns, and prints the peak-to-peak ringing from 2 µs to 3 µs after,
+       held at 1 mV. The sizer checks both margins at
+       both ends. The op-amp became a folded cascode whose pair on the saturated side drives N2 through its
+       own cascode (``doc/vga.md``, *Circuit*).
+     - ``signoff sim signoff/vga.toml gain psr dc loop swing step noise --schematic`` at commit ce945ea:
+       least phase margin 66.6° and gain margin 12.7 dB over the twelve states at tt, ss and ff, ringing
+       0.004 mV; the crossings run at the same commit: 66.3° and 12.0 dB, ringing at most 0.006 mV;
+       ``tests/test_vga_benches.py`` with cases just past each limit.
+   * - DR24
+     - The VGA's input-referred noise was 85 to 92 nV/√Hz at 100 kHz at tt against the TIA's 64 nV/√Hz
+       output noise, and no row held it.
+     - major
+     - Own rows of 30 nV/√Hz at every code, predicted by the sizer with the ladder's thermal noise; a
+       64 kOhm ladder of 1 um rppd units; more pair gm and long mirrors and sinks at low gm/ID.
+     - The same schematic run: 29.37 nV/√Hz worst, at code 1 at ss, within 0.1% of the prediction; 28.7
+       nV/√Hz worst over the crossings. ``tests/test_chain_noise.py`` holds the TIA and the VGA together
+       with E1 under 1 pA/√Hz at every code at tt, ss, ff and ss_bcs: 0.825 pA/√Hz worst, at ss_bcs code 1.
+   * - DR25
+     - In 40 samples at tt the input offset σ was 3.82 mV and the worst step error 0.097 dB against
+       0.1 dB, and no mismatch was simulated for the VGA.
+     - major
+     - Stretch twins ``gain_step_error_mismatch`` (every one of 40 samples at tt) and ``offset_sigma``
+       (at most 1.5 mV); the ladder units are twice the usual rppd width.
+     - The same schematic run: worst step error 0.088 dB, offset σ 0.38 mV.
+   * - DR26
+     - fs at 1.08 V and 125 °C gave a code-0 swing error of 4.70 mV with wcs and 4.44 mV with bcs
+       against 4 mV, and the crossing file held neither.
+     - major
+     - ``tests/cases/study/vga_crossings.toml`` holds both as ``fs_hot_low`` and ``fs_hot_low_bcs``.
+     - The crossings run at commit ce945ea: 1.47 and 0.39 mV. Every binding row holds at every crossing;
+       the supply current and the ripple miss their stretch rows at some crossings, listed as
+       ``misses:crossings:vga:supply_current`` and ``misses:crossings:vga:supply_ripple``.
+   * - DR27
+     - Code 1 saw the most resistance at its tap, and its phase margin at ff fell from 60.6° to 55.7° with
+       30 fF on INN and to 53.5° with 20 fF on INN and on each tap. With ``vga:spec`` as a whole-check
+       pending row, such a miss would read SIGNOFF OPEN and land.
+     - major
+     - ``specs/vga.yaml`` plans 60 fF on INN, 30 fF on FB, 25 fF on each tap and 50 fF on OUT from a
+       floorplan with the four switches beside the input pairs, and the sizer keeps its 5° inside the
+       limit with them. ``signoff/pending`` names each of the VGA's rows.
+     - The crossings run of the loop bench at commit ce945ea on a scratch copy of ``netlist/vga.spice``
+       with the planned wiring added as capacitors to VSS (``doc/vga.md``, *Sizing*): least phase margin
+       63.7°, at code 1's top at ff, and least gain margin 11.3 dB, at ss_cold.
+       ``tests/test_pending.py`` fails on a whole-check pending row of any block with a layout. The
+       extracted VGA waits for its layout.
    * - R2.1
      - Every bench starts from ``.op``, so a bias that stays off after power-up passes sign-off.
      - critical
@@ -215,16 +269,17 @@ Findings
      - Own rows ``phase_margin_code0`` to ``phase_margin_code3`` in ``signoff/vga.toml``, and a gain margin
        of 10 dB held by the sizer at every code. ``signoff sim signoff/vga.toml gain psr dc loop swing
        --schematic`` at commit a42cb3b: 60.6° to 83.2° over the codes at tt, ss and ff, and the ripple row
-       at −43.8 dB at ss; the crossings run at the same commit: 59.8° to 84.0° (``doc/vga.md``).
+       at −43.8 dB at ss; the crossings run at the same commit: 59.8° to 84.0°. The rows now hold at
+       rest and at both swing ends (DR23).
    * - R2.3
      - At code 0 both inputs of the VGA follow the TIA's 0.8 Vpp swing, beyond one pair's range.
      - major
-     - A complementary input pair, each pair on diodes of the other device type, summed by crossed copies;
-       the sizer holds both pairs and their tails in saturation at VREF plus and minus 0.4 V, and the
-       output stage's headroom at both ends.
-     - Own row ``swing_code0`` (at most 4 mV): 1.89 / 3.25 / 1.12 mV at tt, ss and ff in ``signoff sim
-       signoff/vga.toml gain psr dc loop swing --schematic`` at commit a42cb3b. At the crossing ff_hot_low
-       it reads 5.14 mV, listed as ``misses:crossings:vga:swing_code0``.
+     - A complementary input pair folded into one cascode branch; at each end of the swing the sizer
+       holds the pair on that side and its tail in saturation, and a code-0 loop gain of at least 200 at
+       100 Hz.
+     - Own row ``swing_code0`` (at most 4 mV): 1.99 / 0.57 / 3.26 mV at tt, ss and ff in ``signoff sim
+       signoff/vga.toml gain psr dc loop swing step noise --schematic`` at commit ce945ea, and at most
+       3.57 mV, at ff_wcs, over the crossings at the same commit.
    * - T3.1
      - PSP's capacitances are intrinsic, so ft from the table read high.
      - major

@@ -32,8 +32,8 @@ Every configuration is run even after one fails, and `make` fails when any verdi
 | unit | `pytest -m "not built"`, the tests that read no built file |
 | tables | `anthill-sizer tables`, the gm/ID tables and the passives table in `build/tables/ihp-sg13g2/` |
 | predict | `anthill-sizer predict --check`, the look-up held to ngspice `.op` at the holdout points |
-| size | `anthill-sizer size specs/tia.yaml` into `build/rebuilt/designs/tia/sized.yaml` |
-| views | `anthill-sizer views designs/tia/sized.yaml` into `build/rebuilt/xschem/` and `build/rebuilt/netlist/`, and the electrode include into `build/rebuilt/benches/` |
+| size | `anthill-sizer size` of `specs/tia.yaml` and `specs/vga.yaml` into `build/rebuilt/designs/` |
+| views | `anthill-sizer views` of both sized files into `build/rebuilt/xschem/` and `build/rebuilt/netlist/`, and the electrode include into `build/rebuilt/benches/` |
 | gds | `build/gds/tia.gds`, the TIA's layout, drawn by `layout/tia.py` from `designs/tia/sized.yaml` |
 | lef | `build/lef/tia.lef`, the TIA's abstract, by Magic's `lef write` (`layout/lef.tcl`); the committed copy is `lef/tia.lef` |
 | guard ring | `make check-guard-ring`, the own rule on the input pair's tap ring |
@@ -42,7 +42,7 @@ Every configuration is run even after one fails, and `make` fails when any verdi
 | osdi | `anthill-sizer model` into `build/rebuilt/veriloga/tia_params.va`, and `veriloga/tia.va` compiled by `openvaf` into `build/osdi/tia.osdi` |
 | signoff | `signoff run -v` of `signoff/tia.toml` (the TIA and the primitive cells) and `signoff/vga.toml`, each whole |
 | datasheet | `signoff sim` of the vref bench, then `anthill-sizer datasheet` from the TIA's signoff run into `build/datasheet/tia-datasheet.md` |
-| crosscheck | `pytest -m built`, the tests that read built files, among them the sizer's family of specifications with a second simulation of each design found, the model against the schematic and the datasheet against the run; a missing input fails them |
+| crosscheck | `pytest -m built`, the tests that read built files, among them the sizer's family of specifications with a second simulation of each design found, the model against the schematic, the datasheet against the run and the chain's noise with the TIA and the VGA together; a missing input fails them |
 
 It ends by printing `signoff/pending`, the one list of what is unmet.
 
@@ -101,8 +101,8 @@ names the file and the key.
     anthill_sizer/passives.py   rppd and cap_cmim values at each corner, fitted from ngspice
     anthill_sizer/electrode.py  the electrode's Y(s) by lcapy, its zeros and pole, the .ac cross-check
     anthill_sizer/spec.py       the YAML specification reader; units.py reads values with units
-    anthill_sizer/sizing/       the TIA sizer: devices, bias, op-amp, small-signal network, the bounds that rule a
-                                specification out, search
+    anthill_sizer/sizing/       the sizers: devices, bias, op-amp, small-signal network, the bounds that rule a
+                                specification out, search; vga.py and folded.py size the VGA
     anthill_sizer/views/        xschem schematics and symbols, the netlist by xschem -n, and the datasheet
     anthill_sizer/model.py      the Verilog-A model's parameters from the sized file, and its benches against the schematic
     specs/tia.yaml              the TIA's specification for the sizer
@@ -111,7 +111,8 @@ names the file and the key.
     xschem/, netlist/tia.spice  its schematics and netlist (generated)
     veriloga/tia.va             the TIA's behavioural model; veriloga/tia_params.va holds its parameters (generated)
     benches/                    the TIA's ngspice benches (dc, ac, noise, loop, loop_e3, psr, vref, swing, aggressor,
-                                powerup), the generated electrode include, and elapsed.py, which prints a run's wall time
+                                powerup), the VGA's (vga_gain, vga_psr, vga_dc, vga_loop, vga_swing, vga_step,
+                                vga_noise), the generated electrode include, and elapsed.py, which prints a run's wall time
     layout/tech.py              IHP SG13G2 layer numbers and rule values, each named by its rule and section
     layout/primitives.py        klayout.db drawing of sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, tap rings, vias
     layout/primitive_set.py     the primitive set that signoff/tia.toml signs off beside the TIA
@@ -131,7 +132,8 @@ names the file and the key.
                                 VREF must meet, noise, ripple, compensation
     doc/tia-model.md            the Verilog-A model and how closely it follows the transistor level
     doc/tia-datasheet.md        the TIA's datasheet and its plots in doc/tia-datasheet/ (generated)
-    doc/vga.md                  the VGA: circuit, pins, sizing, its figures on the schematic and at the crossings
+    doc/vga.md                  the VGA: circuit, pins, sizing, its figures on the schematic and at the crossings,
+                                its noise, margins and mismatch, and the chain's noise with the TIA
     doc/design_review.rst       each design-review finding, its severity, its fix and the test or run that covers it
     tests/                      pytest; tests marked `built` read what the builds made; tests/cases/study/ holds
                                 the study's inputs, among them crossings.toml and vga_crossings.toml, the TIA's and the
