@@ -121,25 +121,30 @@ class Network:
 
     def solve(self, frequencies, drives: dict = None, currents: dict = None) -> "Solution":
         """Node voltages and source currents for the given source drives and injected currents (into a node)."""
+        return self.solve_each(frequencies, [(drives, currents)])[0]
+
+    def solve_each(self, frequencies, cases: list) -> list:
+        """One solution for each (drives, currents) case, all against one set of matrices."""
         frequencies = np.asarray(frequencies, dtype=float)
-        drives, currents = drives or {}, currents or {}
-        for name in drives:
-            if name not in self.sources:
-                raise NetworkError(f"drive: no voltage source named {name}")
-        excitation = np.zeros(self.size(), dtype=complex)
-        for name, value in currents.items():
-            index = self.node(name)
-            if index is None:
-                raise NetworkError(f"current: {name} is a ground")
-            excitation[index] += value
-        for index, name in enumerate(self.sources):
-            excitation[len(self.nodes) + index] = drives.get(name, 0.0)
+        excitations = np.zeros((self.size(), len(cases)), dtype=complex)
+        for column, (drives, currents) in enumerate(cases):
+            drives, currents = drives or {}, currents or {}
+            for name in drives:
+                if name not in self.sources:
+                    raise NetworkError(f"drive: no voltage source named {name}")
+            for name, value in currents.items():
+                index = self.node(name)
+                if index is None:
+                    raise NetworkError(f"current: {name} is a ground")
+                excitations[index, column] += value
+            for index, name in enumerate(self.sources):
+                excitations[len(self.nodes) + index, column] = drives.get(name, 0.0)
         matrices = self.matrices(frequencies)
         try:
-            values = np.linalg.solve(matrices, np.broadcast_to(excitation, (len(frequencies), self.size()))[..., None])
+            values = np.linalg.solve(matrices, np.broadcast_to(excitations, (len(frequencies),) + excitations.shape))
         except np.linalg.LinAlgError:
             raise NetworkError("the small-signal network is singular: a node floats") from None
-        return Solution(self, values[..., 0])
+        return [Solution(self, values[..., column]) for column in range(len(cases))]
 
     def output_noise(self, frequencies, output: str) -> np.ndarray:
         """Noise density at output (V^2/Hz) from every noise current, by the adjoint network."""
@@ -188,18 +193,7 @@ def loop_gain(network: Network, frequencies, probe: str, node: str) -> np.ndarra
     if network.node(node) != p:
         raise NetworkError(f"loop gain: {node} is not the p side of {probe}")
     driver = [name for name, index in network.nodes.items() if index == n][0]
-
-    # both injections against one set of matrices
-    frequencies = np.asarray(frequencies, dtype=float)
-    excitations = np.zeros((network.size(), 2))
-    excitations[len(network.nodes) + list(network.sources).index(probe), 0] = 1.0
-    excitations[p, 1] = 1.0
-    try:
-        values = np.linalg.solve(network.matrices(frequencies),
-                                 np.broadcast_to(excitations, (len(frequencies),) + excitations.shape))
-    except np.linalg.LinAlgError:
-        raise NetworkError("the small-signal network is singular: a node floats") from None
-    voltage, current = Solution(network, values[..., 0]), Solution(network, values[..., 1])
+    voltage, current = network.solve_each(frequencies, [({probe: 1.0}, None), (None, {node: 1.0})])
     voltage_gain = -voltage.v(driver) / voltage.v(node)
     through = current.i(probe)
     current_gain = through / (1 - through)

@@ -1,7 +1,7 @@
 import collections
 import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -237,24 +237,31 @@ def supply_of(ops: dict) -> float:
     return sum(ops[name]["id"] for name in SUPPLY)
 
 
+def rest_of(parts: dict, corner, vdd: float, vref: float, values: dict) -> dict:
+    """The bias and the state at rest at one supply, with every device short of VDSS there."""
+    nodes, biases = bias_of(parts, corner, vdd, values)
+    ladder_ohm = sum(values[name] for name in LADDER)
+    rest = state_of(parts, corner, vdd, nodes, biases, vref, vref, ladder_ohm, vref, CODES[0])
+    return dict(rest=rest, ends=None, bias=(nodes, biases, ladder_ohm),
+                short=[f"at rest, {said}" for said in saturation_misses(parts, corner, rest, SATURATED)])
+
+
 def corner_state(design: Design, spec, corner, table, name: str, cache: dict) -> dict:
     """One corner's bias and its state at rest, kept in cache; the swing ends are added by corner_ends."""
     if name in cache:
         return cache[name]
     vdd, vref = corner.vdd, spec.vref_ratio * corner.vdd
     values = tia.passive_values(design, table, corner.passives)
-    nodes, biases = bias_of(design.parts, corner, vdd, values)
-    ladder_ohm = sum(values[part] for part in LADDER)
-    rest = state_of(design.parts, corner, vdd, nodes, biases, vref, vref, ladder_ohm, vref, CODES[0])
-    short = [f"at rest, {said}" for said in saturation_misses(design.parts, corner, rest, SATURATED)]
+    state = rest_of(design.parts, corner, vdd, vref, values)
+    rest = state["rest"]
     switched = {code: {part: devices.operating(corner.table(design.parts[part].device), design.parts[part], *point)
                        for part, point in switch_biases(code, vdd, vref).items()}
                 for code in CODES}
     supply_vdd = spec.rows["supply_current"].vdd if "supply_current" in spec.rows else None
     at_row = supply_of(rest["ops"]) if supply_vdd is None or abs(supply_vdd - vdd) < 1e-9 else \
         supply_current(design.parts, corner, supply_vdd, supply_vdd * spec.vref_ratio, values)
-    cache[name] = dict(rest=rest, ends=None, short=short, switches=switched, supply_at_row=at_row,
-                       bias=(nodes, biases, ladder_ohm), ops=rest["ops"], nodes=rest["nodes"], offset=rest["offset"])
+    cache[name] = dict(state, switches=switched, supply_at_row=at_row, ops=rest["ops"], nodes=rest["nodes"],
+                       offset=rest["offset"])
     return cache[name]
 
 
@@ -282,20 +289,14 @@ def corner_ends(design: Design, spec, corner, state: dict) -> None:
 
 def operating_point(parts: dict, corner, vdd: float, vref: float, values: dict, spec) -> dict:
     """The states of one corner, at rest and at each code's swing ends, with every device short of VDSS."""
-    design = Design(None, None, parts, {})
-    nodes, biases = bias_of(parts, corner, vdd, values)
-    ladder_ohm = sum(values[name] for name in LADDER)
-    rest = state_of(parts, corner, vdd, nodes, biases, vref, vref, ladder_ohm, vref, CODES[0])
-    state = dict(rest=rest, ends=None, bias=(nodes, biases, ladder_ohm),
-                 short=[f"at rest, {said}" for said in saturation_misses(parts, corner, rest, SATURATED)])
-    corner_ends(design, spec, corner, state)
+    state = rest_of(parts, corner, vdd, vref, values)
+    corner_ends(Design(None, None, parts, {}), spec, corner, state)
+    rest = state["rest"]
     return dict(state, supply=supply_of(rest["ops"]), ops=rest["ops"], nodes=rest["nodes"], offset=rest["offset"])
 
 
 def supply_current(parts: dict, corner, vdd: float, vref: float, values: dict) -> float:
-    nodes, biases = bias_of(parts, corner, vdd, values)
-    ladder_ohm = sum(values[name] for name in LADDER)
-    return supply_of(state_of(parts, corner, vdd, nodes, biases, vref, vref, ladder_ohm, vref, CODES[0])["ops"])
+    return supply_of(rest_of(parts, corner, vdd, vref, values)["rest"]["ops"])
 
 
 def build_network(parts: dict, values: dict, ops: dict, code: int, load_f: float, wiring: dict = None,
@@ -354,14 +355,13 @@ def rest_ops(state: dict, code: int) -> dict:
 
 def figures(parts: dict, values: dict, state: dict, supply: float, load_f: float, wiring: dict,
             temp_c: float) -> dict:
-    """The predicted figures of one corner in each row's unit."""
+    """The predicted figures of one corner in each row's unit, the noise aside."""
     found = {"idd_ua": supply * 1e6}
     for code in CODES:
         ops = rest_ops(state, code)
         circuit = build_network(parts, values, ops, code, load_f, wiring, temp_c)
         gain = circuit.solve(BANDWIDTH_HZ, drives={"VIN": 1.0}).v("OUT")
         found[f"g{code}_db"] = 20 * math.log10(np.interp(math.log(GAIN_HZ), np.log(BANDWIDTH_HZ), np.abs(gain)))
-        found[f"in_c{code}_nv"] = input_noise(circuit)
         rest = loop_figures(circuit, f"code {code} at rest")
         found[f"t_c{code}_rest"] = np.interp(math.log(GAIN_HZ), np.log(LOOP_HZ), np.abs(rest["loop"]))
         found[f"pm_c{code}_deg"], found[f"gm_c{code}_db"], found[f"ugf_c{code}_mhz"] = (
@@ -411,9 +411,13 @@ def binding(spec, row: str) -> bool:
 def choices(load_f: float) -> list:
     grid = itertools.product(CC_LOAD, PAIRS, MIRROR, SINK, FOLD, CASCODE, SECOND, LOAD_RATIO, UNIT, STACK_RATIO,
                              NMOS_SHARE, LEAD_PF, GBW_FACTOR)
-    return [(folded.Folded(round(part * load_f, 15), pairs[0], pairs[2], pairs[1], pairs[3], mirror[0], mirror[1],
-                           sink[0], sink[1], fold, cascode[0], cascode[1], cascode[2], second[0], second[1], ratio,
-                           unit[0], unit[1], stack, share, round(lead * 1e-12, 15)), factor)
+    return [(folded.Folded(cc_f=round(part * load_f, 15), nmos_pair_gm_id=pairs[0], nmos_pair_l_um=pairs[1],
+                           pmos_pair_gm_id=pairs[2], pmos_pair_l_um=pairs[3], mirror_gm_id=mirror[0],
+                           mirror_l_um=mirror[1], sink_gm_id=sink[0], sink_l_um=sink[1], fold=fold,
+                           cascode_gm_id=cascode[0], pcascode_l_um=cascode[1], ncascode_l_um=cascode[2],
+                           second_gm_id=second[0], second_l_um=second[1], load_ratio=ratio, unit_gm_id=unit[0],
+                           unit_l_um=unit[1], stack_ratio=stack, nmos_share=share, lead_f=round(lead * 1e-12, 15)),
+             factor)
             for part, pairs, mirror, sink, fold, cascode, second, ratio, unit, stack, share, lead, factor in grid]
 
 
@@ -466,8 +470,8 @@ def evaluate(design: Design, spec, corners: dict, table, cache: dict) -> list:
         corner_ends(design, spec, corner, state)
         if state["short"]:
             raise DesignError(f"{name}: {state['short'][0]}")
-        design.figures[name] = figures(design.parts, values, state, state["supply_at_row"], spec.load_f, spec.wiring,
-                                       corner.temp)
+        design.figures[name] = dict(noise, **figures(design.parts, values, state, state["supply_at_row"], spec.load_f,
+                                                     spec.wiring, corner.temp))
         design.operating[name] = state
         short = [(row, name, design.figures[name][FIGURES[row]]) for row in missed(spec, design.figures[name])]
         short += [(row, name, value) for row, value in short_end_gains(design.figures[name])]
@@ -586,7 +590,8 @@ def document(spec, result: dict) -> dict:
     operating = {corner: {name: tia.operating_entry(op) for name, op in design.operating[corner]["ops"].items()
                           if name in design.parts and not name.startswith("MT")}
                  for corner in spec.size_at}
-    choice = design.choice
+    choice = asdict(design.choice)
+    cc_pf, lead_pf = rounded(choice.pop("cc_f") * 1e12), rounded(choice.pop("lead_f") * 1e12)
     return {
         "format": tia.FORMAT,
         "block": spec.block,
@@ -599,16 +604,7 @@ def document(spec, result: dict) -> dict:
             "bound": spec.candidates,
             **({"stretch_unmet": result["stretch"]} if result.get("stretch") else {}),
             "gbw_need_mhz": rounded(result["need_gbw"] / 1e6),
-            "choice": {"cc_pf": rounded(choice.cc_f * 1e12), "nmos_pair_gm_id": choice.nmos_pair_gm_id,
-                       "pmos_pair_gm_id": choice.pmos_pair_gm_id, "nmos_pair_l_um": choice.nmos_pair_l_um,
-                       "pmos_pair_l_um": choice.pmos_pair_l_um, "mirror_gm_id": choice.mirror_gm_id,
-                       "mirror_l_um": choice.mirror_l_um, "sink_gm_id": choice.sink_gm_id,
-                       "sink_l_um": choice.sink_l_um, "fold": choice.fold, "cascode_gm_id": choice.cascode_gm_id,
-                       "pcascode_l_um": choice.pcascode_l_um, "ncascode_l_um": choice.ncascode_l_um,
-                       "second_gm_id": choice.second_gm_id, "second_l_um": choice.second_l_um,
-                       "load_ratio": choice.load_ratio, "unit_gm_id": choice.unit_gm_id,
-                       "unit_l_um": choice.unit_l_um, "stack_ratio": choice.stack_ratio,
-                       "nmos_share": choice.nmos_share, "lead_pf": rounded(choice.lead_f * 1e12), "gm1_us": rounded(design.gm1 * 1e6),
+            "choice": {"cc_pf": cc_pf, **choice, "lead_pf": lead_pf, "gm1_us": rounded(design.gm1 * 1e6),
                        "rz_gm15": design.rz_factor, "ladder_kohm": rounded(spec.ladder_ohm / 1e3)},
         },
         "predicted": predicted,
