@@ -18,8 +18,8 @@ PENDING = ROOT / "signoff" / "pending"
 CORNERS = ("tt", "ss", "ff", "ss_bcs")
 CODES = (0, 1, 2, 3)
 LIMIT_PA = 1.0
-# the point held to a hand calculation from the TIA alone and the VGA alone
-HAND_POINT = ("tt", 3)
+# the point held to the sum in power of the TIA's and the VGA's own simulations
+APART_POINT = ("tt", 3)
 TOLERANCE = 0.05
 
 
@@ -48,7 +48,7 @@ def input_noise_pa(onoise_v: float, transimpedance_ohm: float) -> float:
     return onoise_v / transimpedance_ohm * 1e12
 
 
-def hand_pa(tia_onoise_v: float, transimpedance_ohm: float, vga_onoise_v: float, gain: float) -> float:
+def summed_pa(tia_onoise_v: float, transimpedance_ohm: float, vga_onoise_v: float, gain: float) -> float:
     """The chain's input noise from the TIA's output noise and Zt and the VGA's output noise and gain."""
     return input_noise_pa(math.hypot(tia_onoise_v * gain, vga_onoise_v), transimpedance_ohm * gain)
 
@@ -75,8 +75,8 @@ def worst(figures: dict) -> tuple:
     return key, figures[key]
 
 
-def agree(chain_pa: float, hand: float) -> bool:
-    return abs(chain_pa / hand - 1) <= TOLERANCE
+def agree(chain_pa: float, summed: float) -> bool:
+    return abs(chain_pa / summed - 1) <= TOLERANCE
 
 
 def selects(code: int, vdd: float) -> dict:
@@ -109,10 +109,10 @@ def test_input_noise_refuses_garbled_figures(onoise, transimpedance):
         input_noise_pa(onoise, transimpedance)
 
 
-def test_hand_figure_adds_the_vgas_noise_in_power():
+def test_summed_figure_adds_the_vgas_noise_in_power():
     # 64 nV/√Hz of the TIA and 36 nV/√Hz of the VGA at its input make 73.4 nV/√Hz over 100 kOhm
     for gain in (1.0, 7.94):
-        assert hand_pa(64e-9, 100e3, 36e-9 * gain, gain) == pytest.approx(math.hypot(64, 36) / 100, rel=1e-12)
+        assert summed_pa(64e-9, 100e3, 36e-9 * gain, gain) == pytest.approx(math.hypot(64, 36) / 100, rel=1e-12)
 
 
 @pytest.mark.parametrize("value, expected", [(1.001, True), (0.999, False), (1.0, False)])
@@ -204,7 +204,7 @@ def simulated(tmp_path_factory) -> dict:
 
     # one run a chain and corner, since every analysis solves the operating point again
     keys = [("chain", corner, code) for corner in CORNERS for code in CODES]
-    keys += [("tia", corner, None) for corner in CORNERS] + [("vga", *HAND_POINT)]
+    keys += [("tia", corner, None) for corner in CORNERS] + [("vga", *APART_POINT)]
     jobs = [job(kind, corner, code, specification, load_f) for kind, corner, code in keys]
     results = ngspice.run_all(jobs, root=tmp_path_factory.mktemp("chain-noise"))
     return {key: reading(result["out.raw"][-1], WRITTEN[key[0]]) for key, result in zip(keys, results)}
@@ -238,11 +238,12 @@ def test_chain_noise_within_the_tias_own_limit(chain, corner, code):
 
 @pytest.mark.built
 def test_chain_agrees_with_the_tia_and_the_vga_apart(simulated, chain):
-    corner, code = HAND_POINT
+    corner, code = APART_POINT
     tia, vga = simulated["tia", corner, None], simulated["vga", corner, code]
-    hand = hand_pa(tia["onoise"], tia["zt"], vga["onoise"], vga["gain"])
-    figure = chain[HAND_POINT]
-    print(f"\n{corner} code {code}: chain {figure:.4f} pA/√Hz, by hand {hand:.4f} pA/√Hz "
+    summed = summed_pa(tia["onoise"], tia["zt"], vga["onoise"], vga["gain"])
+    figure = chain[APART_POINT]
+    said = f"{corner} code {code}: chain {figure:.4f} pA/√Hz, summed from the parts {summed:.4f} pA/√Hz"
+    print(f"\n{said} "
           f"(TIA {tia['onoise'] * 1e9:.2f} nV/√Hz over {tia['zt'] / 1e3:.2f} kOhm, "
           f"VGA {vga['onoise'] / vga['gain'] * 1e9:.2f} nV/√Hz at its input, gain {vga['gain']:.3f})")
-    assert agree(figure, hand), f"{corner} code {code}: chain {figure:.4f} pA/√Hz, by hand {hand:.4f} pA/√Hz"
+    assert agree(figure, summed), said

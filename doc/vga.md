@@ -200,9 +200,9 @@ with electrode case E1 and prints the chain's input-referred current noise at 10
 | ff | 0.548 | 0.567 | 0.587 | 0.582 | 0.576 |
 | ss_bcs | 0.770 | 0.801 | 0.825 | 0.819 | 0.811 |
 
-The VGA adds at most 0.055 pA/rtHz, at ss_bcs code 1. At tt code 3 the test's hand figure, the TIA's 63.44
-nV/rtHz and the VGA's 19.89 nV/rtHz at its input over 99.68 kOhm, gives 0.6670 pA/rtHz against the chain's
-0.6669.
+The VGA adds at most 0.055 pA/rtHz, at ss_bcs code 1. At tt code 3 the test also simulates the TIA and the VGA
+apart and sums their noise in power: the TIA's 63.44 nV/rtHz and the VGA's 19.89 nV/rtHz at its input, over
+the TIA's 99.68 kOhm, give 0.6670 pA/rtHz against the chain's 0.6669.
 
 ## Earlier designs
 
