@@ -292,9 +292,11 @@ def render(run: Path = RUN, vref_run: Path = VREF_RUN, config: Path = CONFIG, pl
             for c in corners_of(config)]
 
     out += ["", "## Figures", "",
-            "Worst and best are taken by the margin to the limit, over corners or samples. Typical is the tt "
-            "value, or the mean of the samples. The status of a binding or own row is signoff's; a stretch row "
-            "gates nothing and is marked met or unmet by its worst value.", "",
+            "Worst and best are taken by the margin to the limit, over corners or samples. The output swing is a "
+            "DC figure. Near 1 MHz a full-swing output is slew-limited on its falling edge and distorts heavily at "
+            "slow, cold corners (ss, 1.08 V, -40 C). Typical is the tt value, or the mean of the samples. The "
+            "status of a binding or own row is signoff's; a stretch row gates nothing and is marked met or unmet "
+            "by its worst value.", "",
             "| row | kind | limit | unit | worst | typical | best | status |", "|---|---|---|---|---|---|---|---|"]
     items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
     for row in rows:
