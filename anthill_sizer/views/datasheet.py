@@ -364,8 +364,9 @@ def table_lines(text: str) -> list:
     return [line for line in text.splitlines() if line.startswith("|")]
 
 
-# Two signoff runs of one commit agree to about 0.3% in their least figures, the power-up outputs of tens of
-# nV, so a figure is held to this part of itself or to this amount in its own unit, whichever is larger.
+# Two signoff runs of one commit agree to about 0.3% in their least figures, so a figure is held to this part of
+# itself or to this amount in its own unit, whichever is larger. The power-up outputs can move by more
+# (misses:datasheet).
 RELATIVE = 0.005
 ABSOLUTE = 1e-4
 # The aggressor transient's disturbance, a small difference of large swings, moved by 0.54% between the CI
